@@ -1,0 +1,143 @@
+* clock generator with its loads, from a driven clock and a reset pulse
+
+.csparam period={1/fclk}
+.csparam half={vdd/2}
+
+* supplies
+* The supply ramps up so the flip-flops start from a real power-up, which also spares the operating point at ss_cold.
+vdd vdd 0 pwl(0 0 200n {vdd})
+vss vss 0 0
+
+* clock and reset drivers
+* Both sources are inverted by their drivers. clk rises at (n + 0.5) periods and rst is high from 3.2 to 9.2 periods.
+vclk clk_src 0 pulse({vdd} 0 {0.5/fclk} 1n 1n {0.5/fclk-1n} {1/fclk})
+xclk_n clk clk_src vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xclk_p clk clk_src vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+vrst rst_src 0 pulse({vdd} 0 {3.2/fclk} 1n 1n {6/fclk} {100/fclk})
+xrst_n rst rst_src vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrst_p rst rst_src vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+xdut vdd vss clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib rstl rp1 rp1b rp2 rp2b clockgen
+
+* loads, 0.4 pF of switch gates on each phase and 50 fF on each reset line
+xl1 p1 vss cap_cmim w=16.3u l=16.3u
+xl2 p1b vss cap_cmim w=16.3u l=16.3u
+xl3 p1d vss cap_cmim w=16.3u l=16.3u
+xl4 p1db vss cap_cmim w=16.3u l=16.3u
+xl5 p2 vss cap_cmim w=16.3u l=16.3u
+xl6 p2b vss cap_cmim w=16.3u l=16.3u
+xl7 p2d vss cap_cmim w=16.3u l=16.3u
+xl8 p2db vss cap_cmim w=16.3u l=16.3u
+xl9 rsti vss cap_cmim w=5.8u l=5.8u
+xl10 rstib vss cap_cmim w=5.8u l=5.8u
+xl11 rstl vss cap_cmim w=5.8u l=5.8u
+xl12 rp1 vss cap_cmim w=5.8u l=5.8u
+xl13 rp1b vss cap_cmim w=5.8u l=5.8u
+xl14 rp2 vss cap_cmim w=5.8u l=5.8u
+xl15 rp2b vss cap_cmim w=5.8u l=5.8u
+
+.control
+save clk p1 p1d p2 p2d rsti rstl rp1 rp2
+let t_stop = 12 * period
+tran 0.05n $&t_stop
+let last = length(time) - 1
+
+* Edge times come from the time a signal spends above vdd/2 inside a window that holds one edge.
+* This avoids meas, whose printed results would read as figures.
+
+* non-overlap and lag, one settled cycle
+let t_a = 6.75 * period
+let t_b = 7.25 * period
+let t_c = 7.75 * period
+let first = (time gt t_a) * (time lt t_b)
+let second = (time gt t_b) * (time lt t_c)
+let p1_fall = t_a + integ((v(p1) gt half) * first)[last]
+let p1d_fall = t_a + integ((v(p1d) gt half) * first)[last]
+let p2_rise = t_b - integ((v(p2) gt half) * first)[last]
+let p2_fall = t_b + integ((v(p2) gt half) * second)[last]
+let p2d_fall = t_b + integ((v(p2d) gt half) * second)[last]
+let p1_rise = t_c - integ((v(p1) gt half) * second)[last]
+let gap12 = p2_rise - p1_fall
+let gap21 = p1_rise - p2_fall
+let lag1 = p1d_fall - p1_fall
+let lag2 = p2d_fall - p2_fall
+let nonoverlap_min_ns = 1e9 * min(gap12, gap21)
+let nonoverlap_max_ns = 1e9 * max(gap12, gap21)
+let lag_min_ns = 1e9 * min(lag1, lag2)
+
+* reset edges
+* rsti must move after the rising clk edge that follows a change of rst and before p1 rises, and rstl one period later.
+* Each line must also hold its level everywhere else, once the first edges have set the flip-flops.
+let ok = 1
+let rsti_high = (v(rsti) gt half)
+let rstl_high = (v(rstl) gt half)
+let clk_high = (v(clk) gt half)
+let p1_high = (v(p1) gt half)
+foreach edge 3.5 4.5 9.5 10.5
+  let t_a = ($edge - 0.25) * period
+  let t_b = ($edge + 0.25) * period
+  let window = (time gt t_a) * (time lt t_b)
+  let clk_rise = t_b - integ(clk_high * window)[last]
+  let p1_rise = t_b - integ(p1_high * window)[last]
+  if $edge = 3.5
+    let moved = t_b - integ(rsti_high * window)[last]
+  end
+  if $edge = 4.5
+    let moved = t_b - integ(rstl_high * window)[last]
+  end
+  if $edge = 9.5
+    let moved = t_a + integ(rsti_high * window)[last]
+  end
+  if $edge = 10.5
+    let moved = t_a + integ(rstl_high * window)[last]
+  end
+  if moved < clk_rise
+    let ok = 0
+  end
+  if moved > p1_rise
+    let ok = 0
+  end
+end
+let rsti_on = (time gt 3.75 * period) * (time lt 9.25 * period)
+let rstl_on = (time gt 4.75 * period) * (time lt 10.25 * period)
+let rsti_off = (time gt 0.75 * period) * (time lt 3.25 * period) + (time gt 9.75 * period)
+let rstl_off = (time gt 1.75 * period) * (time lt 4.25 * period) + (time gt 10.75 * period)
+if integ(rsti_high * rsti_off)[last] > 0
+  let ok = 0
+end
+if integ(rstl_high * rstl_off)[last] > 0
+  let ok = 0
+end
+if integ((1 - rsti_high) * rsti_on)[last] > 0
+  let ok = 0
+end
+if integ((1 - rstl_high) * rstl_on)[last] > 0
+  let ok = 0
+end
+
+* reset-short clocks, high inside reset and free of glitches outside
+let t_in = 5.75 * period
+let probe = (time gt t_in - 10e-9) * (time lt t_in + 10e-9)
+if integ((v(rp1) gt half) * probe)[last] < 19e-9
+  let ok = 0
+end
+let t_in = 6.25 * period
+let probe = (time gt t_in - 10e-9) * (time lt t_in + 10e-9)
+if integ((v(rp2) gt half) * probe)[last] < 19e-9
+  let ok = 0
+end
+let outside = (time gt 1.75 * period) * (time lt 3.45 * period) + (time gt 9.6 * period)
+if integ((v(rp1) gt half) * outside)[last] > 0
+  let ok = 0
+end
+if integ((v(rp2) gt half) * outside)[last] > 0
+  let ok = 0
+end
+
+echo "nonoverlap_min_ns = $&nonoverlap_min_ns"
+echo "nonoverlap_max_ns = $&nonoverlap_max_ns"
+echo "lag_min_ns = $&lag_min_ns"
+echo "rst_ok = $&ok"
+.endc
+
+.end

@@ -1,0 +1,57 @@
+sugdsm modulator: supply ramp, reset, +0.25 FS DC input, 256 clocks
+.include cells/sugdsm.spice
+
+* Looser step control for this long run only: the loop corrects charge errors, and the
+* sign-off tolerance (reltol 1e-4) costs twice the CPU time at each clock edge.
+.options reltol=1e-3
+
+.param tclk={1/fclk}
+.param trst=12u
+.param tstop={trst + 258*tclk}
+.param vcm=0.55
+.param vdiff={0.25*vref}
+
+* supply ramps up in 1 us; bench logic runs from its own rail
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Vbench vbench 0 {vdd}
+
+* external reference with 100 Ohm source impedance
+Vrefp refp_src 0 {vcm + vref/2}
+Vrefn refn_src 0 {vcm - vref/2}
+Rrefp refp_src refp 100
+Rrefn refn_src refn 100
+
+* DC input through 1 kOhm per side
+Vinp vinp_src 0 {vcm + vdiff/2}
+Vinn vinn_src 0 {vcm - vdiff/2}
+Rinp vinp_src vinp 1k
+Rinn vinn_src vinn 1k
+
+* clock and reset through bench inverters, real edges
+Vclk clk_src 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+Vrst rst_src 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
+XMc1 clk clk_src 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMc2 clk clk_src vbench vbench sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr1 rst rst_src 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMr2 rst rst_src vbench vbench sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+Xdut vdd 0 vinp vinn refp refn clk rst dout sugdsm
+
+* dout drives a decimator's input flop and its wire
+Cload dout 0 20f
+
+.save v(dout) v(xdut.p2) v(xdut.rsti) i(vdd)
+.save v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+.save v(xdut.xint1.sp) v(xdut.xint1.sn) v(xdut.xint2.sp) v(xdut.xint2.sn)
+.save v(xdut.vcmx) v(xdut.vocm) @n.xdut.xbias.xmout1.nsg13_lv_nmos[ids]
+
+.tran 2n {tstop} 0 10n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let ibias = @n.xdut.xbias.xmout1.nsg13_lv_nmos[ids]
+wrdata modulator.txt v(dout) v(xdut.p2) v(xdut.rsti) i(vdd) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.xint1.sp) v(xdut.xint1.sn) v(xdut.xint2.sp) v(xdut.xint2.sn) v(xdut.vcmx) v(xdut.vocm) ibias
+.endc
+.end

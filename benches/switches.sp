@@ -1,0 +1,296 @@
+* switch on-resistance over each node's range, with the real gate drive
+
+.csparam phase={0.5/fclk}
+
+* supplies, clock and levels
+* clk is high for the on-phase, from a quarter period on, and drives every switch gate at full swing.
+vdd vdd 0 {vdd}
+vss vss 0 0
+vclk clk_src 0 pulse({vdd} 0 {0.25/fclk} 1n 1n {0.5/fclk-1n} {1/fclk})
+xdrv_n1 clk clk_src vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xdrv_p1 clk clk_src vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xdrv_n2 clkb clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xdrv_p2 clkb clk vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+vrefp refp 0 0.85
+vrefn refn 0 0.25
+vqhi qhi 0 {vdd}
+vqlo qlo 0 0
+
+* INT1 input bootstrap
+xboot1_0 vdd vss clk clkb boot1_0_in boot1_0_out bootstrap
+vi_boot1_0 boot1_0_in 0 0.25
+vo_boot1_0 boot1_0_out 0 0.260
+xboot1_1 vdd vss clk clkb boot1_1_in boot1_1_out bootstrap
+vi_boot1_1 boot1_1_in 0 0.35
+vo_boot1_1 boot1_1_out 0 0.360
+xboot1_2 vdd vss clk clkb boot1_2_in boot1_2_out bootstrap
+vi_boot1_2 boot1_2_in 0 0.45
+vo_boot1_2 boot1_2_out 0 0.460
+xboot1_3 vdd vss clk clkb boot1_3_in boot1_3_out bootstrap
+vi_boot1_3 boot1_3_in 0 0.55
+vo_boot1_3 boot1_3_out 0 0.560
+xboot1_4 vdd vss clk clkb boot1_4_in boot1_4_out bootstrap
+vi_boot1_4 boot1_4_in 0 0.65
+vo_boot1_4 boot1_4_out 0 0.660
+xboot1_5 vdd vss clk clkb boot1_5_in boot1_5_out bootstrap
+vi_boot1_5 boot1_5_in 0 0.75
+vo_boot1_5 boot1_5_out 0 0.760
+xboot1_6 vdd vss clk clkb boot1_6_in boot1_6_out bootstrap
+vi_boot1_6 boot1_6_in 0 0.85
+vo_boot1_6 boot1_6_out 0 0.860
+
+* INT2 input bootstrap
+xboot2_0 vdd vss clk clkb boot2_0_in boot2_0_out bootstrap w=2u cw=10u
+vi_boot2_0 boot2_0_in 0 0.17
+vo_boot2_0 boot2_0_out 0 0.180
+xboot2_1 vdd vss clk clkb boot2_1_in boot2_1_out bootstrap w=2u cw=10u
+vi_boot2_1 boot2_1_in 0 0.265
+vo_boot2_1 boot2_1_out 0 0.275
+xboot2_2 vdd vss clk clkb boot2_2_in boot2_2_out bootstrap w=2u cw=10u
+vi_boot2_2 boot2_2_in 0 0.36
+vo_boot2_2 boot2_2_out 0 0.370
+xboot2_3 vdd vss clk clkb boot2_3_in boot2_3_out bootstrap w=2u cw=10u
+vi_boot2_3 boot2_3_in 0 0.455
+vo_boot2_3 boot2_3_out 0 0.465
+xboot2_4 vdd vss clk clkb boot2_4_in boot2_4_out bootstrap w=2u cw=10u
+vi_boot2_4 boot2_4_in 0 0.55
+vo_boot2_4 boot2_4_out 0 0.560
+xboot2_5 vdd vss clk clkb boot2_5_in boot2_5_out bootstrap w=2u cw=10u
+vi_boot2_5 boot2_5_in 0 0.645
+vo_boot2_5 boot2_5_out 0 0.655
+xboot2_6 vdd vss clk clkb boot2_6_in boot2_6_out bootstrap w=2u cw=10u
+vi_boot2_6 boot2_6_in 0 0.74
+vo_boot2_6 boot2_6_out 0 0.750
+xboot2_7 vdd vss clk clkb boot2_7_in boot2_7_out bootstrap w=2u cw=10u
+vi_boot2_7 boot2_7_in 0 0.835
+vo_boot2_7 boot2_7_out 0 0.845
+xboot2_8 vdd vss clk clkb boot2_8_in boot2_8_out bootstrap w=2u cw=10u
+vi_boot2_8 boot2_8_in 0 0.93
+vo_boot2_8 boot2_8_out 0 0.940
+
+* reset short bootstrap
+xbootrst_0 vdd vss clk clkb bootrst_0_in bootrst_0_out bootstrap w=4u cw=12u
+vi_bootrst_0 bootrst_0_in 0 0.2
+vo_bootrst_0 bootrst_0_out 0 0.210
+xbootrst_1 vdd vss clk clkb bootrst_1_in bootrst_1_out bootstrap w=4u cw=12u
+vi_bootrst_1 bootrst_1_in 0 0.3
+vo_bootrst_1 bootrst_1_out 0 0.310
+xbootrst_2 vdd vss clk clkb bootrst_2_in bootrst_2_out bootstrap w=4u cw=12u
+vi_bootrst_2 bootrst_2_in 0 0.4
+vo_bootrst_2 bootrst_2_out 0 0.410
+xbootrst_3 vdd vss clk clkb bootrst_3_in bootrst_3_out bootstrap w=4u cw=12u
+vi_bootrst_3 bootrst_3_in 0 0.5
+vo_bootrst_3 bootrst_3_out 0 0.510
+xbootrst_4 vdd vss clk clkb bootrst_4_in bootrst_4_out bootstrap w=4u cw=12u
+vi_bootrst_4 bootrst_4_in 0 0.6
+vo_bootrst_4 bootrst_4_out 0 0.610
+xbootrst_5 vdd vss clk clkb bootrst_5_in bootrst_5_out bootstrap w=4u cw=12u
+vi_bootrst_5 bootrst_5_in 0 0.7
+vo_bootrst_5 bootrst_5_out 0 0.710
+xbootrst_6 vdd vss clk clkb bootrst_6_in bootrst_6_out bootstrap w=4u cw=12u
+vi_bootrst_6 bootrst_6_in 0 0.8
+vo_bootrst_6 bootrst_6_out 0 0.810
+xbootrst_7 vdd vss clk clkb bootrst_7_in bootrst_7_out bootstrap w=4u cw=12u
+vi_bootrst_7 bootrst_7_in 0 0.9
+vo_bootrst_7 bootrst_7_out 0 0.910
+
+* INT1 plate switches, vcmx and summing node
+xplate1_0 plate1_0_out clk plate1_0_in vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+vi_plate1_0 plate1_0_in 0 0.1
+vo_plate1_0 plate1_0_out 0 0.110
+xplate1_1 plate1_1_out clk plate1_1_in vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+vi_plate1_1 plate1_1_in 0 0.2
+vo_plate1_1 plate1_1_out 0 0.210
+xplate1_2 plate1_2_out clk plate1_2_in vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+vi_plate1_2 plate1_2_in 0 0.3
+vo_plate1_2 plate1_2_out 0 0.310
+
+* INT2 plate switches
+xplate2_0 plate2_0_out clk plate2_0_in vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+vi_plate2_0 plate2_0_in 0 0.1
+vo_plate2_0 plate2_0_out 0 0.110
+xplate2_1 plate2_1_out clk plate2_1_in vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+vi_plate2_1 plate2_1_in 0 0.2
+vo_plate2_1 plate2_1_out 0 0.210
+xplate2_2 plate2_2_out clk plate2_2_in vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+vi_plate2_2 plate2_2_in 0 0.3
+vo_plate2_2 plate2_2_out 0 0.310
+
+* summing-node reset
+xsumrst_0 sumrst_0_out clk sumrst_0_in vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vi_sumrst_0 sumrst_0_in 0 0.1
+vo_sumrst_0 sumrst_0_out 0 0.110
+xsumrst_1 sumrst_1_out clk sumrst_1_in vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vi_sumrst_1 sumrst_1_in 0 0.2
+vo_sumrst_1 sumrst_1_out 0 0.210
+xsumrst_2 sumrst_2_out clk sumrst_2_in vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vi_sumrst_2 sumrst_2_in 0 0.3
+vo_sumrst_2 sumrst_2_out 0 0.310
+
+* DACs, both codes
+xdac1_hi vdd vss qhi qlo clk clkb refp refn dac1_hi_lp dac1_hi_ln dac
+vo_dac1_hi_lp dac1_hi_lp 0 0.84
+vo_dac1_hi_ln dac1_hi_ln 0 0.26
+xdac1_lo vdd vss qlo qhi clk clkb refp refn dac1_lo_lp dac1_lo_ln dac
+vo_dac1_lo_ln dac1_lo_ln 0 0.84
+vo_dac1_lo_lp dac1_lo_lp 0 0.26
+xdac2_hi vdd vss qhi qlo clk clkb refp refn dac2_hi_lp dac2_hi_ln dac wp=4u wn=2u
+vo_dac2_hi_lp dac2_hi_lp 0 0.84
+vo_dac2_hi_ln dac2_hi_ln 0 0.26
+xdac2_lo vdd vss qlo qhi clk clkb refp refn dac2_lo_lp dac2_lo_ln dac wp=4u wn=2u
+vo_dac2_lo_ln dac2_lo_ln 0 0.84
+vo_dac2_lo_lp dac2_lo_lp 0 0.26
+
+* Every switch has 10 mV across it. The need is a tenth of a 240 ns phase over its capacitor
+* (3 kOhm for 8 pF, 48 kOhm for 0.5 pF), or 5 kOhm for a static switch.
+.control
+* stop late in the second on-phase, after one recharge of the boost capacitors
+let t_stop = 3.5 * phase - 10e-9
+tran 0.2n $&t_stop
+let last = length(time) - 1
+let margin_min = 1e6
+
+let ron_max = 0
+foreach tag boot1_0 boot1_1 boot1_2 boot1_3 boot1_4 boot1_5 boot1_6
+  let ron = 1e-5 / abs(i(vo_$tag)[last])
+  if ron > ron_max
+    let ron_max = ron
+  end
+end
+let margin = 3.0 / ron_max
+echo "ron_boot1_kohm = $&ron_max"
+echo "margin_boot1 = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+
+let ron_max = 0
+foreach tag boot2_0 boot2_1 boot2_2 boot2_3 boot2_4 boot2_5 boot2_6 boot2_7 boot2_8
+  let ron = 1e-5 / abs(i(vo_$tag)[last])
+  if ron > ron_max
+    let ron_max = ron
+  end
+end
+let margin = 48.0 / ron_max
+echo "ron_boot2_kohm = $&ron_max"
+echo "margin_boot2 = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+
+let ron_max = 0
+foreach tag bootrst_0 bootrst_1 bootrst_2 bootrst_3 bootrst_4 bootrst_5 bootrst_6 bootrst_7
+  let ron = 1e-5 / abs(i(vo_$tag)[last])
+  if ron > ron_max
+    let ron_max = ron
+  end
+end
+let margin = 5.0 / ron_max
+echo "ron_bootrst_kohm = $&ron_max"
+echo "margin_bootrst = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+
+let ron_max = 0
+foreach tag plate1_0 plate1_1 plate1_2
+  let ron = 1e-5 / abs(i(vo_$tag)[last])
+  if ron > ron_max
+    let ron_max = ron
+  end
+end
+let margin = 3.0 / ron_max
+echo "ron_plate1_kohm = $&ron_max"
+echo "margin_plate1 = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+
+let ron_max = 0
+foreach tag plate2_0 plate2_1 plate2_2
+  let ron = 1e-5 / abs(i(vo_$tag)[last])
+  if ron > ron_max
+    let ron_max = ron
+  end
+end
+let margin = 48.0 / ron_max
+echo "ron_plate2_kohm = $&ron_max"
+echo "margin_plate2 = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+
+let ron_max = 0
+foreach tag sumrst_0 sumrst_1 sumrst_2
+  let ron = 1e-5 / abs(i(vo_$tag)[last])
+  if ron > ron_max
+    let ron_max = ron
+  end
+end
+let margin = 5.0 / ron_max
+echo "ron_sumrst_kohm = $&ron_max"
+echo "margin_sumrst = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+
+let ron_max = 0
+foreach tag dac1_hi_lp dac1_lo_ln
+  let ron = 1e-5 / abs(i(vo_$tag)[last])
+  if ron > ron_max
+    let ron_max = ron
+  end
+end
+let margin = 3.0 / ron_max
+echo "ron_dacp1_kohm = $&ron_max"
+echo "margin_dacp1 = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+
+let ron_max = 0
+foreach tag dac1_hi_ln dac1_lo_lp
+  let ron = 1e-5 / abs(i(vo_$tag)[last])
+  if ron > ron_max
+    let ron_max = ron
+  end
+end
+let margin = 3.0 / ron_max
+echo "ron_dacn1_kohm = $&ron_max"
+echo "margin_dacn1 = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+
+let ron_max = 0
+foreach tag dac2_hi_lp dac2_lo_ln
+  let ron = 1e-5 / abs(i(vo_$tag)[last])
+  if ron > ron_max
+    let ron_max = ron
+  end
+end
+let margin = 48.0 / ron_max
+echo "ron_dacp2_kohm = $&ron_max"
+echo "margin_dacp2 = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+
+let ron_max = 0
+foreach tag dac2_hi_ln dac2_lo_lp
+  let ron = 1e-5 / abs(i(vo_$tag)[last])
+  if ron > ron_max
+    let ron_max = ron
+  end
+end
+let margin = 48.0 / ron_max
+echo "ron_dacn2_kohm = $&ron_max"
+echo "margin_dacn2 = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+
+echo "margin_min = $&margin_min"
+.endc
+
+.end

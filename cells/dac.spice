@@ -1,0 +1,50 @@
+* one-bit reference DAC onto the Cs left plates
+
+.subckt dac vdd vss q qb p2d p2db refp refn lp ln wp=40u wn=20u
+
+* gating
+xnandp_a nand_p_mid p2d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, doubled width
+xnandp_b gate_pp q nand_p_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnandp_c gate_pp p2d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnandp_d gate_pp q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xnandn_a nand_n_mid p2d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnandn_b gate_pn qb nand_n_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnandn_c gate_pn p2d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnandn_d gate_pn qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xnorp_a nor_p_mid p2db vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, mobility and stack
+xnorp_b gate_np q nor_p_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnorp_c gate_np p2db vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnorp_d gate_np q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+xnorn_a nor_n_mid p2db vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnorn_b gate_nn qb nor_n_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnorn_c gate_nn p2db vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnorn_d gate_nn qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* reference switches
+xrefp_lp lp gate_pp refp vdd sg13_lv_pmos w={wp} l=0.13u ng=4 as={wp*0.265e-6} ad={wp*0.19e-6} ps={1.5*wp+2.12e-6} pd={wp+1.52e-6} $ refp at 0.85 V has little VSG
+xrefn_lp lp gate_np refn vss sg13_lv_nmos w={wn} l=0.13u ng=4 as={wn*0.265e-6} ad={wn*0.19e-6} ps={1.5*wn+2.12e-6} pd={wn+1.52e-6} $ refn at 0.25 V, full overdrive
+xrefp_ln ln gate_pn refp vdd sg13_lv_pmos w={wp} l=0.13u ng=4 as={wp*0.265e-6} ad={wp*0.19e-6} ps={1.5*wp+2.12e-6} pd={wp+1.52e-6}
+xrefn_ln ln gate_nn refn vss sg13_lv_nmos w={wn} l=0.13u ng=4 as={wn*0.265e-6} ad={wn*0.19e-6} ps={1.5*wn+2.12e-6} pd={wn+1.52e-6}
+
+* wiring
+xwpp gate_pp vss cparasitic c=3f
+xwpn gate_pn vss cparasitic c=3f
+xwnp gate_np vss cparasitic c=3f
+xwnn gate_nn vss cparasitic c=3f
+xwm1 nand_p_mid vss cparasitic c=2f
+xwm2 nand_n_mid vss cparasitic c=2f
+xwm3 nor_p_mid vss cparasitic c=2f
+xwm4 nor_n_mid vss cparasitic c=2f
+xwlp lp vss cparasitic c=10f
+xwln ln vss cparasitic c=10f
+xwrefp refp vss cparasitic c=10f
+xwrefn refn vss cparasitic c=10f
+xwq q vss cparasitic c=10f
+xwqb qb vss cparasitic c=10f
+xwp2d p2d vss cparasitic c=10f
+xwp2db p2db vss cparasitic c=10f
+
+.ends dac

@@ -1,0 +1,105 @@
+* two-stage fully differential Miller OTA with switched-capacitor CMFB
+.subckt ota vdd vss inp inn outp outn ibias vocm p1 p1b p2 p2b rst k=1
+
+* junction areas of an even-finger device
+.func oas(w,n) {w/n*(0.68u+(n-2)*0.19u)}
+.func ops(w,n) {2*(w/n*(n+2)/2+0.68u+(n-2)*0.19u)}
+
+* bias
+xmpb ibias ibias vdd vdd sg13_lv_pmos w={k*20u} l=2u ng=2 as={oas(k*20u,2)} ad={0.19u*k*20u} ps={ops(k*20u,2)} pd={k*20u+0.76u} $ diode for 10 uA * k, 10 um fingers as the whole PMOS family
+xmpv vb ibias vdd vdd sg13_lv_pmos w={k*11.2u} l=2u ng=1 as={0.34u*k*11.2u} ad={0.34u*k*11.2u} ps={2*(k*11.2u+0.34u)} pd={2*(k*11.2u+0.34u)} $ 5.6 uA into the level diode
+xmnv vb vb vss vss sg13_lv_nmos w={k*3u} l=1.5u ng=1 as={0.34u*k*3u} ad={0.34u*k*3u} ps={2*(k*3u+0.34u)} pd={2*(k*3u+0.34u)} $ finger and density of xmn6c, so vb is its gate level
+xcbp ibias vdd cap_cmim w=26u l=26u $ 1 pF, PMOS gates follow vdd
+xcbv vb vss cap_cmim w=26u l=26u $ 1 pF
+
+* first stage
+xmpt tail ibias vdd vdd sg13_lv_pmos w={k*120u} l=2u ng=12 as={oas(k*120u,12)} ad={0.19u*k*120u} ps={ops(k*120u,12)} pd={k*120u+4.56u} $ 60 uA, long for a high tail impedance
+xmp1a x1n inp tail tail sg13_lv_pmos w={k*30u} l=0.5u ng=6 as={oas(k*30u,6)} ad={0.19u*k*30u} ps={ops(k*30u,6)} pd={k*30u+2.28u} $ 30 uA a side, weak inversion for gm/Id
+xmp1b x1n inp tail tail sg13_lv_pmos w={k*30u} l=0.5u ng=6 as={oas(k*30u,6)} ad={0.19u*k*30u} ps={ops(k*30u,6)} pd={k*30u+2.28u} $ second half of the inp side
+xmp2a x1p inn tail tail sg13_lv_pmos w={k*30u} l=0.5u ng=6 as={oas(k*30u,6)} ad={0.19u*k*30u} ps={ops(k*30u,6)} pd={k*30u+2.28u} $ matched to xmp1a
+xmp2b x1p inn tail tail sg13_lv_pmos w={k*30u} l=0.5u ng=6 as={oas(k*30u,6)} ad={0.19u*k*30u} ps={ops(k*30u,6)} pd={k*30u+2.28u} $ matched to xmp1b
+xmn3a x1n lg vss vss sg13_lv_nmos w={k*10u} l=1.5u ng=2 as={oas(k*10u,2)} ad={0.19u*k*10u} ps={ops(k*10u,2)} pd={k*10u+0.76u} $ long for flicker, same L and finger as xmn6
+xmn3b x1n lg vss vss sg13_lv_nmos w={k*10u} l=1.5u ng=2 as={oas(k*10u,2)} ad={0.19u*k*10u} ps={ops(k*10u,2)} pd={k*10u+0.76u} $ second half of the x1n load
+xmn4a x1p lg vss vss sg13_lv_nmos w={k*10u} l=1.5u ng=2 as={oas(k*10u,2)} ad={0.19u*k*10u} ps={ops(k*10u,2)} pd={k*10u+0.76u} $ matched to xmn3a
+xmn4b x1p lg vss vss sg13_lv_nmos w={k*10u} l=1.5u ng=2 as={oas(k*10u,2)} ad={0.19u*k*10u} ps={ops(k*10u,2)} pd={k*10u+0.76u} $ matched to xmn3b
+
+* The cross-coupled pair cancels about 0.7 of the conductance at x1p and x1n (0.55 at ff_hot,
+* 0.83 at ss_cold), because the NMOS loads reach an intrinsic gain of only 25 to 35. Above 1 the
+* first stage latches, so scale it together with the loads when resizing.
+xmx1 x1n x1p vss vss sg13_lv_nmos w={k*2u} l=4u ng=1 as={0.34u*k*2u} ad={0.34u*k*2u} ps={2*(k*2u+0.34u)} pd={2*(k*2u+0.34u)} $ 1 uA, long so it stays wide at k = 0.25
+xmx2 x1p x1n vss vss sg13_lv_nmos w={k*2u} l=4u ng=1 as={0.34u*k*2u} ad={0.34u*k*2u} ps={2*(k*2u+0.34u)} pd={2*(k*2u+0.34u)} $ matched to xmx1
+
+* reset clamp
+* While the integrator is in reset its OTA runs open loop, and the offset times the gain
+* latches the cross-coupled pair. Shorting the first-stage outputs holds it balanced.
+xmrs x1p rst x1n vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static, small load on x1
+
+* local common mode of the first stage
+xrsp x1p mid vss rppd w=0.5u l=1900u $ 1 MOhm, well above the stage output resistance
+xrsn x1n mid vss rppd w=0.5u l=1900u $ 1 MOhm
+xcsp mid x1p cap_cmim w={k*20u} l=10u $ 0.3 pF * k, bridges xrsp above the load gate capacitance
+xcsn mid x1n cap_cmim w={k*20u} l=10u $ 0.3 pF * k
+xrlg mid lg vss rppd w=0.5u l=0.5u $ 0.4 kOhm, test point of the local loop
+
+* second stage
+xmn6 outp x1n vss vss sg13_lv_nmos w={k*60u} l=1.5u ng=12 as={oas(k*60u,12)} ad={0.19u*k*60u} ps={ops(k*60u,12)} pd={k*60u+4.56u} $ about 95 uA, mirrors the load
+xmn7 outn x1p vss vss sg13_lv_nmos w={k*60u} l=1.5u ng=12 as={oas(k*60u,12)} ad={0.19u*k*60u} ps={ops(k*60u,12)} pd={k*60u+4.56u} $ matched to xmn6
+xmp8 outp ibias vdd vdd sg13_lv_pmos w={k*240u} l=2u ng=24 as={oas(k*240u,24)} ad={0.19u*k*240u} ps={ops(k*240u,24)} pd={k*240u+9.12u} $ 120 uA, driver plus CMFB share
+xmp9 outn ibias vdd vdd sg13_lv_pmos w={k*240u} l=2u ng=24 as={oas(k*240u,24)} ad={0.19u*k*240u} ps={ops(k*240u,24)} pd={k*240u+9.12u} $ matched to xmp8
+xrzp x1n nzp vss rppd w=1u l={7.4u/k} $ 2 kOhm / k, zero in the left half plane
+xrzn x1p nzn vss rppd w=1u l={7.4u/k} $ 2 kOhm / k
+xccp nzp outp cap_cmim w={k*37u} l=40u $ 2.2 pF * k, about 20 MHz loop crossing at tt
+xccn nzn outn cap_cmim w={k*37u} l=40u $ 2.2 pF * k
+
+* common-mode feedback devices
+xmn6c outp cmg vss vss sg13_lv_nmos w={k*12u} l=1.5u ng=4 as={oas(k*12u,4)} ad={0.19u*k*12u} ps={ops(k*12u,4)} pd={k*12u+1.52u} $ about 25 uA share of the second stage
+xmn7c outn cmg vss vss sg13_lv_nmos w={k*12u} l=1.5u ng=4 as={oas(k*12u,4)} ad={0.19u*k*12u} ps={ops(k*12u,4)} pd={k*12u+1.52u} $ matched to xmn6c
+xrcm cmc cmg vss rppd w=0.5u l=0.5u $ 0.4 kOhm, test point of the CM loop
+
+* sense capacitors
+xcmp cmc outp cap_cmim w={k*16.8u} l=10u $ 0.25 pF * k
+xcmn cmc outn cap_cmim w={k*16.8u} l=10u $ 0.25 pF * k
+
+* The refresh capacitors sit on vocm and vb in p1 and join the sense capacitors only in p2, so
+* the kick of their charge falls into the integrating phase and never meets the comparator.
+xcrp crgp crp cap_cmim w={k*8.4u} l=8u $ 0.1 pF * k
+xcrn crgn crn cap_cmim w={k*8.4u} l=8u $ 0.1 pF * k
+xsop crp p2 outp vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, low threshold for the lower swing
+xsopb crp p2b outp vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, for the upper swing
+xson crn p2 outn vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xsop
+xsonb crn p2b outn vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xsopb
+xsgp crgp p2 cmc vss sg13_lv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, static level near 0.35 V
+xsgn crgn p2 cmc vss sg13_lv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xsgp
+xsvp crp p1 vocm vss sg13_lv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, static 0.55 V
+xsvn crn p1 vocm vss sg13_lv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xsvp
+xsbp crgp p1 vb vss sg13_lv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xsgp
+xsbn crgn p1 vb vss sg13_lv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xsgp
+
+* wire loads
+xw1 vdd vss cparasitic c=10f
+xw2 inp vss cparasitic c=10f
+xw3 inn vss cparasitic c=10f
+xw4 outp vss cparasitic c=10f
+xw5 outn vss cparasitic c=10f
+xw6 ibias vss cparasitic c=10f
+xw7 vocm vss cparasitic c=10f
+xw8 p1 vss cparasitic c=10f
+xw9 p1b vss cparasitic c=10f
+xw10 p2 vss cparasitic c=10f
+xw11 p2b vss cparasitic c=10f
+xw26 rst vss cparasitic c=10f
+xw12 tail vss cparasitic c=10f
+xw13 cmc vss cparasitic c=10f
+xw14 cmg vss cparasitic c=10f
+xw15 lg vss cparasitic c=10f
+xw16 vb vss cparasitic c=10f
+xw17 mid vss cparasitic c=5f
+xw18 x1p vss cparasitic c=5f
+xw19 x1n vss cparasitic c=5f
+xw20 nzp vss cparasitic c=2f
+xw21 nzn vss cparasitic c=2f
+xw22 crp vss cparasitic c=2f
+xw23 crn vss cparasitic c=2f
+xw24 crgp vss cparasitic c=2f
+xw25 crgn vss cparasitic c=2f
+.ends ota

@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, against the requirements alone, by working
+concrete cases through it at the worst corner. A second reading of the plan added the cases S1 to
+S3. Each row names the failing case, how much it mattered, the fix that the design carries, and the
+bench or run that shows it. Rows marked *model* are covered by the Python model, which is not built
+yet; they stay on the pending list until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A passive SC CMFB on OTA1's first-stage NMOS loads closes a positive loop through two
+       inversions, and the outputs latch at a rail.
+     - blocks every row
+     - The CMFB drives NMOS devices beside the second-stage drivers (one inversion). The first
+       stage holds its own common mode at its load gates. PMOS tail and loads are referred to VDD.
+     - ``ota_ac``: ``cm_loop_negative`` and ``cm_pm_deg`` at every corner. The planted fault
+       ``cmfb_sense_reversed`` must fail ``cm_stability``.
+   * - R2
+     - After the supply ramp the summing nodes sit near vocm, above the PMOS pair's range, and a
+       reset that leaves y1 above 0.5 V costs two counts. A first decision on a balanced input is
+       left to numerical noise.
+     - blocks function and agreement
+     - While reset, NMOS ties the summing nodes to vcmx and two bootstrapped switches short the
+       outputs. Reset is retimed to clk, and the comparator latch is released one clock after the
+       integrators, so the first decision that the DACs use is taken after one integration with
+       the preset bit.
+     - ``modulator``: ``rel_sumcm*_mv``, ``rel_outcm*_mv``, ``rel_y*_mv`` at reset release, bound at
+       20 mV at every corner.
+   * - R3
+     - At ss, -40 C and 1.08 V a transmission gate at 0.55 V is two decades under threshold current.
+     - breaks a requirement
+     - Bootstrapped NMOS where a switch passes the input or an output, NMOS at vcmx, PMOS for refp,
+       NMOS for refn, long-channel devices for static CMFB levels.
+     - ``switches`` at ss_cold: every switch's worst on-resistance against its settling need
+       (``margin_min`` at least 1).
+   * - R4
+     - In AC benches an off switch's leakage sets the operating point of capacitor-only nodes.
+     - blocks the AC rows
+     - Each such node gets a bench-only 1e9 H inductor in series with its steady-state voltage.
+     - ``ota_ac`` and ``psrr`` print ``op_outcm_mv``, ``op_outd_mv`` and ``op_sumcm_mv``, bound at
+       10 mV.
+   * - R5
+     - Eight long modulator runs would overrun the 30-minute CI aim.
+     - misses the CI aim
+     - Only the nodes that a figure needs are saved, and the step between edges is capped.
+     - ``make cputime`` prints each bench's run time after ``signoff run``.
+   * - R6
+     - Sampled white OTA noise folds over beta times GBW, about 20 times an 8 kHz ``.noise``
+       integral, and kT/C grows with the corner's capacitance.
+     - model would be optimistic
+     - The model folds each corner's white density with its beta, GBW and load.
+     - *model* (pending).
+   * - R7
+     - At 60 degrees of phase margin 0.1% takes 8.35 time constants, so the first integrator needs
+       14 MHz at ss.
+     - can block settling
+     - OTA1 is sized for 14 MHz and 60 degrees in both phases at ss_hot and ss_cold.
+     - ``ota_ac`` prints each phase's margin and unity-gain frequency; ``settle`` at every corner.
+   * - R8
+     - The stretch route with a resonator did not close at the plan's figures.
+     - stretch only
+     - Cs1 is 8 pF, and the model decides the resonator.
+     - *model* (pending).
+   * - R9
+     - The start-up rows pass with no start-up circuit, because a fast supply ramp starts the
+       beta multiplier by itself.
+     - no failing check
+     - ``startup`` also starts from the zero-current state with the supply up.
+     - ``startup``: ``time_us`` and ``iref_ua`` printed for both starts at every corner. The planted
+       fault ``startup_open`` must fail a startup row.
+   * - S1
+     - At ff_hot with a -6 dBFS peak input and the opposite decision, the first integrator's
+       summing node dips below ground during the transfer, and off switches there leak a
+       signal-dependent charge.
+     - costs SNDR
+     - See the ``settle`` figures ``sum_min_v``; the fix is listed in signoff/pending while open.
+     - ``settle``: ``sum_min_v`` at every corner.
+   * - S2
+     - A bootstrapped reset short clocked by rst alone never charges during a static reset, and
+       leaks off during a long one.
+     - costs two counts
+     - The reset short is two bootstrapped switches clocked by reset AND p1 and reset AND p2, so
+       each recharges every cycle.
+     - ``modulator``: ``rel_y1_mv`` at reset release.
+   * - S3
+     - The first stage's local common-mode loop has little phase margin and no bench breaks it.
+     - can ring or oscillate
+     - Each sense resistor is bridged by a capacitor larger than the load's gate capacitance.
+     - ``ota_ac``: ``local_pm_deg`` at least 45 degrees at every corner.

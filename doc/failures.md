@@ -1,0 +1,64 @@
+# Design failures
+
+Each entry is a failure met while building the schematic, with its cause and the fix that the
+design now carries. Figures are from schematic runs of the named bench.
+
+## OTA
+
+**DC gain of 52 dB against the 60 dB row** (`ota_ac`, tt). The kit's NMOS loads and drivers reach
+an intrinsic gain of only about 24 at L = 1 um and 0.3 V across them, and 36 at 4 um. A small
+cross-coupled NMOS pair now cancels about 0.7 of the first stage's output conductance (0.55 at
+ff_hot, 0.83 at ss_cold), and the NMOS family moved to L = 1.5 um and the PMOS family to 2 um. Gain
+is now 60.4 to 72 dB over the corners. The pair must stay well below full cancellation, or the first
+stage latches, so it is scaled with the loads.
+
+**Output common mode 47 to 72 mV off** (`ota_ac`). The second-stage driver at 0.55 V carried 11 to
+24% more than its mirror ratio from the loads at 0.31 V, and the CMFB level diode had a narrower
+finger than the CMFB devices. Finger widths now match within each group, and the level generator
+scales with k.
+
+**OTA2 output common mode 40 mV off while OTA1 was fine** (`ota_ac`). At k = 0.25 the fixed-size
+level diode no longer matched the scaled devices. It is now scaled with k at the same finger width.
+
+**Cross-coupled pair near latching in OTA2** (`ota_ac`, ratio 0.94). At k = 0.25 its narrow device
+ran at a higher current density than the loads. It is now L = 4 um, so it stays 0.5 um wide.
+
+**No operating point at ss_cold** ('timestep too small'). The AC benches now set `.nodeset` on the
+outputs, summing nodes, first-stage outputs, tail, CMFB control and bias nodes.
+
+## Bias and comparator
+
+**Bias current moved by 50 %/V of supply** (scratch supply sweep). Only 80 mV sits across the
+resistor, so the K device's threshold shift with its drain voltage, which followed vdd, dominated.
+The K device and both output sinks are now cascoded from a vcas branch (7 to 11 %/V remain).
+
+**Sinks in triode at ss_hot**. The first vcas diode gave 0.96 V hot and left the cascode 36 mV. The
+diode was shortened to 0.5/3 um, which gives vcas 0.51 to 0.66 V over corners.
+
+**Comparator wrong on both +1 mV decisions at tt** (`comparator`). The StrongARM nodes drove the
+SR latch directly, so their load changed with the latch state and gave a few mV of offset. One
+identical small inverter now buffers each side.
+
+## Switches and clocks
+
+**Summing-node reset too weak at ss_cold** (`switches`). At W = 1 um it reached 3.4 kOhm at 0.3 V.
+It is now 2 um wide (1.45 kOhm, margin 3.4).
+
+**INT2's input bootstrap starved** (`switches`, ss_cold). With w = 1 um and an 8 um boost capacitor,
+the fixed helper devices loaded the capacitor and the switch reached 17 kOhm. It is now w = 2 um
+with a 10 um capacitor (2.4 kOhm).
+
+**No operating point for the clock generator at ss_cold**. With a DC supply and the clock from an
+inverter, the transient operating point went to NaN. Every bench that holds the clock generator
+starts from a supply ramp.
+
+**Non-overlap too close to the delayed-phase lag** (`clockgen`, ff_hot, 3.4 ns). The feedback now
+passes two L = 1 um inverters, which adds about 1 ns.
+
+## Benches
+
+**Stray figures.** `meas` inside `.control` prints its own "name = value" line, which sign-off reads
+as a figure. Benches send those lines to /dev/null or use vector arithmetic.
+
+**Flip-flop power-up counted as a reset error** (`clockgen`, `rst_ok` read 0). The level checks now
+start after the first clock edges.
