@@ -32,7 +32,7 @@ pending:
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 
 cputime:
-	@$(PYTHON) benches/cputime.py build/signoff
+	@for config in $(SIGNED); do $(PYTHON) benches/cputime.py build/signoff/$$(basename $$config .toml) || exit 1; done
 
 test: unit
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \

@@ -86,9 +86,12 @@ def power_uw(table, vdd, start, stop):
     return -vdd * charge / (time[inside][-1] - time[inside][0]) * 1e6
 
 
+SETTLED = 10e-9
+
+
 def release_levels(table, vdd):
-    """Common-mode and differential levels of both integrators at reset release, in mV."""
-    at = release_time(table, vdd)
+    """Levels of both integrators as reset leaves them, just before the releasing edge, in mV."""
+    at = release_time(table, vdd) - SETTLED
 
     def level(name):
         return float(np.interp(at, table["time"], table[name]))

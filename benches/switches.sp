@@ -1,4 +1,4 @@
-* switch on-resistance over each node's range, with the real gate drive
+* switch on-resistance over each node's range, with the real gate drive (written by benches/gen_switches.py)
 
 .csparam phase={0.5/fclk}
 

@@ -57,13 +57,15 @@ xmn7c outn cmg vss vss sg13_lv_nmos w={k*12u} l=1.5u ng=4 as={oas(k*12u,4)} ad={
 xrcm cmc cmg vss rppd w=0.5u l=0.5u $ 0.4 kOhm, test point of the CM loop
 
 * sense capacitors
-xcmp cmc outp cap_cmim w={k*16.8u} l=10u $ 0.25 pF * k
-xcmn cmc outn cap_cmim w={k*16.8u} l=10u $ 0.25 pF * k
+* The refresh switches do not scale with k, so their charge injection would move OTA2's
+* output common mode by tens of mV on quarter-size capacitors.
+xcmp cmc outp cap_cmim w={max(k,0.5)*16.8u} l=10u $ 0.25 pF, no less than half for OTA2
+xcmn cmc outn cap_cmim w={max(k,0.5)*16.8u} l=10u $ as xcmp
 
 * The refresh capacitors sit on vocm and vb in p1 and join the sense capacitors only in p2, so
 * the kick of their charge falls into the integrating phase and never meets the comparator.
-xcrp crgp crp cap_cmim w={k*8.4u} l=8u $ 0.1 pF * k
-xcrn crgn crn cap_cmim w={k*8.4u} l=8u $ 0.1 pF * k
+xcrp crgp crp cap_cmim w={max(k,0.5)*8.4u} l=8u $ 0.1 pF, no less than half for OTA2
+xcrn crgn crn cap_cmim w={max(k,0.5)*8.4u} l=8u $ as xcrp
 xsop crp p2 outp vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, low threshold for the lower swing
 xsopb crp p2b outp vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, for the upper swing
 xson crn p2 outn vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xsop

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed, against the requirements alone, by working
 concrete cases through it at the worst corner. A second reading of the plan added the cases S1 to
-S3. Each row names the failing case, how much it mattered, the fix that the design carries, and the
+S3, and A1 reviews the one change that the circuit made to the plan's OTA. Each row names the failing case, how much it mattered, the fix that the design carries, and the
 bench or run that shows it. Rows marked *model* are covered by the Python model, which is not built
 yet; they stay on the pending list until it is.
 
@@ -22,8 +22,8 @@ yet; they stay on the pending list until it is.
      - blocks every row
      - The CMFB drives NMOS devices beside the second-stage drivers (one inversion). The first
        stage holds its own common mode at its load gates. PMOS tail and loads are referred to VDD.
-     - ``ota_ac``: ``cm_loop_negative`` and ``cm_pm_deg`` at every corner. The planted fault
-       ``cmfb_sense_reversed`` must fail ``cm_stability``.
+     - ``ota_ac``: ``cm_loop_negative`` (own row ``cm_loop_sign``) and ``cm_pm_deg`` at every
+       corner. A planted CMFB fault is not built yet and stands in signoff/pending.
    * - R2
      - After the supply ramp the summing nodes sit near vocm, above the PMOS pair's range, and a
        reset that leaves y1 above 0.5 V costs two counts. A first decision on a balanced input is
@@ -76,7 +76,8 @@ yet; they stay on the pending list until it is.
      - no failing check
      - ``startup`` also starts from the zero-current state with the supply up.
      - ``startup``: ``time_us`` and ``iref_ua`` printed for both starts at every corner. The planted
-       fault ``startup_open`` must fail a startup row.
+       fault ``startup_gate_miswired`` (the kick device's gate on the wrong node) must fail
+       ``startup_time``.
    * - S1
      - At ff_hot with a -6 dBFS peak input and the opposite decision, the first integrator's
        summing node dips below ground during the transfer, and off switches there leak a
@@ -96,3 +97,13 @@ yet; they stay on the pending list until it is.
      - can ring or oscillate
      - Each sense resistor is bridged by a capacitor larger than the load's gate capacitance.
      - ``ota_ac``: ``local_pm_deg`` at least 45 degrees at every corner.
+   * - A1
+     - The plan's first stage, NMOS loads of intrinsic gain 25 to 35 under a two-stage gain
+       budget, gives OTA1 about 55 dB at ff_hot. A cross-coupled NMOS pair across the loads
+       cancels part of their conductance, and open loop in reset the offset latches it.
+     - blocks dc_gain, then function
+     - The pair cancels about 0.55 (ff_hot) to 0.83 (ss_cold) of the load conductance and scales
+       with the loads. An NMOS across the first-stage outputs holds them balanced while rsti is
+       high.
+     - ``ota_ac``: ``dc_gain_db`` and ``local_pm_deg`` at every corner. ``modulator``:
+       ``rel_outcm1_mv`` and ``rel_y1_mv`` at reset release.

@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+"""Writes benches/switches.sp, the switch on-resistance bench."""
+import os
+
+rows = []
+out = []
+w = out.append
+w("* switch on-resistance over each node's range, with the real gate drive (written by benches/gen_switches.py)")
+w("")
+w(".csparam phase={0.5/fclk}")
+w("")
+w("* supplies, clock and levels")
+w("* clk is high for the on-phase, from a quarter period on, and drives every switch gate at full swing.")
+w("vdd vdd 0 {vdd}")
+w("vss vss 0 0")
+w("vclk clk_src 0 pulse({vdd} 0 {0.25/fclk} 1n 1n {0.5/fclk-1n} {1/fclk})")
+w("xdrv_n1 clk clk_src vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u")
+w("xdrv_p1 clk clk_src vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u")
+w("xdrv_n2 clkb clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u")
+w("xdrv_p2 clkb clk vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u")
+w("vrefp refp 0 0.85")
+w("vrefn refn 0 0.25")
+w("vqhi qhi 0 {vdd}")
+w("vqlo qlo 0 0")
+w("")
+
+def probe(name, lo, hi, n):
+    return [round(lo + (hi - lo) * k / (n - 1), 3) for k in range(n)]
+
+def boot(name, levels, params, need):
+    w("* " + {"boot1": "INT1 input bootstrap", "boot2": "INT2 input bootstrap", "bootrst": "reset short bootstrap"}[name])
+    names = []
+    for k, v in enumerate(levels):
+        tag = f"{name}_{k}"
+        w(f"x{tag} vdd vss clk clkb {tag}_in {tag}_out bootstrap {params}".rstrip())
+        w(f"vi_{tag} {tag}_in 0 {v}")
+        w(f"vo_{tag} {tag}_out 0 {v + 0.01:.3f}")
+        names.append(tag)
+    w("")
+    rows.append((name, names, need))
+
+def mos(name, title, kind, levels, size, need, gate):
+    w("* " + title)
+    names = []
+    body = "vss" if kind == "nmos" else "vdd"
+    for k, v in enumerate(levels):
+        tag = f"{name}_{k}"
+        w(f"x{tag} {tag}_out {gate} {tag}_in {body} sg13_lv_{kind} {size}")
+        w(f"vi_{tag} {tag}_in 0 {v}")
+        w(f"vo_{tag} {tag}_out 0 {v + 0.01:.3f}")
+        names.append(tag)
+    w("")
+    rows.append((name, names, need))
+
+need8 = 3.0   # kOhm, 8 pF in a tenth of a phase
+need05 = 48.0
+needstatic = 5.0
+boot("boot1", probe("", 0.25, 0.85, 7), "", need8)
+boot("boot2", probe("", 0.17, 0.93, 9), "w=2u cw=10u", need05)
+boot("bootrst", probe("", 0.2, 0.9, 8), "w=4u cw=12u", needstatic)
+plate1 = "w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u"
+plate2 = "w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u"
+sumrst = "w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+mos("plate1", "INT1 plate switches, vcmx and summing node", "nmos", [0.1, 0.2, 0.3], plate1, need8, "clk")
+mos("plate2", "INT2 plate switches", "nmos", [0.1, 0.2, 0.3], plate2, need05, "clk")
+mos("sumrst", "summing-node reset", "nmos", [0.1, 0.2, 0.3], sumrst, needstatic, "clk")
+
+w("* DACs, both codes")
+dac_rows = {"dacp1": [], "dacn1": [], "dacp2": [], "dacn2": []}
+for idx, params in (("1", ""), ("2", "wp=4u wn=2u")):
+    for code, q, qb in (("hi", "qhi", "qlo"), ("lo", "qlo", "qhi")):
+        tag = f"dac{idx}_{code}"
+        w(f"x{tag} vdd vss {q} {qb} clk clkb refp refn {tag}_lp {tag}_ln dac {params}".rstrip())
+        plev, nlev = ("lp", "ln") if code == "hi" else ("ln", "lp")
+        w(f"vo_{tag}_{plev} {tag}_{plev} 0 0.84")
+        w(f"vo_{tag}_{nlev} {tag}_{nlev} 0 0.26")
+        dac_rows["dacp" + idx].append(f"{tag}_{plev}")
+        dac_rows["dacn" + idx].append(f"{tag}_{nlev}")
+w("")
+for name in ("dacp1", "dacn1", "dacp2", "dacn2"):
+    rows.append((name, dac_rows[name], need8 if name.endswith("1") else need05))
+
+w("* Every switch has 10 mV across it. The need is a tenth of a 240 ns phase over its capacitor")
+w("* (3 kOhm for 8 pF, 48 kOhm for 0.5 pF), or 5 kOhm for a static switch.")
+w(".control")
+w("* stop late in the second on-phase, after one recharge of the boost capacitors")
+w("let t_stop = 3.5 * phase - 10e-9")
+w("tran 0.2n $&t_stop")
+w("let last = length(time) - 1")
+w("let margin_min = 1e6")
+for name, tags, need in rows:
+    w("")
+    w(f"let ron_max = 0")
+    w(f"foreach tag {' '.join(tags)}")
+    w(f"  let ron = 1e-5 / abs(i(vo_$tag)[last])")
+    w(f"  if ron > ron_max")
+    w(f"    let ron_max = ron")
+    w(f"  end")
+    w(f"end")
+    w(f"let margin = {need} / ron_max")
+    w(f"echo \"ron_{name}_kohm = $&ron_max\"")
+    w(f"echo \"margin_{name} = $&margin\"")
+    w(f"if margin < margin_min")
+    w(f"  let margin_min = margin")
+    w(f"end")
+w("")
+w("echo \"margin_min = $&margin_min\"")
+w(".endc")
+w("")
+w(".end")
+open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "switches.sp"), "w").write("\n".join(out) + "\n")

@@ -26,6 +26,16 @@ ran at a higher current density than the loads. It is now L = 4 um, so it stays 
 **No operating point at ss_cold** ('timestep too small'). The AC benches now set `.nodeset` on the
 outputs, summing nodes, first-stage outputs, tail, CMFB control and bias nodes.
 
+**First stage latched during reset** (`modulator`, tt). While reset holds the summing nodes at
+vcmx, the OTA runs open loop, and its offset times the gain tipped the cross-coupled pair into a
+latch. One second-stage driver then pulled both shorted outputs to 0.1 V, 448 mV under vocm at
+release. An NMOS across the first-stage outputs, on while rsti is high, now holds the stage
+balanced in reset (outputs within 13 mV of vocm at release).
+
+**OTA2's output common mode 38 mV low in reset** (`modulator`, tt). Its CMFB capacitors were scaled
+to a quarter with the OTA, while the refresh switches were not, so their charge injection moved the
+loop's balance point. The CMFB capacitors now scale with k but no lower than half of OTA1's.
+
 ## Bias and comparator
 
 **Bias current moved by 50 %/V of supply** (scratch supply sweep). Only 80 mV sits across the
@@ -56,6 +66,18 @@ starts from a supply ramp.
 passes two L = 1 um inverters, which adds about 1 ns.
 
 ## Benches
+
+**Reset applied upside down** (`modulator`, first run). The bench drives rst through an inverter,
+and its source had the sense of the pin, so the modulator ran during the supply ramp and stayed in
+reset afterwards. The source now has the opposite sense.
+
+**'Timestep too small' at refp** (`modulator`, tt, 51.8 us). With `trtol=20` added to the loose
+reltol, the step control lost the DAC's charge burst into the reference decoupling. The long run
+keeps the default trtol.
+
+**Post script refused the data** ("time does not increase"). With `numdgt=7`, neighbouring time
+points printed equal. The deck keeps the start-up file's 10 digits, and the script drops repeated
+time points but still fails on time running backwards.
 
 **Stray figures.** `meas` inside `.control` prints its own "name = value" line, which sign-off reads
 as a figure. Benches send those lines to /dev/null or use vector arithmetic.
