@@ -7,7 +7,8 @@ from collections import defaultdict
 
 def run_times(root):
     """Seconds per run, keyed by bench: from the command file's write to the log's last write.
-    Each run is one ngspice process on one thread, so this is its CPU time too."""
+    Each run is one single-threaded ngspice process, so this equals its CPU time while the
+    machine has a free core for every run, and overstates it when runs share cores."""
     times = defaultdict(list)
     for folder, _, files in os.walk(root):
         if "run.log" not in files or "run.log.cmd" not in files:

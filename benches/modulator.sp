@@ -1,10 +1,6 @@
 sugdsm modulator: supply ramp, reset, +0.25 FS DC input, 256 clocks
 .include cells/sugdsm.spice
 
-* Looser step control for this long run only: the loop corrects charge errors, and the
-* sign-off tolerance (reltol 1e-4) costs twice the CPU time at each clock edge.
-.options reltol=1e-3
-
 .param tclk={1/fclk}
 .param trst=12u
 .param tstop={trst + 258*tclk}

@@ -52,10 +52,16 @@ def crossings(time, value, level, rising):
 
 
 def release_time(table, vdd):
-    falls = crossings(table["time"], table["v(xdut.rsti)"], vdd / 2, rising=False)
+    """The last fall of rsti. Its flip-flops can toggle while the supply ramps, so an earlier
+    fall is no release; a rise after the last fall means reset came back during the run."""
+    time, rsti = table["time"], table["v(xdut.rsti)"]
+    falls = crossings(time, rsti, vdd / 2, rising=False)
     if len(falls) == 0:
         raise ValueError("reset is never released")
-    return falls[0]
+    rises = crossings(time, rsti, vdd / 2, rising=True)
+    if np.any(rises > falls[-1]):
+        raise ValueError("reset is asserted again after its release")
+    return falls[-1]
 
 
 def bitstream(table, vdd, clocks=CLOCKS):

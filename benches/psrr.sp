@@ -32,6 +32,8 @@ Lcm tc xa.cmc 1e9
 
 .nodeset v(outp)=0.55 v(outn)=0.55 v(sp)=0.2 v(sn)=0.2 v(xa.tail)=0.7
 + v(xa.x1p)=0.35 v(xa.x1n)=0.35 v(xa.mid)=0.35 v(xa.lg)=0.35 v(xa.cmc)=0.35 v(xa.cmg)=0.35 v(xa.vb)=0.35
++ v(xbias.vcas)=0.5 v(xbias.vng)=0.4 v(xbias.vpg)={vdd-0.58} v(xbias.vo1)=0.15 v(xbias.vo2)=0.15
++ v(xbias.vd2)=0.15 v(xbias.vres)=0.06 v(xbias.vr1)=0.03
 + v(ib1)={vdd-0.55} v(ib2)={vdd-0.55} v(vocm)=0.55 v(vcmx)=0.2
 
 .control

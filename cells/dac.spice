@@ -1,6 +1,6 @@
 * one-bit reference DAC onto the Cs left plates
 
-.subckt dac vdd vss q qb p2d p2db refp refn lp ln wp=40u wn=20u
+.subckt dac vdd vss q qb p2d p2db refp refn lp ln wp=40u wn=20u rl=16u
 
 * gating
 xnandp_a nand_p_mid p2d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, doubled width
@@ -24,12 +24,21 @@ xnorn_c gate_nn p2db vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p 
 xnorn_d gate_nn qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * reference switches
-xrefp_lp lp gate_pp refp vdd sg13_lv_pmos w={wp} l=0.13u ng=4 as={wp*0.265e-6} ad={wp*0.19e-6} ps={1.5*wp+2.12e-6} pd={wp+1.52e-6} $ refp at 0.85 V has little VSG
-xrefn_lp lp gate_np refn vss sg13_lv_nmos w={wn} l=0.13u ng=4 as={wn*0.265e-6} ad={wn*0.19e-6} ps={1.5*wn+2.12e-6} pd={wn+1.52e-6} $ refn at 0.25 V, full overdrive
-xrefp_ln ln gate_pn refp vdd sg13_lv_pmos w={wp} l=0.13u ng=4 as={wp*0.265e-6} ad={wp*0.19e-6} ps={1.5*wp+2.12e-6} pd={wp+1.52e-6}
-xrefn_ln ln gate_nn refn vss sg13_lv_nmos w={wn} l=0.13u ng=4 as={wn*0.265e-6} ad={wn*0.19e-6} ps={1.5*wn+2.12e-6} pd={wn+1.52e-6}
+xrefp_lp lpr gate_pp refp vdd sg13_lv_pmos w={wp} l=0.13u ng=4 as={wp*0.265e-6} ad={wp*0.19e-6} ps={1.5*wp+2.12e-6} pd={wp+1.52e-6} $ refp at 0.85 V has little VSG
+xrefn_lp lpr gate_np refn vss sg13_lv_nmos w={wn} l=0.13u ng=4 as={wn*0.265e-6} ad={wn*0.19e-6} ps={1.5*wn+2.12e-6} pd={wn+1.52e-6} $ refn at 0.25 V, full overdrive
+xrefp_ln lnr gate_pn refp vdd sg13_lv_pmos w={wp} l=0.13u ng=4 as={wp*0.265e-6} ad={wp*0.19e-6} ps={1.5*wp+2.12e-6} pd={wp+1.52e-6}
+xrefn_ln lnr gate_nn refn vss sg13_lv_nmos w={wn} l=0.13u ng=4 as={wn*0.265e-6} ad={wn*0.19e-6} ps={1.5*wn+2.12e-6} pd={wn+1.52e-6}
+
+* slope limit
+* A bare switch moves the left plate in 3 ns, faster than OTA1 can follow, and the summing node
+* fell 0.35 V, below ground. In series, 2.1 kOhm limits the first current to about OTA1's output
+* current, at a 17 ns time constant on 8 pF. INT2 keeps the same resistor, 1 ns on 0.5 pF.
+xrslp lpr lp vss rppd w=2u l={rl}
+xrsln lnr ln vss rppd w=2u l={rl}
 
 * wiring
+xwlpr lpr vss cparasitic c=10f
+xwlnr lnr vss cparasitic c=10f
 xwpp gate_pp vss cparasitic c=3f
 xwpn gate_pn vss cparasitic c=3f
 xwnp gate_np vss cparasitic c=3f

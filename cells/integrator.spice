@@ -1,7 +1,7 @@
 * fully differential SC integrator, delaying, bottom-plate sampled
 .subckt integrator vdd vss inp inn refp refn vcmx vocm outp outn p1 p1b p1d p1db p2 p2b p2d p2db
 + q qb rsti rstib rp1 rp1b rp2 rp2b ibias
-+ cs=8p ci=20p k=1 wsw=20u ngsw=4 wbs=10u cbs=18u wdp=40u wdn=20u
++ cs=8p ci=20p k=1 wsw=20u ngsw=4 wbs=10u cbs=18u wdp=40u wdn=20u rdl=16u
 
 * junction areas of an even-finger device
 .func eas(w,n) {w/n*(0.68u+(n-2)*0.19u)}
@@ -26,7 +26,7 @@ XM2p sp_r p2 sp vss sg13_lv_nmos w={wsw} l=0.13u ng={ngsw} as={eas(wsw,ngsw)} ad
 XM2n sn_r p2 sn vss sg13_lv_nmos w={wsw} l=0.13u ng={ngsw} as={eas(wsw,ngsw)} ad={ead(wsw,ngsw)} ps={eps(wsw,ngsw)} pd={epd(wsw,ngsw)}
 
 * reference levels onto the left plates in p2d
-Xdac vdd vss q qb p2d p2db refp refn lp ln dac wp={wdp} wn={wdn}
+Xdac vdd vss q qb p2d p2db refp refn lp ln dac wp={wdp} wn={wdn} rl={rdl}
 
 * reset: summing nodes to vcmx, outputs shorted in both phases
 XM3p sp rsti vcmx vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -42,18 +42,18 @@ xcsn mid x1n cap_cmim w={k*20u} l=10u $ 0.3 pF * k
 xrlg mid lg vss rppd w=0.5u l=0.5u $ 0.4 kOhm, test point of the local loop
 
 * second stage
-xmn6 outp x1n vss vss sg13_lv_nmos w={k*60u} l=1.5u ng=12 as={oas(k*60u,12)} ad={0.19u*k*60u} ps={ops(k*60u,12)} pd={k*60u+4.56u} $ about 95 uA, mirrors the load
-xmn7 outn x1p vss vss sg13_lv_nmos w={k*60u} l=1.5u ng=12 as={oas(k*60u,12)} ad={0.19u*k*60u} ps={ops(k*60u,12)} pd={k*60u+4.56u} $ matched to xmn6
-xmp8 outp ibias vdd vdd sg13_lv_pmos w={k*240u} l=2u ng=24 as={oas(k*240u,24)} ad={0.19u*k*240u} ps={ops(k*240u,24)} pd={k*240u+9.12u} $ 120 uA, driver plus CMFB share
-xmp9 outn ibias vdd vdd sg13_lv_pmos w={k*240u} l=2u ng=24 as={oas(k*240u,24)} ad={0.19u*k*240u} ps={ops(k*240u,24)} pd={k*240u+9.12u} $ matched to xmp8
+xmn6 outp x1n vss vss sg13_lv_nmos w={k*90u} l=1.5u ng=18 as={oas(k*90u,18)} ad={0.19u*k*90u} ps={ops(k*90u,18)} pd={k*90u+6.84u} $ about 140 uA, mirrors the load
+xmn7 outn x1p vss vss sg13_lv_nmos w={k*90u} l=1.5u ng=18 as={oas(k*90u,18)} ad={0.19u*k*90u} ps={ops(k*90u,18)} pd={k*90u+6.84u} $ matched to xmn6
+xmp8 outp ibias vdd vdd sg13_lv_pmos w={k*360u} l=2u ng=36 as={oas(k*360u,36)} ad={0.19u*k*360u} ps={ops(k*360u,36)} pd={k*360u+13.68u} $ 180 uA, driver plus CMFB share, pulls the output up after a DAC step
+xmp9 outn ibias vdd vdd sg13_lv_pmos w={k*360u} l=2u ng=36 as={oas(k*360u,36)} ad={0.19u*k*360u} ps={ops(k*360u,36)} pd={k*360u+13.68u} $ matched to xmp8
 xrzp x1n nzp vss rppd w=1u l={7.4u/k} $ 2 kOhm / k, zero in the left half plane
 xrzn x1p nzn vss rppd w=1u l={7.4u/k} $ 2 kOhm / k
 xccp nzp outp cap_cmim w={k*37u} l=40u $ 2.2 pF * k, about 20 MHz loop crossing at tt
 xccn nzn outn cap_cmim w={k*37u} l=40u $ 2.2 pF * k
 
 * common-mode feedback devices
-xmn6c outp cmg vss vss sg13_lv_nmos w={k*12u} l=1.5u ng=4 as={oas(k*12u,4)} ad={0.19u*k*12u} ps={ops(k*12u,4)} pd={k*12u+1.52u} $ about 25 uA share of the second stage
-xmn7c outn cmg vss vss sg13_lv_nmos w={k*12u} l=1.5u ng=4 as={oas(k*12u,4)} ad={0.19u*k*12u} ps={ops(k*12u,4)} pd={k*12u+1.52u} $ matched to xmn6c
+xmn6c outp cmg vss vss sg13_lv_nmos w={k*18u} l=1.5u ng=6 as={oas(k*18u,6)} ad={0.19u*k*18u} ps={ops(k*18u,6)} pd={k*18u+2.28u} $ about 38 uA share of the second stage
+xmn7c outn cmg vss vss sg13_lv_nmos w={k*18u} l=1.5u ng=6 as={oas(k*18u,6)} ad={0.19u*k*18u} ps={ops(k*18u,6)} pd={k*18u+2.28u} $ matched to xmn6c
 xrcm cmc cmg vss rppd w=0.5u l=0.5u $ 0.4 kOhm, test point of the CM loop
 
 * sense capacitors

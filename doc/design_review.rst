@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit existed, against the requirements alone, by working
 concrete cases through it at the worst corner. A second reading of the plan added the cases S1 to
-S3, and A1 reviews the one change that the circuit made to the plan's OTA. Each row names the failing case, how much it mattered, the fix that the design carries, and the
-bench or run that shows it. Rows marked *model* are covered by the Python model, which is not built
+S3, and A1 reviews the cross-coupled pair that the circuit added to the plan's OTA. Each row names
+the failing case, how much it mattered, the fix that the design carries, and the bench or run that
+shows it. Rows marked *model* are covered by the Python model, which is not built
 yet; they stay on the pending list until it is.
 
 .. list-table::
@@ -83,8 +84,12 @@ yet; they stay on the pending list until it is.
        summing node dips below ground during the transfer, and off switches there leak a
        signal-dependent charge.
      - costs SNDR
-     - See the ``settle`` figures ``sum_min_v``; the fix is listed in signoff/pending while open.
-     - ``settle``: ``sum_min_v`` at every corner.
+     - A 2.1 kOhm rppd in series with each DAC output limits the first current of the step, and
+       OTA1's second stage carries 1.5 times its first current (180 uA a side) to pull the output
+       up at that rate.
+     - ``settle``: ``sum_min_v`` at least 0 V at every corner (own row ``summing_node_floor``),
+       and ``error_pct`` for the settling the resistor costs. The signal-dependent charge is left
+       to the model, which is not built yet.
    * - S2
      - A bootstrapped reset short clocked by rst alone never charges during a static reset, and
        leaks off during a long one.

@@ -109,6 +109,23 @@ def test_bias_settling_is_relative_to_final_current():
     assert result["rel_bias_pct"] == pytest.approx(5.0)
 
 
+def test_power_up_glitch_is_no_release():
+    bits = pattern(160)
+    table = synthetic(bits)
+    glitch = (table["time"] > 1 * PERIOD) & (table["time"] < 2 * PERIOD)
+    table["v(xdut.rsti)"] = np.where(glitch, 0.0, table["v(xdut.rsti)"])
+    read, _, _ = post.bitstream(table, VDD)
+    assert np.array_equal(read, bits)
+
+
+def test_reset_asserted_after_release_fails():
+    table = synthetic(pattern(160))
+    late = table["time"] > 100 * PERIOD
+    table["v(xdut.rsti)"] = np.where(late, VDD, table["v(xdut.rsti)"])
+    with pytest.raises(ValueError):
+        post.figures(table, VDD)
+
+
 def test_too_few_clocks_fail():
     with pytest.raises(ValueError):
         post.bitstream(synthetic(pattern(100, clocks=200)), VDD)

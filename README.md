@@ -38,10 +38,40 @@ first rising clock edge after rst falls, and dout carries the first decision one
 
 ## Results
 
-Every figure below is from a schematic simulation (no drawn layout yet), named by its bench in
-`signoff/sugdsm.toml`, at the typical corner (tt, 1.2 V, 27 C) unless stated.
+Every figure below comes from one `signoff run signoff/sugdsm.toml` of this revision, on the
+schematic (no block is drawn yet), and is named by its bench. The tt column is the typical corner
+(1.2 V, 27 C); the worst corner is the worst of tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C)
+and ff_hot (1.32 V, 105 C).
 
-RESULTS_TABLE
+| Figure | Bench | tt | Worst corner | Limit |
+|---|---|---|---|---|
+| Bitstream mean error, +0.25 FS DC, 256 clocks | `modulator` | 0 (mean 0.25) | 0.0078 (ss_hot) | at most 0.01 |
+| Power, clock generator included | `modulator` | 661 uW | | at most 900 uW (tt) |
+| OTA1 DC gain | `ota_ac` | 65.9 dB | 60.4 dB (ff_hot) | at least 60 dB |
+| OTA1 phase margin, integrating phase (p2) | `ota_ac` | 78.9 deg, 22.4 MHz | 68.4 deg (ff_hot) | at least 45 deg |
+| OTA1 phase margin, sampling phase (p1) | `ota_ac` | 94.4 deg, 50.5 MHz | 83.5 deg (ss_cold) | at least 45 deg |
+| OTA1 common-mode loop phase margin | `ota_ac` | 109.7 deg | 109.2 deg (ff_hot) | at least 45 deg |
+| OTA2 DC gain, phase margin | `ota_ac` | 66.0 dB, 81.6 deg | 60.3 dB, 72.9 deg (ff_hot) | 60 dB, 45 deg |
+| First-stage local common-mode loop margin | `ota_ac` | 76 deg | 71.8 deg (ff_hot) | at least 45 deg (own row) |
+| Settling error 200 ns into the phase | `settle` | 0.015 % | 0.039 % (ff_hot) | at most 0.1 % |
+| Lowest first summing node, -6 dBFS peak | `settle` | 68 mV | 32 mV (ss_cold) | at least 0 V (own row) |
+| Supply rejection at 10 kHz, worst of 20 mismatch samples | `psrr` | 94.0 dB | 88.0 dB (ss_hot) | at least 55 dB |
+| Supply rejection at 1 MHz, worst of 20 mismatch samples | `psrr` | 83.4 dB | 79.4 dB (ss_cold) | at least 35 dB |
+| Input offset, 3 sigma of 20 samples (not bound) | `psrr` | 3.1 mV | | |
+| Bias start-up time, slowest of two starts | `startup` | 0.75 us | 0.94 us (ss_cold) | at most 10 us |
+| Bias current after start-up | `startup` | 2.45 uA | 1.37 uA (ss_cold) | at least 1 uA |
+| Comparator decision time | `comparator` | 2.7 ns | 3.2 ns (ss_hot) | at most 60 ns (own row) |
+| Clock non-overlap | `clockgen` | 4.8 ns | 4.4 to 7.5 ns | 3 to 15 ns (own rows) |
+| Switch margin over settling need | `switches` | 1.36 | 1.22 (ss_hot) | at least 1 (own row) |
+
+Own rows are the project's additions to the specification's rows, and their limits are ours. The
+DAC's slope-limit resistor is part of the switch path that `switches` measures, so its margin is
+smaller than the transistors' own.
+
+![Both integrator outputs and dout at tt](doc/modulator_tt.png)
+
+The plot shows the first 40 us after reset of the same run at tt (schematic), drawn by
+`benches/plot_modulator.py` from the `modulator` record.
 
 Rows that are not met yet, and parts not built yet, are listed with their figures in
 `signoff/pending`, which `make test` prints.
@@ -56,7 +86,12 @@ make sim     # the modulator at tt: bitstream mean, power and build/modulator_tt
 make test    # unit tests, then signoff run on every configuration, then signoff/pending
 ```
 
-`make sim` takes about 16 CPU-minutes, since the whole modulator is simulated on transistors.
+`make sim` takes about 30 CPU-minutes, since the whole modulator is simulated on transistors at the
+sign-off tolerance (reltol 1e-4). That is three times the 10 CPU-minutes a corner that we aim at.
+Most of the time goes into the clock edges, where every switch and both OTAs move at once. At
+reltol 1e-3 a run took half as long but stopped with 'timestep too small' at the hot corners.
+`make test` runs the four corners of the modulator in parallel with the shorter benches and takes
+about 35 minutes on eight cores.
 
 ## Sign-off
 

@@ -36,6 +36,19 @@ balanced in reset (outputs within 13 mV of vocm at release).
 to a quarter with the OTA, while the refresh switches were not, so their charge injection moved the
 loop's balance point. The CMFB capacitors now scale with k but no lower than half of OTA1's.
 
+**First summing node 0.15 V below ground** (`settle`, second run, tt and ff_hot). With a -6 dBFS
+peak against the opposite decision, the DAC moved Cs1's left plate by 0.45 V in 3 ns. OTA1 cannot
+follow that fast, so the step divided onto the summing node through the capacitors alone (0.35 V),
+and the off NMOS switches to vcmx saw a positive gate-source voltage near a hot, fast threshold.
+Slowing the DAC gate drive (pull-up length up to 4 um) only reached -0.107 V at tt, because the
+switch still turns fully on within a few ns. A 2.5 kOhm rppd in series with each DAC output raised
+the floor to +47 mV at tt and +84 mV at ff_hot, but left -1 mV at ss_cold and took the settling
+error to 0.103 % at ss_hot, since the resistor's RC then set the settling tail. The fix is a
+2.1 kOhm resistor together with a second stage of 1.5 times the current (180 uA a side), which
+pulls the output up as fast as the resistor lets charge in. In the sign-off run of `settle` the
+floor is now +32 mV (ss_cold) to +86 mV (ff_hot), and the settling error 0.015 % (tt) to 0.039 %
+(ff_hot). Power at tt rose from 483 to 661 uW.
+
 ## Bias and comparator
 
 **Bias current moved by 50 %/V of supply** (scratch supply sweep). Only 80 mV sits across the
@@ -58,6 +71,10 @@ It is now 2 um wide (1.45 kOhm, margin 3.4).
 the fixed helper devices loaded the capacitor and the switch reached 17 kOhm. It is now w = 2 um
 with a 10 um capacitor (2.4 kOhm).
 
+**No operating point in one mismatch sample of `psrr`** (ss_cold, sample 10, after the second stage
+grew). Gmin and source stepping failed in the bias cell's cascoded sinks. The deck now also sets
+`.nodeset` on the bias nodes, and the sample converges.
+
 **No operating point for the clock generator at ss_cold**. With a DC supply and the clock from an
 inverter, the transient operating point went to NaN. Every bench that holds the clock generator
 starts from a supply ramp.
@@ -75,9 +92,20 @@ reset afterwards. The source now has the opposite sense.
 reltol, the step control lost the DAC's charge burst into the reference decoupling. The long run
 keeps the default trtol.
 
+**'Timestep too small' at refp, again** (`modulator`, ss_hot and ff_hot, 87 to 137 us). The run's
+own reltol of 1e-3 failed at the hot corners during a DAC burst, on the earlier design too, and
+moving the DAC's slope-limit resistors to the reference side did not help. The modulator now runs
+at the sign-off tolerance (reltol 1e-4), which gets through every corner at about twice the CPU
+time.
+
 **Post script refused the data** ("time does not increase"). With `numdgt=7`, neighbouring time
 points printed equal. The deck keeps the start-up file's 10 digits, and the script drops repeated
 time points but still fails on time running backwards.
+
+**Release read during the supply ramp** (`modulator`, ff_hot: mean error 0.125, bias "99.6 %"
+off). The retiming flip-flops toggled rsti once while vdd ramped, and the post script took that
+first fall as the release, so it counted 23 reset clocks as bits. It now takes the last fall of
+rsti and fails if rsti rises after it. The same record then reads a mean error of 0.
 
 **Stray figures.** `meas` inside `.control` prints its own "name = value" line, which sign-off reads
 as a figure. Benches send those lines to /dev/null or use vector arithmetic.
