@@ -96,7 +96,9 @@ yet; they stay on the pending list until it is.
      - costs two counts
      - The reset short is two bootstrapped switches clocked by reset AND p1 and reset AND p2, so
        each recharges every cycle.
-     - ``modulator``: ``rel_y1_mv`` at reset release.
+     - ``modulator``: ``rel_y1_mv`` at reset release, after a 12 us reset from power-on with
+       nominal devices. A one-off variant of ``settle`` with 2 mV in series with OTA1's input and
+       a 40 us reset read 0.32 mV (tt) and 0.46 mV (ff_hot) at release; it is not kept in CI.
    * - S3
      - The first stage's local common-mode loop has little phase margin and no bench breaks it.
      - can ring or oscillate
