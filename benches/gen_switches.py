@@ -24,40 +24,35 @@ w("vqhi qhi 0 {vdd}")
 w("vqlo qlo 0 0")
 w("")
 
-def probe(name, lo, hi, n):
+def probe(lo, hi, n):
     return [round(lo + (hi - lo) * k / (n - 1), 3) for k in range(n)]
 
-def boot(name, levels, params, need):
-    w("* " + {"boot1": "INT1 input bootstrap", "boot2": "INT2 input bootstrap", "bootrst": "reset short bootstrap"}[name])
+def sweep(name, title, levels, instance, need):
+    """One switch a level, its input held at the level and its output 10 mV above."""
+    w("* " + title)
     names = []
     for k, v in enumerate(levels):
         tag = f"{name}_{k}"
-        w(f"x{tag} vdd vss clk clkb {tag}_in {tag}_out bootstrap {params}".rstrip())
+        w(instance(tag).rstrip())
         w(f"vi_{tag} {tag}_in 0 {v}")
         w(f"vo_{tag} {tag}_out 0 {v + 0.01:.3f}")
         names.append(tag)
     w("")
     rows.append((name, names, need))
 
+def boot(name, title, levels, params, need):
+    sweep(name, title, levels, lambda tag: f"x{tag} vdd vss clk clkb {tag}_in {tag}_out bootstrap {params}", need)
+
 def mos(name, title, kind, levels, size, need, gate):
-    w("* " + title)
-    names = []
     body = "vss" if kind == "nmos" else "vdd"
-    for k, v in enumerate(levels):
-        tag = f"{name}_{k}"
-        w(f"x{tag} {tag}_out {gate} {tag}_in {body} sg13_lv_{kind} {size}")
-        w(f"vi_{tag} {tag}_in 0 {v}")
-        w(f"vo_{tag} {tag}_out 0 {v + 0.01:.3f}")
-        names.append(tag)
-    w("")
-    rows.append((name, names, need))
+    sweep(name, title, levels, lambda tag: f"x{tag} {tag}_out {gate} {tag}_in {body} sg13_lv_{kind} {size}", need)
 
 need8 = 3.0   # kOhm, 8 pF in a tenth of a phase
 need05 = 48.0
 needstatic = 5.0
-boot("boot1", probe("", 0.25, 0.85, 7), "", need8)
-boot("boot2", probe("", 0.17, 0.93, 9), "w=2u cw=10u", need05)
-boot("bootrst", probe("", 0.2, 0.9, 8), "w=4u cw=12u", needstatic)
+boot("boot1", "INT1 input bootstrap", probe(0.25, 0.85, 7), "", need8)
+boot("boot2", "INT2 input bootstrap", probe(0.17, 0.93, 9), "w=2u cw=10u", need05)
+boot("bootrst", "reset short bootstrap", probe(0.2, 0.9, 8), "w=4u cw=12u", needstatic)
 plate1 = "w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u"
 plate2 = "w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u"
 sumrst = "w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
@@ -90,19 +85,19 @@ w("let last = length(time) - 1")
 w("let margin_min = 1e6")
 for name, tags, need in rows:
     w("")
-    w(f"let ron_max = 0")
+    w("let ron_max = 0")
     w(f"foreach tag {' '.join(tags)}")
-    w(f"  let ron = 1e-5 / abs(i(vo_$tag)[last])")
-    w(f"  if ron > ron_max")
-    w(f"    let ron_max = ron")
-    w(f"  end")
-    w(f"end")
+    w("  let ron = 1e-5 / abs(i(vo_$tag)[last])")
+    w("  if ron > ron_max")
+    w("    let ron_max = ron")
+    w("  end")
+    w("end")
     w(f"let margin = {need} / ron_max")
     w(f"echo \"ron_{name}_kohm = $&ron_max\"")
     w(f"echo \"margin_{name} = $&margin\"")
-    w(f"if margin < margin_min")
-    w(f"  let margin_min = margin")
-    w(f"end")
+    w("if margin < margin_min")
+    w("  let margin_min = margin")
+    w("end")
 w("")
 w("echo \"margin_min = $&margin_min\"")
 w(".endc")
