@@ -40,14 +40,15 @@ loop's balance point. The CMFB capacitors now scale with k but no lower than hal
 peak against the opposite decision, the DAC moved Cs1's left plate by 0.45 V in 3 ns. OTA1 cannot
 follow that fast, so the step divided onto the summing node through the capacitors alone (0.35 V),
 and the off NMOS switches to vcmx saw a positive gate-source voltage near a hot, fast threshold.
-Slowing the DAC gate drive (pull-up length up to 4 um) only reached -0.107 V at tt, because the
-switch still turns fully on within a few ns. A 2.5 kOhm rppd in series with each DAC output raised
-the floor to +47 mV at tt and +84 mV at ff_hot, but left -1 mV at ss_cold and took the settling
-error to 0.103 % at ss_hot, since the resistor's RC then set the settling tail. The fix is a
+In scratch variants of `settle`, slowing the DAC gate drive (pull-up length up to 4 um) only
+reached -0.107 V at tt, because the switch still turns fully on within a few ns. A 2.5 kOhm rppd in
+series with each DAC output raised the floor to +47 mV at tt and +84 mV at ff_hot (second run only,
+reltol 1e-3), but left -1 mV at ss_cold and took the settling error to 0.103 % at ss_hot, since the
+resistor's RC then set the settling tail. The fix is a
 2.1 kOhm resistor together with a second stage of 1.5 times the current (180 uA a side), which
 pulls the output up as fast as the resistor lets charge in. In the sign-off run of `settle` the
 floor is now +32 mV (ss_cold) to +86 mV (ff_hot), and the settling error 0.015 % (tt) to 0.039 %
-(ff_hot). Power at tt rose from 483 to 661 uW.
+(ff_hot). Power at tt (`modulator`) rose from 483 uW in the earlier sign-off run to 661 uW.
 
 ## Bias and comparator
 
