@@ -6,7 +6,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test unit signoff pending cputime venv clean
+.PHONY: sim test unit signoff pending cputime venv clean layout picture crossings
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -23,16 +23,41 @@ sim: venv
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
-	@status=0; for config in $(SIGNED); do \
+# OTA1 drawn from the kit's PCells
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+layout: build/gds/ota1.gds build/extracted/ota1_merged.spice
+build/gds/ota1.gds: layout/ota1.py
+	mkdir -p build/gds
+	klayout -zz -r layout/ota1.py -rd out=$@
+
+# the committed picture of the layout
+picture: build/gds/ota1.gds
+	klayout -zz -r layout/ota1_png.py -rd gds=build/gds/ota1.gds -rd png=doc/ota1_layout.png
+
+# Magic's extraction with each finger and resistor piece merged, for the long benches
+build/extracted/ota1_merged.spice: build/gds/ota1.gds cells/ota1.spice layout/merge_extracted.py
+	signoff extract signoff/ota1.toml ota1
+	python3 layout/merge_extracted.py build/extracted/ota1.spice $@
+
+# every process of the runs is sampled for its own CPU time
+signoff: venv layout
+	@mkdir -p build; rm -f build/cputime.json; \
+	$(PYTHON) benches/cputime.py watch build/signoff build/cputime.json & watcher=$$!; \
+	status=0; for config in $(SIGNED); do \
 	  signoff run $$config || status=1; \
-	done; exit $$status
+	done; kill $$watcher; wait $$watcher || status=1; exit $$status
+
+# each block's shortest bench at the crossings of the corner ranges, outside CI
+crossings: venv layout
+	$(PYTHON) corners/crossings.py 4
 
 pending:
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 
 cputime:
-	@for config in $(SIGNED); do $(PYTHON) benches/cputime.py build/signoff/$$(basename $$config .toml) || exit 1; done
+	@$(PYTHON) benches/cputime.py report build/cputime.json
 
 test: unit
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \

@@ -47,8 +47,13 @@ def mos(name, title, kind, levels, size, need, gate):
     body = "vss" if kind == "nmos" else "vdd"
     sweep(name, title, levels, lambda tag: f"x{tag} {tag}_out {gate} {tag}_in {body} sg13_lv_{kind} {size}", need)
 
+def tg(name, title, levels, nsize, psize, need):
+    sweep(name, title, levels, lambda tag: f"x{tag}n {tag}_out clk {tag}_in vss sg13_lv_nmos {nsize}\n"
+          f"x{tag}p {tag}_out clkb {tag}_in vdd sg13_lv_pmos {psize}", need)
+
 need8 = 3.0   # kOhm, 8 pF in a tenth of a phase
 need05 = 48.0
+need01 = 240.0
 needstatic = 5.0
 boot("boot1", "INT1 input bootstrap", probe(0.25, 0.85, 7), "", need8)
 boot("boot2", "INT2 input bootstrap", probe(0.17, 0.93, 9), "w=2u cw=10u", need05)
@@ -59,6 +64,14 @@ sumrst = "w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
 mos("plate1", "INT1 plate switches, vcmx and summing node", "nmos", [0.1, 0.2, 0.3], plate1, need8, "clk")
 mos("plate2", "INT2 plate switches", "nmos", [0.1, 0.2, 0.3], plate2, need05, "clk")
 mos("sumrst", "summing-node reset", "nmos", [0.1, 0.2, 0.3], sumrst, needstatic, "clk")
+clamp = "w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u"
+mos("clamp", "first-stage reset clamp", "nmos", probe(0.2, 0.5, 4), clamp, needstatic, "clk")
+refresh = "w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"
+mos("cmlevel", "CMFB refresh to vb and cmc", "nmos", probe(0.25, 0.5, 6), refresh, need01, "clk")
+mos("cmvocm", "CMFB refresh to vocm", "nmos", [0.55], refresh, need01, "clk")
+tg("cmout", "CMFB refresh to the outputs", probe(0.17, 0.93, 9),
+   "w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u",
+   "w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u", need01)
 
 w("* DACs, both codes")
 dac_rows = {"dacp1": [], "dacn1": [], "dacp2": [], "dacn2": []}
@@ -76,7 +89,8 @@ for name in ("dacp1", "dacn1", "dacp2", "dacn2"):
     rows.append((name, dac_rows[name], need8 if name.endswith("1") else need05))
 
 w("* Every switch has 10 mV across it. The need is a tenth of a 240 ns phase over its capacitor")
-w("* (3 kOhm for 8 pF, 48 kOhm for 0.5 pF), or 5 kOhm for a static switch.")
+w("* (3 kOhm for 8 pF, 48 kOhm for 0.5 pF, 240 kOhm for the 0.1 pF CMFB refresh capacitor), or")
+w("* 5 kOhm for a static switch.")
 w(".control")
 w("* stop late in the second on-phase, after one recharge of the boost capacitors")
 w("let t_stop = 3.5 * phase - 10e-9")

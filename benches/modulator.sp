@@ -7,19 +7,20 @@ sugdsm modulator: supply ramp, reset, +0.25 FS DC input, 256 clocks
 .param vcm=0.55
 .param vdiff={0.25*vref}
 
-* supply ramps up in 1 us; bench logic runs from its own rail
+* Every source starts at 0 V, so the state at t = 0 is all zero. The supply and the bench logic
+* rail ramp in 1 us, the reference and the input follow in the next microsecond.
 Vdd vdd 0 pwl(0 0 1u {vdd})
-Vbench vbench 0 {vdd}
+Vbench vbench 0 pwl(0 0 1u {vdd})
 
 * external reference with 100 Ohm source impedance
-Vrefp refp_src 0 {vcm + vref/2}
-Vrefn refn_src 0 {vcm - vref/2}
+Vrefp refp_src 0 pwl(0 0 1u 0 2u {vcm + vref/2})
+Vrefn refn_src 0 pwl(0 0 1u 0 2u {vcm - vref/2})
 Rrefp refp_src refp 100
 Rrefn refn_src refn 100
 
 * DC input through 1 kOhm per side
-Vinp vinp_src 0 {vcm + vdiff/2}
-Vinn vinn_src 0 {vcm - vdiff/2}
+Vinp vinp_src 0 pwl(0 0 1u 0 2u {vcm + vdiff/2})
+Vinn vinn_src 0 pwl(0 0 1u 0 2u {vcm - vdiff/2})
 Rinp vinp_src vinp 1k
 Rinn vinn_src vinn 1k
 
@@ -38,7 +39,7 @@ Cload dout 0 20f
 
 .save v(dout) v(xdut.p2) v(xdut.rsti) i(vdd)
 .save v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
-.save v(xdut.xint1.sp) v(xdut.xint1.sn) v(xdut.xint2.sp) v(xdut.xint2.sn)
+.save v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 .save v(xdut.vcmx) v(xdut.vocm) @n.xdut.xbias.xmout1.nsg13_lv_nmos[ids]
 
 .tran 2n {tstop} 0 10n
@@ -48,6 +49,6 @@ set wr_singlescale
 set wr_vecnames
 run
 let ibias = @n.xdut.xbias.xmout1.nsg13_lv_nmos[ids]
-wrdata modulator.txt v(dout) v(xdut.p2) v(xdut.rsti) i(vdd) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.xint1.sp) v(xdut.xint1.sn) v(xdut.xint2.sp) v(xdut.xint2.sn) v(xdut.vcmx) v(xdut.vocm) ibias
+wrdata modulator.txt v(dout) v(xdut.p2) v(xdut.rsti) i(vdd) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n) v(xdut.vcmx) v(xdut.vocm) ibias
 .endc
 .end

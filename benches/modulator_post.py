@@ -10,7 +10,7 @@ INPUT_FS = 0.25
 
 REQUIRED = ("v(dout)", "v(xdut.p2)", "v(xdut.rsti)", "i(vdd)",
             "v(xdut.y1p)", "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)",
-            "v(xdut.xint1.sp)", "v(xdut.xint1.sn)", "v(xdut.xint2.sp)", "v(xdut.xint2.sn)",
+            "v(xdut.s1p)", "v(xdut.s1n)", "v(xdut.s2p)", "v(xdut.s2n)",
             "v(xdut.vcmx)", "v(xdut.vocm)", "ibias")
 
 
@@ -105,7 +105,7 @@ def release_levels(table, vdd):
     vcmx, vocm = level("v(xdut.vcmx)"), level("v(xdut.vocm)")
     figures = {}
     for stage in (1, 2):
-        sum_cm = (level(f"v(xdut.xint{stage}.sp)") + level(f"v(xdut.xint{stage}.sn)")) / 2
+        sum_cm = (level(f"v(xdut.s{stage}p)") + level(f"v(xdut.s{stage}n)")) / 2
         out_cm = (level(f"v(xdut.y{stage}p)") + level(f"v(xdut.y{stage}n)")) / 2
         out_d = level(f"v(xdut.y{stage}p)") - level(f"v(xdut.y{stage}n)")
         figures[f"rel_sumcm{stage}_mv"] = abs(sum_cm - vcmx) * 1e3
@@ -118,6 +118,27 @@ def release_levels(table, vdd):
     return figures
 
 
+def outcm_steps(table, vdd, clocks=CLOCKS):
+    """Largest move of each integrator's output common mode from the end of p1 to the end of
+    the p2 that follows, over the clocks after reset, in mV. The end of p1 is read in the
+    non-overlap gap, 1 ns before p2 rises."""
+    time, p2 = table["time"], table["v(xdut.p2)"]
+    start = release_time(table, vdd)
+    rises = crossings(time, p2, vdd / 2, rising=True)
+    falls = crossings(time, p2, vdd / 2, rising=False)
+    rises = rises[rises > start][:clocks]
+    falls = np.array([falls[falls > rise][0] for rise in rises if np.any(falls > rise)])
+    if len(falls) < clocks:
+        raise ValueError(f"only {len(falls)} whole p2 phases after reset, {clocks} needed")
+    steps = {}
+    for stage in (1, 2):
+        out_cm = (table[f"v(xdut.y{stage}p)"] + table[f"v(xdut.y{stage}n)"]) / 2
+        after_p1 = np.interp(rises - 1e-9, time, out_cm)
+        after_p2 = np.interp(falls - 1e-9, time, out_cm)
+        steps[f"outcm_step{stage}_mv"] = float(np.max(np.abs(after_p2 - after_p1))) * 1e3
+    return steps
+
+
 def figures(table, vdd):
     bits, start, stop = bitstream(table, vdd)
     mean = bitstream_mean(bits)
@@ -127,6 +148,7 @@ def figures(table, vdd):
         "power_uw": power_uw(table, vdd, start, stop),
     }
     result.update(release_levels(table, vdd))
+    result.update(outcm_steps(table, vdd))
     return result, bits
 
 

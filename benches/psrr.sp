@@ -1,55 +1,73 @@
-sugdsm OTA1 supply rejection: INT1 holding, CMFB frozen in hold, AC on vdd
+sugdsm OTA1 supply rejection: both integrators as built, p1 held, CMFB frozen in hold, AC on vdd
+.include cells/integrator.spice
+.include benches/held_loop.spice
 
-.include benches/integrator_network.spice
-
-* supply with AC; clock lines that are high follow vdd
+* supply with AC; every phase that is high is vdd itself
 Vdd vdd 0 dc {vdd} ac 1
-Vrefp refp 0 0.85
-Vrefn refn 0 0.25
 
-* Ideal vocm and vcmx: with the cmref ladder the operating point fails in some mismatch
-* samples (about 3 of 20 at tt), so the ladder stays out until that is understood.
-Vvocm vocm 0 0.55
-Vvcmx vcmx 0 0.2
+* external reference and input, as in the modulator bench
+Vrefp refp_src 0 0.85
+Vrefn refn_src 0 0.25
+Rrefp refp_src refp 100
+Rrefn refn_src refn 100
+Vinp vinp_src 0 0.55
+Vinn vinn_src 0 0.55
+Rinp vinp_src vinp 1k
+Rinn vinn_src vinn 1k
 
-* bias cell; ib_ota2 sinks from a diode as in OTA2
+* bias and levels
 Xbias vdd 0 ib1 ib2 bias
-XMd2 ib2 ib2 vdd vdd sg13_lv_pmos w=5u l=2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+Xcmref refp refn 0 vcmx vocm cmref
 
-* OTA1 holding (p1 high, p2 low) with INT2 sampling its output
-xa vdd 0 sn sp outp outn ib1 vocm vdd 0 0 vdd 0 ota k=1
-xn vdd vdd 0 0 vdd sp sn outp outn vcmx vocm refp refn intnet cs=8p ci=20p
-xl vdd vdd 0 0 vdd outp outn vcmx vocm nextload
+* p1 high: OTA1 holds and INT2 samples it
+xa vdd vinp vinn refp refn vcmx vocm ib1 ib2 vdd 0 vdd 0 0 vdd 0 vdd vdd 0
++ s1p s1n s1n s1p y1p y1n s2p s2n s2n s2p y2p y2n held_loop vod=0 sampling=1
 
-* Capacitor-only nodes get 1e9 H to their steady-state level: Ci holds vocm - vcmx, and the
-* CMFB sense node sits at vb + out_cm - vocm once the refresh has settled. Both only set DC.
-Ehp tp outp vcmx vocm 1
-Lhp tp sp 1e9
-Ehn tn outn vcmx vocm 1
-Lhn tn sn 1e9
-Bcm tc 0 v={0.5*(v(outp)+v(outn))-v(vocm)+v(xa.vb)}
-Lcm tc xa.cmc 1e9
-
-.nodeset v(outp)=0.55 v(outn)=0.55 v(sp)=0.2 v(sn)=0.2 v(xa.tail)=0.7
-+ v(xa.x1p)=0.35 v(xa.x1n)=0.35 v(xa.mid)=0.35 v(xa.lg)=0.35 v(xa.cmc)=0.35 v(xa.cmg)=0.35 v(xa.vb)=0.35
-+ v(xbias.vcas)=0.5 v(xbias.vng)=0.4 v(xbias.vpg)={vdd-0.58} v(xbias.vo1)=0.15 v(xbias.vo2)=0.15
+.nodeset v(y1p)=0.55 v(y1n)=0.55 v(s1p)=0.2 v(s1n)=0.2 v(xa.xo1.tail)=0.7
++ v(xa.xo1.x1p)=0.35 v(xa.xo1.x1n)=0.35 v(xa.xo1.mid)=0.35 v(xa.xo1.lg)=0.35
++ v(xa.xo1.cmc)=0.35 v(xa.xo1.cmg)=0.35 v(xa.xo1.vb)=0.35
+.nodeset v(y2p)=0.55 v(y2n)=0.55 v(s2p)=0.2 v(s2n)=0.2 v(xa.xo2.tail)=0.7
++ v(xa.xo2.x1p)=0.35 v(xa.xo2.x1n)=0.35 v(xa.xo2.mid)=0.35 v(xa.xo2.lg)=0.35
++ v(xa.xo2.cmc)=0.35 v(xa.xo2.cmg)=0.35 v(xa.xo2.vb)=0.35
+.nodeset v(xbias.vcas)=0.5 v(xbias.vng)=0.4 v(xbias.vpg)={vdd-0.58} v(xbias.vo1)=0.15 v(xbias.vo2)=0.15
 + v(xbias.vd2)=0.15 v(xbias.vres)=0.06 v(xbias.vr1)=0.03
 + v(ib1)={vdd-0.55} v(ib2)={vdd-0.55} v(vocm)=0.55 v(vcmx)=0.2
+
+* With p1 held high the comparator evaluates two equal inputs, and Newton stalled on its balanced
+* latch in some mismatch samples. It starts decided, as after a clock with y2 slightly positive.
+.nodeset v(xa.xcmp.xa)={vdd} v(xa.xcmp.xb)=0 v(xa.xcmp.ya)=0 v(xa.xcmp.yb)={vdd}
++ v(xa.xcmp.sa)={vdd} v(xa.xcmp.sb)=0 v(xa.xcmp.dip)=0 v(xa.xcmp.din)=0 v(xa.xcmp.tail)=0
++ v(xa.d)=0 v(xa.db)={vdd}
+
+.nodeset v(xcmref.top1)=0.8 v(xcmref.top2)=0.75 v(xcmref.top3)=0.7 v(xcmref.top4)=0.65 v(xcmref.top5)=0.6
++ v(xcmref.mid1)=0.5 v(xcmref.mid2)=0.45 v(xcmref.mid3)=0.4 v(xcmref.mid4)=0.35 v(xcmref.mid5)=0.3
++ v(xcmref.bot1)=0.15 v(xcmref.bot2)=0.1 v(xcmref.bot3)=0.05
+
+* ladder taps and nodes behind capacitors
+.nodeset v(xa.xo1.nzp)=0.35 v(xa.xo1.nzn)=0.35 v(xa.xo1.crp)=0.55 v(xa.xo1.crn)=0.55
++ v(xa.xo1.crgp)=0.35 v(xa.xo1.crgn)=0.35
+.nodeset v(xa.xo2.nzp)=0.35 v(xa.xo2.nzn)=0.35 v(xa.xo2.crp)=0.55 v(xa.xo2.crn)=0.55
++ v(xa.xo2.crgp)=0.35 v(xa.xo2.crgn)=0.35
+
+* An rppd's internal nodes start at 0 V against a terminal that a nodeset places at its level,
+* and in some mismatch samples the first factorisation met a near-zero pivot at a ladder tap.
+* A stricter pivot threshold avoids that and does not move the solution.
+.options pivrel=1e-2
 
 .control
 set noaskquit
 op
 
 * Ci feeds each output back to the opposite input at DC, so out_d equals the input offset
-let offset_mv = 1000*(v(outp) - v(outn))
-let op_outcm_mv = 1000*abs((v(outp)+v(outn))/2 - v(vocm))
-let op_sumcm_mv = 1000*abs((v(sp)+v(sn))/2 - v(vcmx))
+let offset_mv = 1000*(v(y1p) - v(y1n))
+let op_outcm_mv = 1000*abs((v(y1p)+v(y1n))/2 - v(vocm))
+let op_sumcm_mv = 1000*abs((v(s1p)+v(s1n))/2 - v(vcmx))
 echo "offset_mv = $&offset_mv"
 echo "op_outcm_mv = $&op_outcm_mv"
 echo "op_sumcm_mv = $&op_sumcm_mv"
 
 ac dec 20 1k 10meg
-let rej = -db((v(outp)-v(outn))/v(vdd))
+let rej = -db((v(y1p)-v(y1n))/v(vdd))
 meas ac r10k find rej at=1e4 > /dev/null
 meas ac r1m find rej at=1e6 > /dev/null
 echo "psrr_10k_db = $&r10k"

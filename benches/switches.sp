@@ -127,6 +127,83 @@ xsumrst_2 sumrst_2_out clk sumrst_2_in vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6
 vi_sumrst_2 sumrst_2_in 0 0.3
 vo_sumrst_2 sumrst_2_out 0 0.310
 
+* first-stage reset clamp
+xclamp_0 clamp_0_out clk clamp_0_in vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+vi_clamp_0 clamp_0_in 0 0.2
+vo_clamp_0 clamp_0_out 0 0.210
+xclamp_1 clamp_1_out clk clamp_1_in vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+vi_clamp_1 clamp_1_in 0 0.3
+vo_clamp_1 clamp_1_out 0 0.310
+xclamp_2 clamp_2_out clk clamp_2_in vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+vi_clamp_2 clamp_2_in 0 0.4
+vo_clamp_2 clamp_2_out 0 0.410
+xclamp_3 clamp_3_out clk clamp_3_in vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+vi_clamp_3 clamp_3_in 0 0.5
+vo_clamp_3 clamp_3_out 0 0.510
+
+* CMFB refresh to vb and cmc
+xcmlevel_0 cmlevel_0_out clk cmlevel_0_in vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+vi_cmlevel_0 cmlevel_0_in 0 0.25
+vo_cmlevel_0 cmlevel_0_out 0 0.260
+xcmlevel_1 cmlevel_1_out clk cmlevel_1_in vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+vi_cmlevel_1 cmlevel_1_in 0 0.3
+vo_cmlevel_1 cmlevel_1_out 0 0.310
+xcmlevel_2 cmlevel_2_out clk cmlevel_2_in vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+vi_cmlevel_2 cmlevel_2_in 0 0.35
+vo_cmlevel_2 cmlevel_2_out 0 0.360
+xcmlevel_3 cmlevel_3_out clk cmlevel_3_in vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+vi_cmlevel_3 cmlevel_3_in 0 0.4
+vo_cmlevel_3 cmlevel_3_out 0 0.410
+xcmlevel_4 cmlevel_4_out clk cmlevel_4_in vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+vi_cmlevel_4 cmlevel_4_in 0 0.45
+vo_cmlevel_4 cmlevel_4_out 0 0.460
+xcmlevel_5 cmlevel_5_out clk cmlevel_5_in vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+vi_cmlevel_5 cmlevel_5_in 0 0.5
+vo_cmlevel_5 cmlevel_5_out 0 0.510
+
+* CMFB refresh to vocm
+xcmvocm_0 cmvocm_0_out clk cmvocm_0_in vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+vi_cmvocm_0 cmvocm_0_in 0 0.55
+vo_cmvocm_0 cmvocm_0_out 0 0.560
+
+* CMFB refresh to the outputs
+xcmout_0n cmout_0_out clk cmout_0_in vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcmout_0p cmout_0_out clkb cmout_0_in vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+vi_cmout_0 cmout_0_in 0 0.17
+vo_cmout_0 cmout_0_out 0 0.180
+xcmout_1n cmout_1_out clk cmout_1_in vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcmout_1p cmout_1_out clkb cmout_1_in vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+vi_cmout_1 cmout_1_in 0 0.265
+vo_cmout_1 cmout_1_out 0 0.275
+xcmout_2n cmout_2_out clk cmout_2_in vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcmout_2p cmout_2_out clkb cmout_2_in vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+vi_cmout_2 cmout_2_in 0 0.36
+vo_cmout_2 cmout_2_out 0 0.370
+xcmout_3n cmout_3_out clk cmout_3_in vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcmout_3p cmout_3_out clkb cmout_3_in vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+vi_cmout_3 cmout_3_in 0 0.455
+vo_cmout_3 cmout_3_out 0 0.465
+xcmout_4n cmout_4_out clk cmout_4_in vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcmout_4p cmout_4_out clkb cmout_4_in vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+vi_cmout_4 cmout_4_in 0 0.55
+vo_cmout_4 cmout_4_out 0 0.560
+xcmout_5n cmout_5_out clk cmout_5_in vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcmout_5p cmout_5_out clkb cmout_5_in vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+vi_cmout_5 cmout_5_in 0 0.645
+vo_cmout_5 cmout_5_out 0 0.655
+xcmout_6n cmout_6_out clk cmout_6_in vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcmout_6p cmout_6_out clkb cmout_6_in vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+vi_cmout_6 cmout_6_in 0 0.74
+vo_cmout_6 cmout_6_out 0 0.750
+xcmout_7n cmout_7_out clk cmout_7_in vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcmout_7p cmout_7_out clkb cmout_7_in vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+vi_cmout_7 cmout_7_in 0 0.835
+vo_cmout_7 cmout_7_out 0 0.845
+xcmout_8n cmout_8_out clk cmout_8_in vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcmout_8p cmout_8_out clkb cmout_8_in vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+vi_cmout_8 cmout_8_in 0 0.93
+vo_cmout_8 cmout_8_out 0 0.940
+
 * DACs, both codes
 xdac1_hi vdd vss qhi qlo clk clkb refp refn dac1_hi_lp dac1_hi_ln dac
 vo_dac1_hi_lp dac1_hi_lp 0 0.84
@@ -142,7 +219,8 @@ vo_dac2_lo_ln dac2_lo_ln 0 0.84
 vo_dac2_lo_lp dac2_lo_lp 0 0.26
 
 * Every switch has 10 mV across it. The need is a tenth of a 240 ns phase over its capacitor
-* (3 kOhm for 8 pF, 48 kOhm for 0.5 pF), or 5 kOhm for a static switch.
+* (3 kOhm for 8 pF, 48 kOhm for 0.5 pF, 240 kOhm for the 0.1 pF CMFB refresh capacitor), or
+* 5 kOhm for a static switch.
 .control
 * stop late in the second on-phase, after one recharge of the boost capacitors
 let t_stop = 3.5 * phase - 10e-9
@@ -230,6 +308,62 @@ end
 let margin = 5.0 / ron_max
 echo "ron_sumrst_kohm = $&ron_max"
 echo "margin_sumrst = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+
+let ron_max = 0
+foreach tag clamp_0 clamp_1 clamp_2 clamp_3
+  let ron = 1e-5 / abs(i(vo_$tag)[last])
+  if ron > ron_max
+    let ron_max = ron
+  end
+end
+let margin = 5.0 / ron_max
+echo "ron_clamp_kohm = $&ron_max"
+echo "margin_clamp = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+
+let ron_max = 0
+foreach tag cmlevel_0 cmlevel_1 cmlevel_2 cmlevel_3 cmlevel_4 cmlevel_5
+  let ron = 1e-5 / abs(i(vo_$tag)[last])
+  if ron > ron_max
+    let ron_max = ron
+  end
+end
+let margin = 240.0 / ron_max
+echo "ron_cmlevel_kohm = $&ron_max"
+echo "margin_cmlevel = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+
+let ron_max = 0
+foreach tag cmvocm_0
+  let ron = 1e-5 / abs(i(vo_$tag)[last])
+  if ron > ron_max
+    let ron_max = ron
+  end
+end
+let margin = 240.0 / ron_max
+echo "ron_cmvocm_kohm = $&ron_max"
+echo "margin_cmvocm = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+
+let ron_max = 0
+foreach tag cmout_0 cmout_1 cmout_2 cmout_3 cmout_4 cmout_5 cmout_6 cmout_7 cmout_8
+  let ron = 1e-5 / abs(i(vo_$tag)[last])
+  if ron > ron_max
+    let ron_max = ron
+  end
+end
+let margin = 240.0 / ron_max
+echo "ron_cmout_kohm = $&ron_max"
+echo "margin_cmout = $&margin"
 if margin < margin_min
   let margin_min = margin
 end

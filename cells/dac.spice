@@ -23,11 +23,18 @@ xnorn_b gate_nn qb nor_n_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68
 xnorn_c gate_nn p2db vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnorn_d gate_nn qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* reference switches
+* reference switches, transmission gates
+* The NAND and NOR gates already give each switch's enable in both senses (gate_pp with gate_nn,
+* gate_pn with gate_np). The complementary halves conduct little at 0.85 V and 0.25 V, so they are
+* kept small; their channel charge cancels part of the main device's injection.
 xrefp_lp lpr gate_pp refp vdd sg13_lv_pmos w={wp} l=0.13u ng=4 as={wp*0.265e-6} ad={wp*0.19e-6} ps={1.5*wp+2.12e-6} pd={wp+1.52e-6} $ refp at 0.85 V has little VSG
+xrefp_lpn lpr gate_nn refp vss sg13_lv_nmos w={wn/2} l=0.13u ng=2 as={wn/2*0.34e-6} ad={wn/2*0.19e-6} ps={wn+1.36e-6} pd={wn/2+0.76e-6}
 xrefn_lp lpr gate_np refn vss sg13_lv_nmos w={wn} l=0.13u ng=4 as={wn*0.265e-6} ad={wn*0.19e-6} ps={1.5*wn+2.12e-6} pd={wn+1.52e-6} $ refn at 0.25 V, full overdrive
+xrefn_lpp lpr gate_pn refn vdd sg13_lv_pmos w={wp/4} l=0.13u ng=2 as={wp/4*0.34e-6} ad={wp/4*0.19e-6} ps={wp/2+1.36e-6} pd={wp/4+0.76e-6}
 xrefp_ln lnr gate_pn refp vdd sg13_lv_pmos w={wp} l=0.13u ng=4 as={wp*0.265e-6} ad={wp*0.19e-6} ps={1.5*wp+2.12e-6} pd={wp+1.52e-6}
+xrefp_lnn lnr gate_np refp vss sg13_lv_nmos w={wn/2} l=0.13u ng=2 as={wn/2*0.34e-6} ad={wn/2*0.19e-6} ps={wn+1.36e-6} pd={wn/2+0.76e-6}
 xrefn_ln lnr gate_nn refn vss sg13_lv_nmos w={wn} l=0.13u ng=4 as={wn*0.265e-6} ad={wn*0.19e-6} ps={1.5*wn+2.12e-6} pd={wn+1.52e-6}
+xrefn_lnp lnr gate_pp refn vdd sg13_lv_pmos w={wp/4} l=0.13u ng=2 as={wp/4*0.34e-6} ad={wp/4*0.19e-6} ps={wp/2+1.36e-6} pd={wp/4+0.76e-6}
 
 * slope limit
 * A bare switch moves the left plate in 3 ns, faster than OTA1 can follow, and the summing node

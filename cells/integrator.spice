@@ -1,7 +1,8 @@
-* fully differential SC integrator, delaying, bottom-plate sampled
-.subckt integrator vdd vss inp inn refp refn vcmx vocm outp outn p1 p1b p1d p1db p2 p2b p2d p2db
-+ q qb rsti rstib rp1 rp1b rp2 rp2b ibias
-+ cs=8p ci=20p k=1 wsw=20u ngsw=4 wbs=10u cbs=18u wdp=40u wdn=20u rdl=16u
+* fully differential SC integrator, delaying, bottom-plate sampled; its OTA sits beside it
+* (inputs sn on +, sp on -), so the drawn OTA1 can replace its schematic
+.subckt integrator vdd vss inp inn refp refn vcmx vocm outp outn sp sn p1 p1b p1d p1db p2 p2b p2d p2db
++ q qb rsti rstib rp1 rp1b rp2 rp2b
++ cs=8p ci=20p wsw=20u ngsw=4 wbs=10u cbs=18u wdp=40u wdn=20u rdl=16u
 
 * junction areas of an even-finger device
 .func eas(w,n) {w/n*(0.68u+(n-2)*0.19u)}
@@ -33,9 +34,6 @@ XM3p sp rsti vcmx vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 XM3n sn rsti vcmx vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XBr1 vdd vss rp1 rp1b outp outn bootstrap w=4u cw=12u
 XBr2 vdd vss rp2 rp2b outp outn bootstrap w=4u cw=12u
-
-* OTA, summing node sp on the inverting input
-Xota vdd vss sn sp outp outn ibias vocm p1 p1b p2 p2b rsti ota k={k}
 
 * wire loads; MIM bottom plates carry their substrate share
 XW1 sp vss cparasitic c=15f

@@ -32,7 +32,7 @@ xmx2 x1p x1n vss vss sg13_lv_nmos w={k*2u} l=4u ng=1 as={0.34u*k*2u} ad={0.34u*k
 * reset clamp
 * While the integrator is in reset its OTA runs open loop, and the offset times the gain
 * latches the cross-coupled pair. Shorting the first-stage outputs holds it balanced.
-xmrs x1p rst x1n vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static, small load on x1
+xmrs x1p rst x1n vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ under 5 kOhm at ss, a few fF on x1
 
 * local common mode of the first stage
 xrsp x1p mid vss rppd w=0.5u l=1900u $ 1 MOhm, well above the stage output resistance
@@ -57,25 +57,25 @@ xmn7c outn cmg vss vss sg13_lv_nmos w={k*18u} l=1.5u ng=6 as={oas(k*18u,6)} ad={
 xrcm cmc cmg vss rppd w=0.5u l=0.5u $ 0.4 kOhm, test point of the CM loop
 
 * sense capacitors
-* The refresh switches do not scale with k, so their charge injection would move OTA2's
-* output common mode by tens of mV on quarter-size capacitors.
-xcmp cmc outp cap_cmim w={max(k,0.5)*16.8u} l=10u $ 0.25 pF, no less than half for OTA2
-xcmn cmc outn cap_cmim w={max(k,0.5)*16.8u} l=10u $ as xcmp
+* These and the refresh switches keep OTA1's size at every k, because the switches' charge
+* injection would move OTA2's output common mode by tens of mV on quarter-size capacitors.
+xcmp cmc outp cap_cmim w=16.8u l=10u $ 0.25 pF
+xcmn cmc outn cap_cmim w=16.8u l=10u $ as xcmp
 
 * The refresh capacitors sit on vocm and vb in p1 and join the sense capacitors only in p2, so
 * the kick of their charge falls into the integrating phase and never meets the comparator.
-xcrp crgp crp cap_cmim w={max(k,0.5)*8.4u} l=8u $ 0.1 pF, no less than half for OTA2
-xcrn crgn crn cap_cmim w={max(k,0.5)*8.4u} l=8u $ as xcrp
+xcrp crgp crp cap_cmim w=8.4u l=8u $ 0.1 pF
+xcrn crgn crn cap_cmim w=8.4u l=8u $ as xcrp
 xsop crp p2 outp vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, low threshold for the lower swing
 xsopb crp p2b outp vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, for the upper swing
 xson crn p2 outn vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xsop
 xsonb crn p2b outn vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xsopb
-xsgp crgp p2 cmc vss sg13_lv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, static level near 0.35 V
-xsgn crgn p2 cmc vss sg13_lv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xsgp
-xsvp crp p1 vocm vss sg13_lv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, static 0.55 V
-xsvn crn p1 vocm vss sg13_lv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xsvp
-xsbp crgp p1 vb vss sg13_lv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xsgp
-xsbn crgn p1 vb vss sg13_lv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xsgp
+xsgp crgp p2 cmc vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ short, so little channel charge reaches cmc
+xsgn crgn p2 cmc vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xsgp
+xsvp crp p1 vocm vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static 0.55 V
+xsvn crn p1 vocm vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xsvp
+xsbp crgp p1 vb vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xsgp
+xsbn crgn p1 vb vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xsgp
 
 * wire loads
 xw1 vdd vss cparasitic c=10f

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed, against the requirements alone, by working
 concrete cases through it at the worst corner. A second reading of the plan added the cases S1 to
-S3, and A1 reviews the cross-coupled pair that the circuit added to the plan's OTA. Each row names
+S3, A1 reviews the cross-coupled pair that the circuit added to the plan's OTA, and D1 to D6 come
+from a review of the first whole schematic and its benches. Each row names
 the failing case, how much it mattered, the fix that the design carries, and the bench or run that
 shows it. Rows marked *model* are covered by the Python model, which is not built
 yet; they stay on the pending list until it is.
@@ -114,3 +115,51 @@ yet; they stay on the pending list until it is.
        high.
      - ``ota_ac``: ``dc_gain_db`` and ``local_pm_deg`` at every corner. ``modulator``:
        ``rel_outcm1_mv`` and ``rel_y1_mv`` at reset release.
+   * - D1
+     - ota_ac and psrr judged a retyped copy of the integrator: no slope resistors in its DAC, a
+       smaller reset switch, boosted gates from a B source, and ideal vocm and vcmx in psrr.
+     - the AC rows judged another circuit
+     - Both benches instantiate the product cells at static phases (``benches/held_loop.spice``),
+       with the comparator as OTA2's load and, in psrr, the real bias and reference ladder. Only the
+       1e9 H holds are bench-only, one of them on each conducting bootstrap's gate. psrr's failed
+       operating points came from spurious rppd solutions of the ladder and from the comparator's
+       balanced latch; the ladder is back in.
+     - ``ota_ac`` and ``psrr`` at every corner, psrr with 20 mismatch samples a corner. The copy and
+       the cells side by side at tt are in doc/failures.md.
+   * - D2
+     - OTA1's gain was read only at balance. At the -6 dBFS swing (0.64 V differential) and 1.08 V
+       the second-stage PMOS sits at its saturation voltage at ss_hot.
+     - costs SNDR
+     - Not fixed yet. Half the second-stage current density, and longer loads and drivers, were
+       tried and not kept (doc/failures.md).
+     - ``ota_ac`` prints ``gain_0_db``, ``gain_064_db`` and ``gain_076_db`` at every corner; own
+       row ``ota1_gain_swing`` (60 dB) is pending at ss_hot and ff_hot, and ``dc_gain2_db`` has
+       its own row ``ota2_dc_gain``.
+   * - D3
+     - Each 0.5/5 um CMFB refresh switch dumped 21 to 29 fC onto cmc at every p2 fall, so OTA2's
+       output common mode stepped about 100 mV between the phases.
+     - costs CM headroom
+     - The refresh switches are 0.5/0.5 um, and OTA2's sense and refresh capacitors are OTA1's
+       size at every k.
+     - ``modulator``: ``outcm_step1_mv`` and ``outcm_step2_mv`` (own rows, at most 20 mV) and
+       ``rel_outcm2_mv`` at reset release.
+   * - D4
+     - The switch bench left out the CMFB switches and the first-stage reset clamp.
+     - a switch could fail unseen
+     - The bench holds the output refresh TG over 0.17 to 0.93 V, the refresh switches at vb, cmc
+       and vocm, and the clamp. The TG conducts at ss_cold, so no bootstrap was needed; the clamp
+       was widened from 1 to 3 um.
+     - ``switches`` at every corner (``margin_min``).
+   * - D5
+     - One modulator run cost 27 CPU-minutes, and reltol 1e-3 stopped at refp at the hot corners.
+     - blocks landing on a 2-core machine
+     - The modulator and settle benches start from an all-zero state with every source ramping
+       after vdd, and settle's reset is 6 us. ``make cputime`` samples each process's own CPU
+       time.
+     - ``make cputime`` after ``make test``.
+   * - D6
+     - The DAC's reference switches were single devices.
+     - departs from the requirements
+     - Each reference switch is a transmission gate; the complementary half takes the other enable
+       that the DAC's gating already makes.
+     - ``switches`` (DAC rows at both codes) and ``settle`` at every corner.

@@ -36,7 +36,7 @@ def synthetic(bits, current=-300e-6, release=10 * PERIOD, levels=None):
     table["ibias"] += 10e-6
     table["v(xdut.vcmx)"] += 0.2
     table["v(xdut.vocm)"] += 0.55
-    for name in ("v(xdut.xint1.sp)", "v(xdut.xint1.sn)", "v(xdut.xint2.sp)", "v(xdut.xint2.sn)"):
+    for name in ("v(xdut.s1p)", "v(xdut.s1n)", "v(xdut.s2p)", "v(xdut.s2n)"):
         table[name] += 0.2
     for name in ("v(xdut.y1p)", "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)"):
         table[name] += 0.55
@@ -93,7 +93,7 @@ def test_power_sign_follows_current():
 
 
 def test_release_levels_are_measured_against_references():
-    offsets = {"v(xdut.y1p)": 0.010, "v(xdut.y1n)": -0.004, "v(xdut.xint2.sp)": 0.006}
+    offsets = {"v(xdut.y1p)": 0.010, "v(xdut.y1n)": -0.004, "v(xdut.s2p)": 0.006}
     result, _ = post.figures(synthetic(pattern(160), levels=offsets), VDD)
     assert result["rel_y1_mv"] == pytest.approx(14.0)
     assert result["rel_outcm1_mv"] == pytest.approx(3.0)

@@ -1,0 +1,75 @@
+* OTA1: two-stage fully differential Miller OTA with switched-capacitor CMFB, the first
+* integrator's amplifier; the ota cell at k = 1 in drawn sizes, wire loads come from extraction
+.subckt ota1 vdd vss inp inn outp outn ibias vocm p1 p1b p2 p2b rst
+
+* bias
+xmpb ibias ibias vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ diode for 10 uA, 10 um fingers as the whole PMOS family
+xmpv vb ibias vdd vdd sg13_lv_pmos w=11.2u l=2u ng=1 as=3.808p ad=3.808p ps=23.08u pd=23.08u $ 5.6 uA into the level diode
+xmnv vb vb vss vss sg13_lv_nmos w=3u l=1.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ finger and density of xmn6c, so vb is its gate level
+xcbp ibias vdd cap_cmim w=26u l=26u $ 1 pF, PMOS gates follow vdd
+xcbv vb vss cap_cmim w=26u l=26u $ 1 pF
+
+* first stage
+xmpt tail ibias vdd vdd sg13_lv_pmos w=120u l=2u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u $ 60 uA, long for a high tail impedance
+xmp1a x1n inp tail tail sg13_lv_pmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ 30 uA a side, weak inversion for gm/Id
+xmp1b x1n inp tail tail sg13_lv_pmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ second half of the inp side
+xmp2a x1p inn tail tail sg13_lv_pmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ matched to xmp1a
+xmp2b x1p inn tail tail sg13_lv_pmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ matched to xmp1b
+xmn3a x1n lg vss vss sg13_lv_nmos w=10u l=1.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ long for flicker, same L and finger as xmn6
+xmn3b x1n lg vss vss sg13_lv_nmos w=10u l=1.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ second half of the x1n load
+xmn4a x1p lg vss vss sg13_lv_nmos w=10u l=1.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ matched to xmn3a
+xmn4b x1p lg vss vss sg13_lv_nmos w=10u l=1.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ matched to xmn3b
+
+* The cross-coupled pair cancels about 0.7 of the conductance at x1p and x1n (0.55 at ff_hot,
+* 0.83 at ss_cold), because the NMOS loads reach an intrinsic gain of only 25 to 35. Above 1 the
+* first stage latches, so scale it together with the loads when resizing.
+xmx1 x1n x1p vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA, long, the width kept at the ota cell's smallest
+xmx2 x1p x1n vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to xmx1
+
+* reset clamp
+* While the integrator is in reset its OTA runs open loop, and the offset times the gain
+* latches the cross-coupled pair. Shorting the first-stage outputs holds it balanced.
+xmrs x1p rst x1n vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ under 5 kOhm at ss, a few fF on x1
+
+* local common mode of the first stage
+xrsp x1p mid vss rppd w=0.5u l=1900u $ 1 MOhm, well above the stage output resistance
+xrsn x1n mid vss rppd w=0.5u l=1900u $ 1 MOhm
+xcsp mid x1p cap_cmim w=20u l=10u $ 0.3 pF, bridges xrsp above the load gate capacitance
+xcsn mid x1n cap_cmim w=20u l=10u $ 0.3 pF
+xrlg mid lg vss rppd w=0.5u l=0.5u $ 0.4 kOhm, test point of the local loop
+
+* second stage
+xmn6 outp x1n vss vss sg13_lv_nmos w=90u l=1.5u ng=18 as=18.6p ad=17.1p ps=107.4u pd=96.84u $ about 140 uA, mirrors the load
+xmn7 outn x1p vss vss sg13_lv_nmos w=90u l=1.5u ng=18 as=18.6p ad=17.1p ps=107.4u pd=96.84u $ matched to xmn6
+xmp8 outp ibias vdd vdd sg13_lv_pmos w=360u l=2u ng=36 as=71.4p ad=68.4p ps=394.3u pd=373.7u $ 180 uA, driver plus CMFB share, pulls the output up after a DAC step
+xmp9 outn ibias vdd vdd sg13_lv_pmos w=360u l=2u ng=36 as=71.4p ad=68.4p ps=394.3u pd=373.7u $ matched to xmp8
+xrzp x1n nzp vss rppd w=1u l=7.4u $ 2 kOhm, zero in the left half plane
+xrzn x1p nzn vss rppd w=1u l=7.4u $ 2 kOhm
+xccp nzp outp cap_cmim w=37u l=40u $ 2.2 pF, about 20 MHz loop crossing at tt
+xccn nzn outn cap_cmim w=37u l=40u $ 2.2 pF
+
+* common-mode feedback devices
+xmn6c outp cmg vss vss sg13_lv_nmos w=18u l=1.5u ng=6 as=4.32p ad=3.42p ps=26.88u pd=20.28u $ about 38 uA share of the second stage
+xmn7c outn cmg vss vss sg13_lv_nmos w=18u l=1.5u ng=6 as=4.32p ad=3.42p ps=26.88u pd=20.28u $ matched to xmn6c
+xrcm cmc cmg vss rppd w=0.5u l=0.5u $ 0.4 kOhm, test point of the CM loop
+
+* sense capacitors
+xcmp cmc outp cap_cmim w=16.8u l=10u $ 0.25 pF
+xcmn cmc outn cap_cmim w=16.8u l=10u $ as xcmp
+
+* The refresh capacitors sit on vocm and vb in p1 and join the sense capacitors only in p2, so
+* the kick of their charge falls into the integrating phase and never meets the comparator.
+xcrp crgp crp cap_cmim w=8.4u l=8u $ 0.1 pF
+xcrn crgn crn cap_cmim w=8.4u l=8u $ as xcrp
+xsop crp p2 outp vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, low threshold for the lower swing
+xsopb crp p2b outp vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, for the upper swing
+xson crn p2 outn vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xsop
+xsonb crn p2b outn vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xsopb
+xsgp crgp p2 cmc vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ short, so little channel charge reaches cmc
+xsgn crgn p2 cmc vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xsgp
+xsvp crp p1 vocm vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static 0.55 V
+xsvn crn p1 vocm vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xsvp
+xsbp crgp p1 vb vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xsgp
+xsbn crgn p1 vb vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xsgp
+
+.ends ota1

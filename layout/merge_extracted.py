@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+"""Extracted netlist with each transistor's fingers and each resistor's pieces merged."""
+import re
+import sys
+from collections import defaultdict
+
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def split(line):
+    """Instance name, nodes, model and parameters of a subcircuit call."""
+    words = line.split()
+    at = next(index for index, word in enumerate(words) if "=" in word) if any("=" in w for w in words) else len(words)
+    params = dict(word.split("=", 1) for word in words[at:])
+    return words[0], words[1:at - 1], words[at - 1], params
+
+
+def read(path):
+    with open(path) as handle:
+        lines = [line.rstrip("\n") for line in handle]
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    start = next((i for i, line in enumerate(joined) if line.lower().startswith(".subckt")), None)
+    end = next((i for i, line in enumerate(joined) if line.lower().startswith(".ends")), None)
+    if start is None or end is None or end < start:
+        raise ValueError(f"{path}: no .subckt ... .ends")
+    return joined[:start], joined[start], joined[start + 1:end], joined[end]
+
+
+def merge_mos(devices):
+    """Fingers on the same gate, bulk, source-drain pair and length become one device."""
+    groups = defaultdict(list)
+    for name, nodes, model, params in devices:
+        drain, gate, source, bulk = nodes
+        key = (model, gate, bulk, frozenset((drain, source)), params["l"])
+        groups[key].append((name, nodes, params))
+    merged = []
+    for (model, gate, bulk, _, length), fingers in groups.items():
+        name, (drain, _, source, _), _ = fingers[0]
+        total = defaultdict(float)
+        count = 0
+        for _, (d, _, s, _), params in fingers:
+            flipped = (d, s) != (drain, source)
+            total["w"] += number(params["w"])
+            total["as"] += number(params["ad" if flipped else "as"])
+            total["ad"] += number(params["as" if flipped else "ad"])
+            total["ps"] += number(params["pd" if flipped else "ps"])
+            total["pd"] += number(params["ps" if flipped else "pd"])
+            count += int(params.get("ng", "1"))
+        merged.append(f"{name} {drain} {gate} {source} {bulk} {model} w={total['w']:.6g} l={length} ng={count} "
+                      f"as={total['as']:.6g} ad={total['ad']:.6g} ps={total['ps']:.6g} pd={total['pd']:.6g} pre_layout=0")
+    return merged
+
+
+def merge_resistors(resistors, fixed):
+    """Chains of rppd pieces through nets that nothing else touches become one rppd; returns
+    the merged lines and where each inner net's capacitance goes."""
+    touching = defaultdict(list)
+    for index, (_, nodes, _, _) in enumerate(resistors):
+        touching[nodes[0]].append(index)
+        touching[nodes[1]].append(index)
+    inner = {net for net, pieces in touching.items() if len(pieces) == 2 and net not in fixed}
+    used = set()
+    merged, moved = [], {}
+    for index, (name, nodes, model, params) in enumerate(resistors):
+        if index in used or (nodes[0] in inner and nodes[1] in inner):
+            continue
+        start = nodes[1] if nodes[0] in inner and nodes[1] not in inner else nodes[0]
+        chain, path, net, piece = [], [start], start, index
+        while True:
+            used.add(piece)
+            chain.append(piece)
+            a, b = resistors[piece][1][:2]
+            net = b if a == net else a
+            path.append(net)
+            if net not in inner:
+                break
+            piece = next(p for p in touching[net] if p not in used)
+        widths = {resistors[p][3]["w"] for p in chain}
+        bodies = {resistors[p][1][2] for p in chain}
+        if len(widths) != 1 or len(bodies) != 1:
+            raise ValueError(f"rppd chain from {start} mixes widths or bodies")
+        length = sum(number(resistors[p][3]["l"]) for p in chain)
+        merged.append(f"{name} {path[0]} {path[-1]} {bodies.pop()} {model} w={widths.pop()} l={length:.6g} b=0")
+        for position, net in enumerate(path[1:-1], start=1):
+            moved[net] = path[0] if position < len(path) / 2 else path[-1]
+    left = [i for i in range(len(resistors)) if i not in used]
+    if left:
+        raise ValueError(f"rppd pieces in a closed loop: {', '.join(resistors[i][0] for i in left)}")
+    return merged, moved
+
+
+def main(source, target):
+    head, subckt, body, ends = read(source)
+    ports = set(subckt.split()[2:])
+    mos, resistors, others, capacitors = [], [], [], []
+    for line in body:
+        if not line.strip() or line.startswith("*"):
+            continue
+        first = line.split()[0].lower()
+        if first.startswith("x"):
+            name, nodes, model, params = split(line)
+            if model in MOS:
+                mos.append((name, nodes, model, params))
+            elif model == "rppd":
+                resistors.append((name, nodes, model, params))
+            else:
+                others.append(line)
+        elif first.startswith("c") or first.startswith("r"):
+            capacitors.append(line.split())
+        else:
+            raise ValueError(f"{source}: unexpected line: {line}")
+    fixed = set(ports)
+    for _, nodes, _, _ in mos:
+        fixed.update(nodes)
+    for line in others:
+        fixed.update(split(line)[1])
+    resistor_lines, moved = merge_resistors(resistors, fixed)
+
+    # Parallel wiring capacitors add up. A metal island that touches no device is removed by a
+    # star-mesh transform, which leaves the same capacitance between its neighbours.
+    wiring_in = 0.0
+    pairs = defaultdict(float)
+    floats = []
+    for words in capacitors:
+        a, b = moved.get(words[1], words[1]), moved.get(words[2], words[2])
+        if words[0].lower().startswith("c"):
+            wiring_in += number(words[3])
+            if a != b:
+                pairs[frozenset((a, b))] += number(words[3])
+        elif a not in moved and words[1] not in moved:
+            floats.append((words[0], a, b, words[3:]))
+    for net in sorted({n for pair in pairs for n in pair} - fixed):
+        around = {next(iter(pair - {net})): value for pair, value in pairs.items() if net in pair}
+        for pair in [pair for pair in pairs if net in pair]:
+            del pairs[pair]
+        total = sum(around.values())
+        names = sorted(around)
+        for i, a in enumerate(names):
+            for b in names[i + 1:]:
+                pairs[frozenset((a, b))] += around[a] * around[b] / total
+    wiring_out = sum(pairs.values())
+    parasitics = [f"Cw{index} {' '.join(sorted(pair))} {value:.6g}" for index, (pair, value) in enumerate(sorted(pairs.items(), key=lambda item: sorted(item[0])))]
+    nets = {n for pair in pairs for n in pair} | fixed
+    parasitics += [" ".join([name, a, b] + rest) for name, a, b, rest in floats if a in nets and b in {"0"} | nets]
+
+    with open(target, "w") as handle:
+        handle.write(f"* written by layout/merge_extracted.py from {source}: fingers and rppd pieces merged\n")
+        handle.write(f"* wiring capacitance kept: {wiring_out * 1e15:.1f} of {wiring_in * 1e15:.1f} fF\n")
+        handle.write(subckt + "\n")
+        for line in merge_mos(mos) + resistor_lines + others + parasitics:
+            handle.write(line + "\n")
+        handle.write(ends + "\n")
+    print(f"{len(mos)} fingers into {len(merge_mos(mos))} transistors, {len(resistors)} rppd pieces into "
+          f"{len(resistor_lines)}, {wiring_out * 1e15:.1f} of {wiring_in * 1e15:.1f} fF kept")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        print("usage: merge_extracted.py EXTRACTED.spice MERGED.spice", file=sys.stderr)
+        sys.exit(2)
+    try:
+        main(sys.argv[1], sys.argv[2])
+    except (OSError, ValueError, KeyError, StopIteration) as error:
+        print(f"merge_extracted: {error}", file=sys.stderr)
+        sys.exit(1)

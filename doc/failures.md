@@ -50,6 +50,28 @@ pulls the output up as fast as the resistor lets charge in. In the sign-off run 
 floor is now +32 mV (ss_cold) to +86 mV (ff_hot), and the settling error 0.015 % (tt) to 0.039 %
 (ff_hot). Power at tt (`modulator`) rose from 483 uW in the earlier sign-off run to 661 uW.
 
+**Gain lost at the output swing** (`ota_ac`, ss_hot). With INT1 holding 0.64 V differential (its
+-6 dBFS swing) at 1.08 V, the high output leaves 0.20 V across the second-stage PMOS, whose
+saturation voltage there is 0.20 V, and its output conductance rose 18 times. OTA1's gain fell
+from 62.5 dB at balance to 57.7 dB, and 49.7 dB at 0.76 V. A variant with half the PMOS current
+density (bias diode and tail twice as wide, second-stage NMOS half as wide, so 90 uA in the
+second stage) read 59.4 dB at 0.64 V, but its phase margin fell from 93 to 70 degrees and its
+crossing from 33 to 26 MHz at ss_hot, and ff_hot kept 58.9 dB. It was not kept. The row
+`ota1_gain_swing` stays on the pending list.
+
+**Output common mode 8 to 10 mV off at the outer corners** (`ota_ac`: 9.8 mV ss_cold, 8.1 mV
+ss_hot, 8.6 mV ff_hot, 1.5 mV tt; `psrr` with mismatch up to 16.6 mV at ff_hot). The SC CMFB
+sets out_cm - vocm equal to the CMFB gate's distance from the level diode vb, and the CMFB devices
+carry only a fifth of the second-stage current. At ff_hot the drivers at 0.54 V carry 12.5% more
+than their mirror ratio from the loads at 0.25 V, so a 2% error in the current balance moves the
+output common mode by 8 mV, and device mismatch adds about 3 mV rms. The refresh switches were
+shortened (below), which did not move it. The rows `psrr_op_outcm` and `psrr_op_sumcm` stay on
+the pending list.
+
+**CMFB refresh charge on the control node** (design review D3). The 0.5/5 um refresh switches on
+cmc each held 21 to 29 fC. They are now 0.5/0.5 um, a tenth of the channel charge, and OTA2's sense
+and refresh capacitors are OTA1's size at every k.
+
 ## Bias and comparator
 
 **Bias current moved by 50 %/V of supply** (scratch supply sweep). Only 80 mV sits across the
@@ -83,6 +105,10 @@ starts from a supply ramp.
 **Non-overlap too close to the delayed-phase lag** (`clockgen`, ff_hot, 3.4 ns). The feedback now
 passes two L = 1 um inverters, which adds about 1 ns.
 
+**First-stage reset clamp above its resistance need** (`switches`, ss_cold 9.9 kOhm against
+5 kOhm). The clamp was 1 um wide and had never been in the switch bench. It is now 3 um, and the
+bench holds it with the CMFB switches.
+
 ## Benches
 
 **Reset applied upside down** (`modulator`, first run). The bench drives rst through an inverter,
@@ -113,3 +139,36 @@ as a figure. Benches send those lines to /dev/null or use vector arithmetic.
 
 **Flip-flop power-up counted as a reset error** (`clockgen`, `rst_ok` read 0). The level checks now
 start after the first clock edges.
+
+**The AC benches judged a retyped copy** (design review D1). ota_ac and psrr held their own copy of
+the integrator, without the DAC's slope resistors, with a 1 um reset switch and boosted gates
+from a B source. Both now instantiate the product cells with static phases, and only the 1e9 H
+holds are bench-only. The two versions at tt, schematic, same OTA:
+
+| figure | copy | product cells |
+|---|---|---|
+| OTA1 DC gain | 65.87 dB | 65.87 dB |
+| OTA1 phase margin, p1 / p2 | 94.4 / 78.9 deg | 93.8 / 101.3 deg |
+| OTA1 crossing, p1 / p2 | 50.5 / 22.4 MHz | 50.0 / 31.1 MHz |
+| OTA1 CM / local phase margin | 109.7 / 96.0 deg | 109.8 / 96.4 deg |
+| OTA2 DC gain | 65.96 dB | 65.96 dB |
+| OTA2 phase margin, worse phase | 81.6 deg | 84.3 deg |
+| OTA2 CM / local phase margin | 97.2 / 75.9 deg | 97.1 / 76.1 deg |
+| out_cm - vocm | 1.49 mV | 1.49 mV |
+
+In p2 the real Cs branch carries 2.1 kOhm in series, so the feedback factor is higher and the
+crossing 39% higher than the copy showed.
+
+**No operating point with the reference ladder** (`psrr` with mismatch). The bench now holds the
+real ladder, and its operating point is the hardest one in the project. Three causes were found.
+With p1 held high the comparator evaluates two equal inputs, and Newton stalled on its balanced
+latch; it now starts decided. Source stepping scaled vdd to zero inside a hold written as
+v(p1d)/v(vdd), which gave NaN; the bootstrap holds take the phase as a parameter. Far outside its
+range the rppd model has spurious solutions: with gmin stepping first (`noopiter`) 4 of 20 samples
+at tt ended with vcmx at -0.77 V and a rejection of 50 dB. Nodesets on every ladder tap keep Newton
+away from those, and a stricter pivot threshold (`pivrel=1e-2`) lets it start. Then tt and ss_cold
+converge in all 20 samples, and ss_hot and ff_hot fail in 2 of 20 each (ss_hot samples 7 and 13,
+ff_hot 3 and 14). These four converge with `itl1=1000`, but that made other hot samples run for
+more than 10 minutes; source stepping alone, `klu`, `rshunt=1e12` and a supply sweep before the
+operating point each failed or found a spurious solution in some sample. The rows of the bench
+stay on the pending list for those samples.
