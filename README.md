@@ -76,6 +76,22 @@ The plot shows the first 40 us after reset of the same run at tt (schematic), dr
 Rows that are not met yet, and parts not built yet, are listed with their figures in
 `signoff/pending`, which `make test` prints.
 
+## OTA1 layout
+
+OTA1 with its CMFB is drawn by `layout/ota1.py` from the kit's PCells and takes 10,609 um^2
+(`ota1.area_um2` from `signoff run signoff/ota1.toml`, which also passes the kit's DRC deck, LVS,
+its own DC gain row and our own LU.b and wide-metal spacing checks). The input pair sits in one row
+(dummy, 1a, 2a, 2b, 1b, dummy) in its own n-well, the loads and the cross-coupled pair share the
+row below it, the tail is split on both sides of a short tail strap, and the capacitors sit over
+the devices and resistors.
+
+![OTA1 layout](doc/ota1_layout.png)
+
+Every bench that holds OTA1 (ota_ac, psrr, settle and modulator) simulates its layout, extracted
+by Magic with wiring capacitance only. `make layout` draws it and writes that netlist with each
+transistor's fingers and each resistor's pieces merged into one device, which keeps the long
+benches at their schematic's speed; the merge keeps the capacitance between device nets exactly.
+
 ## Getting started
 
 Two commands set everything up on a fresh machine of this kind (ngspice, the IHP SG13G2 kit under
