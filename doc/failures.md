@@ -140,6 +140,17 @@ as a figure. Benches send those lines to /dev/null or use vector arithmetic.
 **Flip-flop power-up counted as a reset error** (`clockgen`, `rst_ok` read 0). The level checks now
 start after the first clock edges.
 
+**Modulator run past its 60 minutes** (`modulator`, ff_hot, with the drawn OTA1 and the DAC's
+transmission gates). The run at tt took 34 minutes and the one at ff_hot had not finished after 60,
+on a machine shared with other simulations, against 26 to 31 CPU-minutes a corner before. The
+bench now has 100 minutes. What costs the extra time points was not found yet, and reltol 1e-3 was
+not taken up.
+
+**Gain loop from the wrong start** (`ota_ac` with the drawn OTA1). After `alterparam` set a held
+output of 0.64 V, the operating point started from the balanced nodesets, failed every stepping
+method and fell back to a transient, and the bench took 10 minutes. The output nodesets now follow
+the held output.
+
 **The AC benches judged a retyped copy** (design review D1). ota_ac and psrr held their own copy of
 the integrator, without the DAC's slope resistors, with a 1 um reset switch and boosted gates
 from a B source. Both now instantiate the product cells with static phases, and only the 1e9 H
