@@ -16,7 +16,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # whole modulator at tt: bitstream mean, power and the integrator outputs
-sim: venv
+sim: venv layout
 	signoff sim signoff/sugdsm.toml modulator --corner tt --out build/sim
 	$(PYTHON) benches/plot_modulator.py build/sim/spec/modulator/tt build/modulator_tt.png
 

@@ -155,8 +155,10 @@ yet; they stay on the pending list until it is.
      - blocks landing on a 2-core machine
      - The modulator and settle benches start from an all-zero state with every source ramping
        after vdd, and settle's reset is 6 us. ``make cputime`` samples each process's own CPU
-       time.
-     - ``make cputime`` after ``make test``.
+       time. The cause of the stop at reltol 1e-3 is found (doc/failures.md), but the modulator
+       stays at 1e-4 until chgtol 1e-15 has run full length at the hot corners, so the sum is
+       still over its aim (pending row ``cputime``).
+     - ``make cputime`` after ``make test``: 137 CPU-minutes, 26 a modulator run.
    * - D6
      - The DAC's reference switches were single devices.
      - departs from the requirements

@@ -3,13 +3,14 @@
 
 import argparse
 import math
-import os
 import sys
 
 try:
     import klayout.db as db
 except ImportError:
     sys.exit("lu_b: the klayout Python module is missing (pip install klayout)")
+
+from gds import load
 
 # GDS layer and datatype
 ACTIV = (1, 0)
@@ -28,34 +29,6 @@ REACH_UM = 20.0
 CIRCLE_POINTS = 64
 
 REPORTED = 20
-
-
-def fail(message):
-    print(f"lu_b: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def load(path, top_name):
-    if not os.path.isfile(path):
-        fail(f"{path}: not found or not a file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        fail(f"{path}: cannot read the layout ({error})")
-
-    if top_name:
-        cell = layout.cell(top_name)
-        if cell is None:
-            fail(f"{path}: no cell named {top_name}")
-        return layout, cell
-    tops = layout.top_cells()
-    if not tops:
-        fail(f"{path}: no top cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(top.name for top in tops)[:5])
-        fail(f"{path}: {len(tops)} top cells ({names}, ...), give the one to check")
-    return layout, tops[0]
 
 
 def reach_shape(radius):
@@ -96,7 +69,7 @@ def main():
     parser.add_argument("top", nargs="?", help="top cell (default: the only top cell)")
     arguments = parser.parse_args()
 
-    layout, cell = load(arguments.gds, arguments.top)
+    layout, cell = load("lu_b", arguments.gds, arguments.top)
     far = far_n_plus(layout, cell)
 
     for polygon in list(far.each())[:REPORTED]:

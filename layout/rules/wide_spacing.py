@@ -2,13 +2,14 @@
 """IHP SG13G2 wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR."""
 
 import argparse
-import os
 import sys
 
 try:
     import klayout.db as db
 except ImportError:
     sys.exit("wide_spacing: the klayout Python module is missing (pip install klayout)")
+
+from gds import load
 
 # GDS layer and datatype
 METAL1 = (8, 0)
@@ -38,34 +39,6 @@ RULES = (
 REPORTED = 20
 
 
-def fail(message):
-    print(f"wide_spacing: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def load(path, top_name):
-    if not os.path.isfile(path):
-        fail(f"{path}: not found or not a file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        fail(f"{path}: cannot read the layout ({error})")
-
-    if top_name:
-        cell = layout.cell(top_name)
-        if cell is None:
-            fail(f"{path}: no cell named {top_name}")
-        return layout, cell
-    tops = layout.top_cells()
-    if not tops:
-        fail(f"{path}: no top cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(top.name for top in tops)[:5])
-        fail(f"{path}: {len(tops)} top cells ({names}, ...), give the one to check")
-    return layout, tops[0]
-
-
 def markers(metal, excluded, dbu, width_um, run_um, space_um):
     def grid(value):
         return int(round(value / dbu))
@@ -90,7 +63,7 @@ def main():
     parser.add_argument("top", nargs="?", help="top cell (default: the only top cell)")
     arguments = parser.parse_args()
 
-    layout, cell = load(arguments.gds, arguments.top)
+    layout, cell = load("wide_spacing", arguments.gds, arguments.top)
     regions = {}
 
     def shapes(spec):

@@ -38,26 +38,30 @@ first rising clock edge after rst falls, and dout carries the first decision one
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sugdsm.toml` of this revision, on the
-schematic (no block is drawn yet), and is named by its bench. The tt column is the typical corner
-(1.2 V, 27 C); the worst corner is the worst of tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C)
-and ff_hot (1.32 V, 105 C).
+Every figure below comes from one `signoff run signoff/sugdsm.toml` of this revision (the CI run of
+`make test`) and is named by its bench. OTA1 is simulated from its drawn layout, extracted with
+wiring capacitance (marked *extracted*); every other block is its schematic. The tt column is the
+typical corner (1.2 V, 27 C); the worst corner is the worst of tt, ss_cold (1.08 V, -40 C), ss_hot
+(1.08 V, 105 C) and ff_hot (1.32 V, 105 C).
 
 | Figure | Bench | tt | Worst corner | Limit |
 |---|---|---|---|---|
-| Bitstream mean error, +0.25 FS DC, 256 clocks | `modulator` | 0 (mean 0.25) | 0.0078 (ss_hot) | at most 0.01 |
-| Power, clock generator included | `modulator` | 661 uW | | at most 900 uW (tt) |
-| OTA1 DC gain | `ota_ac` | 65.9 dB | 60.4 dB (ff_hot) | at least 60 dB |
-| OTA1 phase margin, integrating phase (p2) | `ota_ac` | 78.9 deg, 22.4 MHz | 68.4 deg (ff_hot) | at least 45 deg |
-| OTA1 phase margin, sampling phase (p1) | `ota_ac` | 94.4 deg, 50.5 MHz | 83.5 deg (ss_cold) | at least 45 deg |
-| OTA1 common-mode loop phase margin | `ota_ac` | 109.7 deg | 109.2 deg (ff_hot) | at least 45 deg |
-| OTA2 DC gain, phase margin | `ota_ac` | 66.0 dB, 81.6 deg | 60.3 dB, 72.9 deg (ff_hot) | 60 dB, 45 deg |
-| First-stage local common-mode loop margin | `ota_ac` | 76 deg | 71.8 deg (ff_hot) | at least 45 deg (own row) |
-| Settling error 200 ns into the phase | `settle` | 0.015 % | 0.039 % (ff_hot) | at most 0.1 % |
-| Lowest first summing node, -6 dBFS peak | `settle` | 68 mV | 32 mV (ss_cold) | at least 0 V (own row) |
-| Supply rejection at 10 kHz, worst of 20 mismatch samples | `psrr` | 94.0 dB | 88.0 dB (ss_hot) | at least 55 dB |
-| Supply rejection at 1 MHz, worst of 20 mismatch samples | `psrr` | 83.4 dB | 79.4 dB (ss_cold) | at least 35 dB |
-| Input offset, 3 sigma of 20 samples (not bound) | `psrr` | 3.1 mV | | |
+| Bitstream mean error, +0.25 FS DC, 256 clocks (extracted) | `modulator` | 0 (mean 0.25) | 0 at every corner | at most 0.01 |
+| Power, clock generator included (extracted) | `modulator` | 661 uW | | at most 900 uW (tt) |
+| Output common mode at reset release, OTA2 (extracted) | `modulator` | 4.0 mV | 18.7 mV (ss_hot) | at most 20 mV (own row) |
+| Output common-mode step from p1 to p2, OTA1 / OTA2 (extracted) | `modulator` | 5.6 / 3.2 mV | 8.1 mV (ss_cold) / 5.2 mV (ff_hot) | at most 20 mV (own rows) |
+| OTA1 DC gain (extracted) | `ota_ac` | 65.9 dB | 60.4 dB (ff_hot) | at least 60 dB |
+| OTA1 gain holding 0.64 V differential (extracted) | `ota_ac` | 65.1 dB | 57.7 dB (ss_hot), pending | at least 60 dB (own row) |
+| OTA1 phase margin, sampling phase (p1) (extracted) | `ota_ac` | 91.6 deg, 49.7 MHz | 82.3 deg (ss_cold) | at least 45 deg |
+| OTA1 phase margin, integrating phase (p2) (extracted) | `ota_ac` | 99.9 deg, 30.8 MHz | 89.5 deg (ff_hot) | at least 45 deg |
+| OTA1 common-mode loop phase margin (extracted) | `ota_ac` | 110.1 deg | 109.7 deg (ff_hot) | at least 45 deg |
+| OTA2 DC gain, phase margin | `ota_ac` | 66.0 dB, 79.6 deg | 60.3 dB, 70.3 deg (ff_hot) | 60 dB, 45 deg |
+| First-stage local common-mode loop margin | `ota_ac` | 77 deg | 73.0 deg (ff_hot) | at least 45 deg (own row) |
+| Settling error 200 ns into the phase (extracted) | `settle` | 0.0087 % | 0.033 % (ss_hot) | at most 0.1 % |
+| Lowest first summing node, -3 dBFS peak (extracted) | `settle` | 71 mV | 35 mV (ss_cold) | at least 0 V (own row) |
+| Supply rejection at 10 kHz, worst of 20 mismatch samples (extracted) | `psrr` | 96.7 dB | 90.2 dB (ss_hot), 5 samples without an operating point, pending | at least 55 dB |
+| Supply rejection at 1 MHz, worst of 20 mismatch samples (extracted) | `psrr` | 80.0 dB | 75.5 dB (ss_cold) | at least 35 dB |
+| Output common mode, worst of 20 mismatch samples (extracted) | `psrr` | 4.4 mV | 18.3 mV (ss_hot), pending | at most 10 mV (own row) |
 | Bias start-up time, slowest of two starts | `startup` | 0.75 us | 0.94 us (ss_cold) | at most 10 us |
 | Bias current after start-up | `startup` | 2.45 uA | 1.37 uA (ss_cold) | at least 1 uA |
 | Comparator decision time | `comparator` | 2.7 ns | 3.2 ns (ss_hot) | at most 60 ns (own row) |
@@ -102,12 +106,14 @@ make sim     # the modulator at tt: bitstream mean, power and build/modulator_tt
 make test    # unit tests, then signoff run on every configuration, then signoff/pending
 ```
 
-`make sim` takes about 30 CPU-minutes, since the whole modulator is simulated on transistors at the
-sign-off tolerance (reltol 1e-4). That is three times the 10 CPU-minutes a corner that we aim at.
-Most of the time goes into the clock edges, where every switch and both OTAs move at once. At
-reltol 1e-3 a run took half as long but stopped with 'timestep too small' at the hot corners.
-`make test` runs the four corners of the modulator in parallel with the shorter benches and takes
-about 35 minutes on eight cores.
+Both need KLayout and the Magic and netgen that `signoff` uses, since OTA1 is drawn and extracted
+first. `make sim` takes about 26 CPU-minutes, since the whole modulator is simulated on
+transistors at the sign-off tolerance (reltol 1e-4); that is more than twice the 10 CPU-minutes a
+corner that we aim at. Most of the time goes into the clock edges, where every switch and both
+OTAs move at once. `make test` runs the four corners of the modulator in parallel with the shorter
+benches and took 31 minutes on eight cores; `make cputime` then read 137 CPU-minutes in all, 105
+of them in the four modulator runs. `make crossings` runs each block's shortest bench at four
+crossings of the corner ranges and writes `doc/corners.md`.
 
 ## Sign-off
 
@@ -122,8 +128,11 @@ is listed in `signoff/pending`.
 |---|---|
 | cells/ | one SPICE subcircuit a block |
 | benches/ | ngspice decks and their post-processing scripts |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the project's own measurements, planted faults in tests/faults/ |
-| doc/ | design review, design failures, plots |
+| layout/ | OTA1's layout script, the extracted-netlist merge, our own LU.b and wide-metal checks |
+| signoff/ | the sign-off configurations (sugdsm and ota1), the locked limits and the pending list |
+| corners/ | the crossing corners and their script |
+| tests/ | unit tests of the project's own scripts and measurements, planted faults in tests/faults/ |
+| doc/ | design review, design failures, crossings, plots |
 
-The Python packages are listed in `requirements.txt` and installed into `.venv` by the Makefile.
+The Python packages (the `klayout` module among them) are listed in `requirements.txt` and
+installed into `.venv` by the Makefile.

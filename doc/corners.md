@@ -1,6 +1,6 @@
 # Crossings of the corner ranges
 
-Written by `corners/crossings.py` (`make crossings`) from one run of each block's shortest bench at four crossings of the ranges, outside CI. OTA1 is its extracted layout, the other blocks are schematics, and psrr runs without mismatch. The sign-off corners are tt, ss_cold, ss_hot and ff_hot; these add:
+Written by `corners/crossings.py` (`make crossings`) from one run of each block's shortest bench at four crossings of the ranges, outside CI. OTA1 is its extracted layout, the other blocks are schematics, and psrr runs without mismatch, so it prints its figures without a verdict. The sign-off corners are tt, ss_cold, ss_hot and ff_hot; these add:
 
 - ss_cold_typ: ss MOS, 1.08 V, -40 C, typical passives
 - ff_low_hot: ff MOS, 1.08 V, 105 C, bcs passives
@@ -29,8 +29,13 @@ Written by `corners/crossings.py` (`make crossings`) from one run of each block'
 | ota_ac | ac_op_outcm | 9.75463 mV (at most 10) | 9.21454 mV (at most 10) | 9.11065 mV (at most 10) | 6.03084 mV (at most 10) |
 | ota_ac | ac_op_outd | 1.3668e-09 mV (at most 10) | 6.03095e-05 mV (at most 10) | 9.59943e-09 mV (at most 10) | 1.4472e-06 mV (at most 10) |
 | ota_ac | ac_op_sumcm | 9.75463 mV (at most 10) | 9.21454 mV (at most 10) | 9.11065 mV (at most 10) | 6.03084 mV (at most 10) |
-| psrr | psrr | Not a sign-off. Schematic of bias, cmref, ota, comparator, bootstrap and 1 more; runs in build/crossings/psrr_ss_cold_typ/spec (did not run) | Not a sign-off. Schematic of bias, cmref, ota, comparator, bootstrap and 1 more; runs in build/crossings/psrr_ff_low_hot/spec (did not run) | Not a sign-off. Schematic of bias, cmref, ota, comparator, bootstrap and 1 more; runs in build/crossings/psrr_ss_mos_bcs/spec (did not run) | Not a sign-off. Schematic of bias, cmref, ota, comparator, bootstrap and 1 more; runs in build/crossings/psrr_ff_mos_wcs/spec (did not run) |
+| psrr | offset_mv | 8.8596e-11 | -4.9484e-05 |  | -1.5048e-06 |
+| psrr | op_outcm_mv | 2.6757 | 9.4539 |  | 9.6497 |
+| psrr | op_sumcm_mv | 2.6757 | 9.4539 |  | 9.6497 |
+| psrr | psrr_10k_db | 118.81 | 112.22 |  | 118.18 |
+| psrr | psrr_1m_db | 84.849 | 88.379 |  | 85.117 |
+| psrr | psrr |  |  | Not a sign-off. Schematic of bias, cmref, ota, comparator, bootstrap and 1 more; runs in build/crossings/psrr_ss_mos_bcs/spec (did not run) |  |
 | settle | settling | 0.00787006 % (at most 0.1) | 0.0113829 % (at most 0.1) | 0.00570672 % (at most 0.1) | 0.0247032 % (at most 0.1) |
 | settle | summing_node_floor | 0.0314827 V (at least 0) | 0.07422 V (at least 0) | 0.0588637 V (at least 0) | 0.0852658 V (at least 0) |
 
-6 rows were missed or not measured.
+3 rows were missed or not measured.

@@ -140,11 +140,22 @@ as a figure. Benches send those lines to /dev/null or use vector arithmetic.
 **Flip-flop power-up counted as a reset error** (`clockgen`, `rst_ok` read 0). The level checks now
 start after the first clock edges.
 
-**Modulator run past its 60 minutes** (`modulator`, ff_hot, with the drawn OTA1 and the DAC's
-transmission gates). The run at tt took 34 minutes and the one at ff_hot had not finished after 60,
-on a machine shared with other simulations, against 26 to 31 CPU-minutes a corner before. The
-bench now has 100 minutes. What costs the extra time points was not found yet, and reltol 1e-3 was
-not taken up.
+**Modulator run past its 60 minutes** (`modulator`, ff_hot). On a machine shared with ten other
+simulations the run at ff_hot had not finished after 60 minutes. In the CI run of `make test`, with
+a core each, the four corners took about 26 CPU-minutes apiece, as before. The bench now has 100
+minutes.
+
+**reltol 1e-3 stops at refp** (`modulator`, ff_hot at 86.7 us and ss_hot at 136.7 us, scratch runs
+of the bench deck). refp is only the first undriven node in the matrix: with the reference and
+input sources swapped in the deck the stop names vinp at the same instant. In every stop looked at,
+the last accepted step (0.8 to 1.5 ns) held a whole p1d or p2d edge, and the next Newton iterate
+turned to NaN, after which every smaller step failed too. The clock and logic nodes carry a few fF,
+and the default chgtol of 10 fC is a full volt on 10 fF, so the step control never looks at them.
+Replayed from the last good point, trtol 1 or 3, a tighter reltol, or 0.5 Ohm instead of the
+cap_cmim's 55 mOhm on the reference decoupling went on, while vntol, itl4, gmin, rshunt and 1 to 10
+Ohm did not. chgtol 1e-15 at reltol 3e-3 passed 40 us at both hot corners, and at reltol 1e-3 it
+gave the same 16 bits as 1e-4 over 12 to 20 us at tt, at 462 accepted points a clock against 601.
+It was not run full length at the hot corners, so the modulator stays at reltol 1e-4.
 
 **Gain loop from the wrong start** (`ota_ac` with the drawn OTA1). After `alterparam` set a held
 output of 0.64 V, the operating point started from the balanced nodesets, failed every stepping
