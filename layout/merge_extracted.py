@@ -36,7 +36,7 @@ def read(path):
     end = next((i for i, line in enumerate(joined) if line.lower().startswith(".ends")), None)
     if start is None or end is None or end < start:
         raise ValueError(f"{path}: no .subckt ... .ends")
-    return joined[:start], joined[start], joined[start + 1:end], joined[end]
+    return joined[start], joined[start + 1:end], joined[end]
 
 
 def merge_mos(devices):
@@ -103,7 +103,7 @@ def merge_resistors(resistors, fixed):
 
 
 def main(source, target):
-    head, subckt, body, ends = read(source)
+    subckt, body, ends = read(source)
     ports = set(subckt.split()[2:])
     mos, resistors, others, capacitors = [], [], [], []
     for line in body:
@@ -140,7 +140,7 @@ def main(source, target):
             wiring_in += number(words[3])
             if a != b:
                 pairs[frozenset((a, b))] += number(words[3])
-        elif a not in moved and words[1] not in moved:
+        elif words[1] not in moved:
             floats.append((words[0], a, b, words[3:]))
     for net in sorted({n for pair in pairs for n in pair} - fixed):
         around = {next(iter(pair - {net})): value for pair, value in pairs.items() if net in pair}
@@ -156,14 +156,15 @@ def main(source, target):
     nets = {n for pair in pairs for n in pair} | fixed
     parasitics += [" ".join([name, a, b] + rest) for name, a, b, rest in floats if a in nets and b in {"0"} | nets]
 
+    transistors = merge_mos(mos)
     with open(target, "w") as handle:
         handle.write(f"* written by layout/merge_extracted.py from {source}: fingers and rppd pieces merged\n")
         handle.write(f"* wiring capacitance kept: {wiring_out * 1e15:.1f} of {wiring_in * 1e15:.1f} fF\n")
         handle.write(subckt + "\n")
-        for line in merge_mos(mos) + resistor_lines + others + parasitics:
+        for line in transistors + resistor_lines + others + parasitics:
             handle.write(line + "\n")
         handle.write(ends + "\n")
-    print(f"{len(mos)} fingers into {len(merge_mos(mos))} transistors, {len(resistors)} rppd pieces into "
+    print(f"{len(mos)} fingers into {len(transistors)} transistors, {len(resistors)} rppd pieces into "
           f"{len(resistor_lines)}, {wiring_out * 1e15:.1f} of {wiring_in * 1e15:.1f} fF kept")
 
 
