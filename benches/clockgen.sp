@@ -37,9 +37,53 @@ xl14 rp2 vss cap_cmim w=5.8u l=5.8u
 xl15 rp2b vss cap_cmim w=5.8u l=5.8u
 
 .control
-save clk p1 p1d p2 p2d rsti rstl rp1 rp2
+* every node of the clock generator
+set nodes = ( p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib rstl rp1 rp1b rp2 rp2b )
+set nodes = ( $nodes xdut.ckn xdut.ck xdut.f1n xdut.f1 xdut.f2n xdut.f2 xdut.a1 xdut.a2 )
+set nodes = ( $nodes xdut.rstn xdut.rstd xdut.rs1 xdut.rs1b xdut.rl xdut.rlb )
+set nodes = ( $nodes xdut.n1 xdut.n1b xdut.n1t xdut.n2 xdut.n2b xdut.n2t )
+set nodes = ( $nodes xdut.xnor1.mid xdut.xnor2.mid xdut.xnand1.mid xdut.xnand2.mid )
+set nodes = ( $nodes xdut.xfb1b.nl xdut.xfb1b.pl xdut.xfb2b.nl xdut.xfb2b.pl )
+set nodes = ( $nodes xdut.xdff1.m xdut.xdff1.mb xdut.xdff1.mf xdut.xdff1.s xdut.xdff1.sf )
+set nodes = ( $nodes xdut.xdff2.m xdut.xdff2.mb xdut.xdff2.mf xdut.xdff2.s xdut.xdff2.sf )
+set nodes = ( $nodes xdut.xphase1.an xdut.xphase1.ap xdut.xphase1.pm xdut.xphase1.pt )
+set nodes = ( $nodes xdut.xphase1.s1 xdut.xphase1.s2 xdut.xphase1.dn xdut.xphase1.dp )
+set nodes = ( $nodes xdut.xphase1.dm xdut.xphase1.dt )
+set nodes = ( $nodes xdut.xphase1.xslow1.nl xdut.xphase1.xslow1.pl )
+set nodes = ( $nodes xdut.xphase1.xslow2.nl xdut.xphase1.xslow2.pl )
+set nodes = ( $nodes xdut.xphase2.an xdut.xphase2.ap xdut.xphase2.pm xdut.xphase2.pt )
+set nodes = ( $nodes xdut.xphase2.s1 xdut.xphase2.s2 xdut.xphase2.dn xdut.xphase2.dp )
+set nodes = ( $nodes xdut.xphase2.dm xdut.xphase2.dt )
+set nodes = ( $nodes xdut.xphase2.xslow1.nl xdut.xphase2.xslow1.pl )
+set nodes = ( $nodes xdut.xphase2.xslow2.nl xdut.xphase2.xslow2.pl )
+save clk vdd $nodes
 let t_stop = 12 * period
-tran 0.05n $&t_stop
+* The 10 ps print step is only the grid that linearize uses below. Between edges the solver may
+* take 0.5 ns steps, which is six times faster than capping every step at the print step.
+tran 0.01n $&t_stop 0 0.5n
+
+* excursion beyond the rails, from the first clock edge on
+let clocked = time gt 0.5 * period
+let worst = 0
+foreach node $nodes
+  * A node missing from the netlist leaves a full volt here, which fails the row.
+  let above = 1
+  let below = 1
+  let above = vecmax((v($node) - v(vdd)) * clocked)
+  let below = vecmax(-v($node) * clocked)
+  if above > worst
+    let worst = above
+  end
+  if below > worst
+    let worst = below
+  end
+end
+let overshoot_mv = 1000 * worst
+set overshoot = "$&overshoot_mv"
+
+* edges on a uniform grid
+* A window's ends fall inside long steps, where the trapezoids of integ would count half a step.
+linearize clk p1 p1d p2 p2d rsti rstl rp1 rp2
 let last = length(time) - 1
 
 * Edge times come from the time a signal spends above vdd/2 inside a window that holds one edge.
@@ -138,6 +182,7 @@ echo "nonoverlap_min_ns = $&nonoverlap_min_ns"
 echo "nonoverlap_max_ns = $&nonoverlap_max_ns"
 echo "lag_min_ns = $&lag_min_ns"
 echo "rst_ok = $&ok"
+echo "overshoot_mv = $overshoot"
 .endc
 
 .end

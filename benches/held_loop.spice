@@ -19,14 +19,23 @@ Xo2 vdd 0 i2p i2n y2p y2n ib2 vocm p1 p1b p2 p2b 0 ota k=0.25
 Xcmp vdd 0 y2p y2n p1 0 d db comparator
 
 * summing-node holds
+* Each hold has 100k in series. The holds follow vcmx, and without the resistor a deck with the
+* reference ladder has a second DC solution with vcmx at -0.5 to -0.9 V, where the summing-node
+* switches conduct from below ground and the holds sink the ladder's current (up to 0.3 mA). At the
+* real operating point a hold carries only leakage (0.1 nA at most), which moves a summing node by
+* 11 uV at most.
 B1p h1p 0 v={v(y1p) - v(vocm) + v(vcmx) - vod/2}
-L1p h1p s1p 1e9
+R1p h1p k1p 100k
+L1p k1p s1p 1e9
 B1n h1n 0 v={v(y1n) - v(vocm) + v(vcmx) + vod/2}
-L1n h1n s1n 1e9
+R1n h1n k1n 100k
+L1n k1n s1n 1e9
 B2p h2p 0 v={v(y2p) - v(vocm) + v(vcmx)}
-L2p h2p s2p 1e9
+R2p h2p k2p 100k
+L2p k2p s2p 1e9
 B2n h2n 0 v={v(y2n) - v(vocm) + v(vcmx)}
-L2n h2n s2n 1e9
+R2n h2n k2n 100k
+L2n k2n s2n 1e9
 
 * CMFB sense holds
 Bc1 hc1 0 v={0.5*(v(y1p) + v(y1n)) - v(vocm) + v(xo1.vb)}

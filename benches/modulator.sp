@@ -37,11 +37,16 @@ Xdut vdd 0 vinp vinn refp refn clk rst dout sugdsm
 * dout drives a decimator's input flop and its wire
 Cload dout 0 20f
 
-.save v(dout) v(xdut.p2) v(xdut.rsti) i(vdd)
+.save v(dout) v(xdut.p1) v(xdut.p2) v(xdut.rsti) i(vdd)
 .save v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 .save v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 .save v(xdut.vcmx) v(xdut.vocm) @n.xdut.xbias.xmout1.nsg13_lv_nmos[ids]
 
+* Trapezoidal at reltol 1e-3, against gear at 1e-4 for sign-off, for run time. The clock and
+* logic nodes hold 1 to 10 fF, far under the default chgtol of 10 fC, so chgtol is 0.1 fC; with
+* a looser chgtol the step control steps over whole clock edges and the Newton iterate after them
+* turns to NaN at refp.
+.options method=trap reltol=1e-3 chgtol=1e-16
 .tran 2n {tstop} 0 10n
 
 .control
@@ -49,6 +54,6 @@ set wr_singlescale
 set wr_vecnames
 run
 let ibias = @n.xdut.xbias.xmout1.nsg13_lv_nmos[ids]
-wrdata modulator.txt v(dout) v(xdut.p2) v(xdut.rsti) i(vdd) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n) v(xdut.vcmx) v(xdut.vocm) ibias
+wrdata modulator.txt v(dout) v(xdut.p1) v(xdut.p2) v(xdut.rsti) i(vdd) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n) v(xdut.vcmx) v(xdut.vocm) ibias
 .endc
 .end

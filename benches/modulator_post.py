@@ -8,7 +8,7 @@ import numpy as np
 CLOCKS = 256
 INPUT_FS = 0.25
 
-REQUIRED = ("v(dout)", "v(xdut.p2)", "v(xdut.rsti)", "i(vdd)",
+REQUIRED = ("v(dout)", "v(xdut.p1)", "v(xdut.p2)", "v(xdut.rsti)", "i(vdd)",
             "v(xdut.y1p)", "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)",
             "v(xdut.s1p)", "v(xdut.s1n)", "v(xdut.s2p)", "v(xdut.s2n)",
             "v(xdut.vcmx)", "v(xdut.vocm)", "ibias")
@@ -120,21 +120,30 @@ def release_levels(table, vdd):
 
 def outcm_steps(table, vdd, clocks=CLOCKS):
     """Largest move of each integrator's output common mode from the end of p1 to the end of
-    the p2 that follows, over the clocks after reset, in mV. The end of p1 is read in the
-    non-overlap gap, 1 ns before p2 rises."""
-    time, p2 = table["time"], table["v(xdut.p2)"]
+    the p2 that follows, over the clocks after reset, in mV. Each phase is read 1 ns before it
+    falls, since the gap between the phases holds the switches' charge kicks."""
+    time = table["time"]
     start = release_time(table, vdd)
-    rises = crossings(time, p2, vdd / 2, rising=True)
-    falls = crossings(time, p2, vdd / 2, rising=False)
-    rises = rises[rises > start][:clocks]
-    falls = np.array([falls[falls > rise][0] for rise in rises if np.any(falls > rise)])
-    if len(falls) < clocks:
-        raise ValueError(f"only {len(falls)} whole p2 phases after reset, {clocks} needed")
+    p1_falls = crossings(time, table["v(xdut.p1)"], vdd / 2, rising=False)
+    p2_rises = crossings(time, table["v(xdut.p2)"], vdd / 2, rising=True)
+    p2_falls = crossings(time, table["v(xdut.p2)"], vdd / 2, rising=False)
+    ends_p1, ends_p2 = [], []
+    for rise in p2_rises[p2_rises > start]:
+        before = p1_falls[(p1_falls < rise) & (p1_falls > start)]
+        after = p2_falls[p2_falls > rise]
+        if len(before) == 0 or len(after) == 0:
+            continue
+        ends_p1.append(before[-1])
+        ends_p2.append(after[0])
+    if len(ends_p1) < clocks:
+        raise ValueError(f"only {len(ends_p1)} whole p1 and p2 pairs after reset, {clocks} needed")
+    ends_p1 = np.array(ends_p1[:clocks]) - 1e-9
+    ends_p2 = np.array(ends_p2[:clocks]) - 1e-9
     steps = {}
     for stage in (1, 2):
         out_cm = (table[f"v(xdut.y{stage}p)"] + table[f"v(xdut.y{stage}n)"]) / 2
-        after_p1 = np.interp(rises - 1e-9, time, out_cm)
-        after_p2 = np.interp(falls - 1e-9, time, out_cm)
+        after_p1 = np.interp(ends_p1, time, out_cm)
+        after_p2 = np.interp(ends_p2, time, out_cm)
         steps[f"outcm_step{stage}_mv"] = float(np.max(np.abs(after_p2 - after_p1))) * 1e3
     return steps
 

@@ -29,9 +29,11 @@ xa vdd vinp vinn refp refn vcmx vocm ib1 ib2 vdd 0 vdd 0 0 vdd 0 vdd vdd 0
 .nodeset v(y2p)=0.55 v(y2n)=0.55 v(s2p)=0.2 v(s2n)=0.2 v(xa.xo2.tail)=0.7
 + v(xa.xo2.x1p)=0.35 v(xa.xo2.x1n)=0.35 v(xa.xo2.mid)=0.35 v(xa.xo2.lg)=0.35
 + v(xa.xo2.cmc)=0.35 v(xa.xo2.cmg)=0.35 v(xa.xo2.vb)=0.35
-.nodeset v(xbias.vcas)=0.5 v(xbias.vng)=0.4 v(xbias.vpg)={vdd-0.58} v(xbias.vo1)=0.15 v(xbias.vo2)=0.15
-+ v(xbias.vd2)=0.15 v(xbias.vres)=0.06 v(xbias.vr1)=0.03
-+ v(ib1)={vdd-0.55} v(ib2)={vdd-0.55} v(vocm)=0.55 v(vcmx)=0.2
+* Only the beta multiplier's two gates get nodesets, which keeps it off its zero-current state.
+* Its cascode, resistor and sink nodes follow from those gates, and their levels change by a factor
+* of two over the corners, so fixed nodesets there were right at one corner and misled Newton at
+* the others.
+.nodeset v(xbias.vng)=0.4 v(xbias.vpg)={vdd-0.58} v(vocm)=0.55 v(vcmx)=0.2
 
 * With p1 held high the comparator evaluates two equal inputs, and Newton stalled on its balanced
 * latch in some mismatch samples. It starts decided, as after a clock with y2 slightly positive.
@@ -49,13 +51,13 @@ xa vdd vinp vinn refp refn vcmx vocm ib1 ib2 vdd 0 vdd 0 0 vdd 0 vdd vdd 0
 .nodeset v(xa.xo2.nzp)=0.35 v(xa.xo2.nzn)=0.35 v(xa.xo2.crp)=0.55 v(xa.xo2.crn)=0.55
 + v(xa.xo2.crgp)=0.35 v(xa.xo2.crgn)=0.35
 
-* An rppd's internal nodes start at 0 V against a terminal that a nodeset places at its level,
-* and in some mismatch samples the first factorisation met a near-zero pivot at a ladder tap.
-* A stricter pivot threshold avoids that and does not move the solution.
-.options pivrel=1e-2
-
 .control
 set noaskquit
+
+* The transient fallback for the operating point is turned off, so a sample that finds no operating
+* point fails. The 1e9 H holds cannot settle in that short transient, and it can return summing
+* nodes near 0.5 V as if it had converged.
+optran 1 1 1 0 0 0
 op
 
 * Ci feeds each output back to the opposite input at DC, so out_d equals the input offset

@@ -18,6 +18,21 @@ xn y vdd a vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68
 xp y vss a vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends clockgen_tg
 
+* current-limited inverter with its own load, for delays
+* The always-on long devices set the current and the capacitor sets the delay. Only the
+* minimum-length switches touch the output, and their channel charge is small against the
+* capacitor. A plain inverter with 2 um channels coupled the input edge onto its output through
+* its gate and swung 0.4 V beyond the rails.
+.subckt clockgen_slow vdd vss a y l=1.6u side=4u
+xn y a nl vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xnl nl vdd vss vss sg13_lv_nmos w=0.3u l={l} ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xp y a pl vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xpl pl vss vdd vdd sg13_lv_pmos w=0.6u l={l} ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xc y vss cap_cmim w={side} l={side}
+xwnl nl vss cparasitic c=1f
+xwpl pl vss cparasitic c=1f
+.ends clockgen_slow
+
 .subckt clockgen_nor2 vdd vss a b y
 xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, light internal load
 xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -27,7 +42,7 @@ xwmid mid vss cparasitic c=2f
 .ends clockgen_nor2
 
 .subckt clockgen_nand2 vdd vss a b y
-xna mid a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series stack
+xna mid a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half width, since a falling a with b low dumps its channel charge into mid, below vss
 xnb y b mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -39,14 +54,14 @@ xwmid mid vss cparasitic c=2f
 xtg1n m ckb d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, only inverter gates behind
 xtg1p m ck d vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xinv1 vdd vss m mb clockgen_inv
-xinv2 vdd vss mb mf clockgen_inv wn=0.3u wp=0.3u l=0.5u $ weak keeper, the input gate overrides it
+xinv2 vdd vss mb mf clockgen_inv wn=0.15u wp=0.15u $ weak keeper, overridden by the input gate. Minimum length, since a 0.5 um channel coupled the edges of mb 0.2 V beyond the rails.
 xtg2n m ck mf vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ weak keeper path
 xtg2p m ckb mf vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 xtg3n s ck mb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xtg3p s ckb mb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xinv3 vdd vss s q clockgen_inv
-xinv4 vdd vss q sf clockgen_inv wn=0.3u wp=0.3u l=0.5u
+xinv4 vdd vss q sf clockgen_inv wn=0.15u wp=0.15u
 xtg4n s ckb sf vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xtg4p s ck sf vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xinv5 vdd vss q qb clockgen_inv
@@ -72,8 +87,8 @@ xdrvp vdd vss pm p clockgen_drv
 xdrvpb vdd vss pt pb clockgen_drv
 
 * delay line for the lag of pd
-xslow1 vdd vss ap s1 clockgen_inv wn=0.5u wp=0.5u l=2u $ long channels set most of the 3 ns lag
-xslow2 vdd vss s1 s2 clockgen_inv wn=0.5u wp=0.5u l=2u
+xslow1 vdd vss ap s1 clockgen_slow $ sets most of the lag, 3 ns at ff_hot and 7 ns at ss_hot
+xslow2 vdd vss s1 s2 clockgen_slow
 xbuf3 vdd vss s2 dn clockgen_inv
 xbuf4 vdd vss dn dp clockgen_inv wn=1u wp=2u
 
@@ -102,11 +117,11 @@ xckn vdd vss clk ckn clockgen_inv
 xck vdd vss ckn ck clockgen_inv
 
 * cross-coupled phases
-* Each phase waits for the other's delayed copy to fall, and then for two more slow gates, so the non-overlap is the lag plus about 1.5 ns.
-xfb1a vdd vss p1d f1n clockgen_inv wn=0.5u wp=0.5u l=1u $ adds about 1 ns of non-overlap over the lag
-xfb1b vdd vss f1n f1 clockgen_inv wn=0.5u wp=0.5u l=1u
-xfb2a vdd vss p2d f2n clockgen_inv wn=0.5u wp=0.5u l=1u
-xfb2b vdd vss f2n f2 clockgen_inv wn=0.5u wp=0.5u l=1u
+* Each phase waits for the other's delayed copy to fall, and then for an inverter and a slow gate, so the non-overlap is the lag plus 1.2 ns (ff_hot) to 3.1 ns (ss_hot).
+xfb1a vdd vss p1d f1n clockgen_inv
+xfb1b vdd vss f1n f1 clockgen_slow l=0.5u side=6u $ large capacitor, as edges on the NOR output couple back through its PMOS gate
+xfb2a vdd vss p2d f2n clockgen_inv
+xfb2b vdd vss f2n f2 clockgen_slow l=0.5u side=6u
 xnor1 vdd vss ckn f2 a1 clockgen_nor2
 xnor2 vdd vss ck f1 a2 clockgen_nor2
 xphase1 vdd vss a1 p1 p1b p1d p1db clockgen_phase

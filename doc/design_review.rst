@@ -154,11 +154,13 @@ yet; they stay on the pending list until it is.
      - One modulator run cost 27 CPU-minutes, and reltol 1e-3 stopped at refp at the hot corners.
      - blocks landing on a 2-core machine
      - The modulator and settle benches start from an all-zero state with every source ramping
-       after vdd, and settle's reset is 6 us. ``make cputime`` samples each process's own CPU
-       time. The cause of the stop at reltol 1e-3 is found (doc/failures.md), but the modulator
-       stays at 1e-4 until chgtol 1e-15 has run full length at the hot corners, so the sum is
-       still over its aim (pending row ``cputime``).
-     - ``make cputime`` after ``make test``: 137 CPU-minutes, 26 a modulator run.
+       after vdd, and settle's reset is 6 us. The step control watches the fF clock and logic
+       nodes (chgtol 0.1 fC), so the modulator runs trapezoidal at reltol 1e-3 through every
+       corner, in about half the CPU time of the sign-off tolerance (doc/failures.md). The clockgen
+       bench lets the solver take 0.5 ns steps between edges. ``make cputime`` samples each
+       process's own CPU time.
+     - ``make cputime`` after ``make test``; the two tolerances side by side at tt in
+       doc/failures.md.
    * - D6
      - The DAC's reference switches were single devices.
      - departs from the requirements

@@ -13,13 +13,13 @@ PERIOD = 1 / 2.048e6
 COLUMNS = ("time",) + post.REQUIRED
 
 
-def synthetic(bits, current=-300e-6, release=10 * PERIOD, levels=None):
-    """A bench record: p2 high in the second half of each clock, dout valid in p2 and
-    inverted in p1, so reading in the wrong phase gives the complement."""
-    step = PERIOD / 40
+def synthetic(bits, current=-300e-6, release=10 * PERIOD, levels=None, step=PERIOD / 40):
+    """A bench record: p1 high in the first half of each clock and p2 in the second, dout
+    valid in p2 and inverted in p1, so reading in the wrong phase gives the complement."""
     time = np.arange(0, release + (len(bits) + 3) * PERIOD, step)
     phase = (time % PERIOD) / PERIOD
     cycle = np.floor((time - release) / PERIOD).astype(int)
+    p1 = np.where((phase > 0.02) & (phase < 0.48), VDD, 0.0)
     p2 = np.where((phase > 0.52) & (phase < 0.98), VDD, 0.0)
     rsti = np.where(time < release + 0.01 * PERIOD, VDD, 0.0)
     padded = np.concatenate([[0], bits, [0, 0, 0]])
@@ -30,6 +30,7 @@ def synthetic(bits, current=-300e-6, release=10 * PERIOD, levels=None):
     table = {name: np.zeros_like(time) for name in COLUMNS}
     table["time"] = time
     table["v(dout)"] = dout
+    table["v(xdut.p1)"] = p1
     table["v(xdut.p2)"] = p2
     table["v(xdut.rsti)"] = rsti
     table["i(vdd)"] = np.full_like(time, current)
@@ -136,6 +137,29 @@ def test_reset_never_released_fails():
     table["v(xdut.rsti)"] = np.full_like(table["time"], VDD)
     with pytest.raises(ValueError):
         post.figures(table, VDD)
+
+
+def outcm_record(in_p1, in_p2, kick):
+    """y1's common mode sits at in_p1 through p1, takes a kick in the gap after p1 and settles
+    to in_p2 through p2 (offsets from vocm, in V)."""
+    table = synthetic(pattern(160), step=PERIOD / 400)
+    phase = (table["time"] % PERIOD) / PERIOD
+    offset = np.where(phase < 0.48, in_p1, np.where(phase < 0.52, kick, in_p2))
+    for name in ("v(xdut.y1p)", "v(xdut.y1n)"):
+        table[name] = table[name] + offset
+    return table
+
+
+def test_outcm_step_is_read_at_the_end_of_each_phase():
+    steps = post.outcm_steps(outcm_record(0.004, -0.003, 0.050), VDD)
+    assert steps["outcm_step1_mv"] == pytest.approx(7.0, abs=0.01)
+    assert steps["outcm_step2_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_outcm_step_sign_does_not_matter():
+    up = post.outcm_steps(outcm_record(-0.003, 0.004, 0.0), VDD)
+    down = post.outcm_steps(outcm_record(0.004, -0.003, 0.0), VDD)
+    assert up["outcm_step1_mv"] == pytest.approx(down["outcm_step1_mv"])
 
 
 def test_garbled_file_fails(tmp_path):

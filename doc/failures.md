@@ -68,6 +68,17 @@ output common mode by 8 mV, and device mismatch adds about 3 mV rms. The refresh
 shortened (below), which did not move it. The rows `psrr_op_outcm` and `psrr_op_sumcm` stay on
 the pending list.
 
+A second attempt, on the schematic only and not kept yet, adds a slow common-mode servo beside the
+SC CMFB. A 0.25 uA PMOS pair (20/1 um, weak inversion) compares cmg with vb and drives a third of
+the CMFB width (xmn6t and xmn7t, 6/1.5 um, beside xmn6c and xmn7c at 12/1.5 um), and 0.3 pF on its
+output keeps it below the CM loop's crossing. In scratch runs of `ota_ac` and `psrr` on the
+schematic, out_cm came within 0.9 mV of vocm at every corner and within 2.8 mV over the converged
+mismatch samples at ss_hot and ff_hot, and dc_gain at ff_hot rose from 60.4 to 60.8 dB, while the
+CM phase margin fell from about 110 to 73 deg and ota1_gain_swing at ff_hot lost 0.3 dB. It is not
+in the cells, because it is not drawn yet (OTA1 is simulated from its layout and LVS would fail),
+the same servo in OTA2 found no operating point at ss_cold, and those psrr runs were made before
+the bench's operating-point repair below, with 8 of 20 samples at ss_hot without one.
+
 **CMFB refresh charge on the control node** (design review D3). The 0.5/5 um refresh switches on
 cmc each held 21 to 29 fC. They are now 0.5/0.5 um, a tenth of the channel charge, and OTA2's sense
 and refresh capacitors are OTA1's size at every k.
@@ -104,6 +115,22 @@ starts from a supply ramp.
 
 **Non-overlap too close to the delayed-phase lag** (`clockgen`, ff_hot, 3.4 ns). The feedback now
 passes two L = 1 um inverters, which adds about 1 ns.
+
+**Clock generator nodes beyond the rails** (`clockgen` and `modulator`, ff_hot). The delay inverters
+with 2 um channels coupled the fast edge at their input onto their own output through the
+conducting device's channel charge. The output, loaded only by the next gate, swung from -0.41 to
++1.67 V at 1.32 V, so the next PMOS saw 1.73 V across its gate. The 1 um feedback inverters and the
+0.5 um flip-flop keepers did the same by 0.2 to 0.25 V. Each delay is now a current-limited
+inverter (`clockgen_slow`): minimum-length switches drive a cap_cmim, and always-on long devices at
+the rails set the current. The feedback stage has a 6 um capacitor, because the NOR's output edges
+couple back through its 2 um PMOS gate. The keepers are at minimum length, and the NAND's rail-side
+device is at half width. `clockgen` now prints `overshoot_mv` over all its nodes, 53 to 64 mV over
+the corners (415 mV before). Without the kick the delay follows the device current, so the
+non-overlap now runs from 4.2 ns (ff_hot) to 10.1 ns (ss_hot), against 4.4 to 7.5 ns before. The
+DAC's stack midpoints reach 0.18 V beyond the rails and were left as they are. At 0.2 V and 105 C
+such a drain conducts 2 pA (NMOS) to 0.1 nA (PMOS), and no gate sees more than 1.5 V. The clockgen
+bench now lets the solver take 0.5 ns steps between edges and puts the edge signals on a 10 ps grid
+with `linearize`, which took a corner from 165 s to 40 s with the figures within 10 ps.
 
 **First-stage reset clamp above its resistance need** (`switches`, ss_cold 9.9 kOhm against
 5 kOhm). The clamp was 1 um wide and had never been in the switch bench. It is now 3 um, and the
@@ -155,7 +182,64 @@ Replayed from the last good point, trtol 1 or 3, a tighter reltol, or 0.5 Ohm in
 cap_cmim's 55 mOhm on the reference decoupling went on, while vntol, itl4, gmin, rshunt and 1 to 10
 Ohm did not. chgtol 1e-15 at reltol 3e-3 passed 40 us at both hot corners, and at reltol 1e-3 it
 gave the same 16 bits as 1e-4 over 12 to 20 us at tt, at 462 accepted points a clock against 601.
-It was not run full length at the hot corners, so the modulator stays at reltol 1e-4.
+
+**Modulator at 26 CPU-minutes a run** (design review D5). Almost every time point of a clock sits
+in the 15 ns after each clock edge (about 250 of them, in four bursts of about 60 for the bench
+clock, p1 or p2, the delayed phase and the other phase), and the 10 ns cap gives the rest. So the
+cost is the step control on the edges. A 32 us slice (reset and 41 clocks) at tt, drawn OTA1, one
+thread, CPU seconds from `time` (scratch runs in /work/runs/d5):
+
+| options | accepted points | CPU | first 38 bits |
+|---|---|---|---|
+| gear, reltol 1e-4 (sign-off) | 40,685 | 369 s | reference |
+| gear, reltol 1e-4, trtol 14 | 32,194 | 310 s | same |
+| trapezoidal, reltol 1e-4 | 29,641 | 294 s | same |
+| gear, reltol 1e-3, chgtol 1e-15 | 31,144 | 299 s | same |
+| gear, reltol 1e-3 | 16,796 | 199 s | differ from bit 5 |
+| trapezoidal, reltol 1e-3, chgtol 1e-15 | 16,813 | 168 s | same |
+
+Trapezoidal at reltol 1e-3 with chgtol 1e-15 then ran full length through all four corners on the
+earlier clock generator, in 10.5 to 12.5 CPU-minutes on a loaded machine, with every figure within
+a few tenths of a mV of the sign-off tolerance's. Both at tt, full length (scratch runs of the
+bench in /work/runs/d5v):
+
+| figure | gear, reltol 1e-4 | trapezoidal, reltol 1e-3, chgtol 1e-15 |
+|---|---|---|
+| CPU | 25.8 min | 11.4 min |
+| bits that differ of 256 | reference | 0 |
+| mean_error | 0 | 0 |
+| power_uw | 661.14 | 661.28 |
+| rel_outcm1_mv / rel_outcm2_mv | 3.87 / 3.98 | 3.83 / 3.96 |
+| outcm_step1_mv / outcm_step2_mv | 13.53 / 3.74 | 13.52 / 3.75 |
+
+The clock generator's current-limited delay stages (see Switches and clocks) add nodes of 1 to 2 fF between their
+devices, and with them that setting stopped at refp again (ff_hot at 5.4 us, and tt, ss_cold and
+ss_hot with xmu 0.4), as did gear at reltol 1e-3 (tt at 12.5 us, ss_cold at 14.9 us). An ideal
+capacitor or MOS gate capacitors in place of the delay stages' cap_cmim stopped too. With chgtol
+0.1 fC trapezoidal went through every corner, at 14.3 CPU-minutes (tt), 16.6 (ss_cold), 14.6
+(ss_hot) and 12.6 (ff_hot) with eight runs sharing eight cores, and that is what the bench runs.
+Against the sign-off tolerance on the same cells at tt (scratch runs in /work/runs/d5g):
+
+| figure | gear, reltol 1e-4 | trapezoidal, reltol 1e-3, chgtol 1e-16 |
+|---|---|---|
+| CPU | 26.6 min | 14.3 min |
+| bits that differ of 256 | reference | 10 |
+| mean_error | 0 | 0 |
+| power_uw | 661.41 | 661.61 |
+| rel_outcm1_mv / rel_outcm2_mv | 3.79 / 4.04 | 3.77 / 4.07 |
+| outcm_step1_mv / outcm_step2_mv | 14.32 / 3.83 | 14.33 / 3.81 |
+
+The bits that differ fall one clock apart in the limit cycle of the DC input, and the mean is the
+same 0.25. At the other corners 8 to 20 bits differ from the CI run at reltol 1e-4 on the earlier clock
+generator, always after clock 50. A reset of 6 us, as in settle, left OTA1's output common mode 23 mV off at
+release (3.9 mV after 12 us), so the modulator keeps 12 us. A run still takes more than the 15
+CPU-minutes aimed at, at ss_cold.
+
+**Common-mode step read in the switching gap** (`modulator`, `outcm_step1_mv`). The script read the
+end of p1 1 ns before p2 rose, which at tt is 0.4 ns after p1d falls, in the middle of the input
+switches' charge kick. There the figure moved with the tolerance (5.6 mV at reltol 1e-4, 13.8 mV at
+1e-3). The bench now saves p1 and reads each phase 1 ns before it falls. OTA1's step is then 13.5 mV
+at tt at either tolerance, and the worst corner is ff_hot with 18.2 mV.
 
 **Gain loop from the wrong start** (`ota_ac` with the drawn OTA1). After `alterparam` set a held
 output of 0.64 V, the operating point started from the balanced nodesets, failed every stepping
@@ -194,3 +278,19 @@ ff_hot 3 and 14). These four converge with `itl1=1000`, but that made other hot 
 more than 10 minutes; source stepping alone, `klu`, `rshunt=1e12` and a supply sweep before the
 operating point each failed or found a spurious solution in some sample. The rows of the bench
 stay on the pending list for those samples.
+
+**Second operating point with vcmx below ground, and none at ss_hot** (`psrr` with mismatch, drawn
+OTA1, ss_hot samples 2, 4, 12, 14 and 19). The entry above blamed the rppd model, but the ladder
+resistors read their linear value in the bad solution. The summing-node holds follow vcmx, so once
+vcmx is below ground the summing-node switches conduct and the holds sink the ladder's current (up
+to 0.3 mA). That is a real DC solution of the bench, with vcmx between -0.5 and -0.9 V, and gmin
+stepping from zero found it in 12 of 80 samples. Each summing-node hold now has 100 kOhm in series,
+which cannot carry that current. At the real operating point the holds carry under 0.1 nA, which
+moves a summing node by at most 11 uV. The bias nodesets held the ss_cold levels, so at ss_hot the
+resistor, cascode and sink nodes started at half their level and Newton failed. Only the beta
+multiplier's two gates keep nodesets now. The stricter pivot threshold is gone, and the transient
+fallback for the operating point is off, because it cannot settle the 1e9 H holds and can report
+summing nodes at 0.5 V as converged. All 20 samples now converge at every corner, 75 of 80 by plain
+Newton and five at ss_cold by gmin stepping, and the worst figures of the samples that converged
+before are unchanged to within 0.001 dB and 6 uV (scratch runs of `psrr` with 20 samples at each
+corner, before and after).
