@@ -30,7 +30,7 @@ def main(folder, output, vdd=1.2):
     axes[2].plot(micro, table["v(dout)"][shown], linewidth=0.8, color="black")
     axes[2].set_ylabel("dout (V)")
     axes[2].set_xlabel("time from reset release (us)")
-    axes[0].set_title(f"sugdsm schematic, tt, +0.25 FS DC: bitstream mean "
+    axes[0].set_title(f"sugdsm, OTA1 extracted, tt, +0.25 FS DC: bitstream mean "
                       f"{result['bitstream_mean']:.4f} over {len(bits)} clocks, "
                       f"{result['power_uw']:.0f} uW", fontsize=9)
     figure.tight_layout()

@@ -48,8 +48,8 @@ typical corner (1.2 V, 27 C); the worst corner is the worst of tt, ss_cold (1.08
 |---|---|---|---|---|
 | Bitstream mean error, +0.25 FS DC, 256 clocks (extracted) | `modulator` | 0 (mean 0.25) | 0 at every corner | at most 0.01 |
 | Power, clock generator included (extracted) | `modulator` | 661 uW | | at most 900 uW (tt) |
-| Output common mode at reset release, OTA2 (extracted) | `modulator` | 4.0 mV | 18.7 mV (ss_hot) | at most 20 mV (own row) |
-| Output common-mode step from p1 to p2, OTA1 / OTA2 (extracted) | `modulator` | 5.6 / 3.2 mV | 8.1 mV (ss_cold) / 5.2 mV (ff_hot) | at most 20 mV (own rows) |
+| Output common mode at reset release, OTA2 (extracted) | `modulator` | 4.1 mV | 18.7 mV (ss_hot) | at most 20 mV (own row) |
+| Output common-mode step from the end of p1 to the end of p2, OTA1 / OTA2 (extracted) | `modulator` | 14.3 / 3.8 mV | 18.2 / 6.1 mV (ff_hot) | at most 20 mV (own rows) |
 | OTA1 DC gain (extracted) | `ota_ac` | 65.9 dB | 60.4 dB (ff_hot) | at least 60 dB |
 | OTA1 gain holding 0.64 V differential (extracted) | `ota_ac` | 65.1 dB | 57.7 dB (ss_hot), pending | at least 60 dB (own row) |
 | OTA1 phase margin, sampling phase (p1) (extracted) | `ota_ac` | 91.6 deg, 49.7 MHz | 82.3 deg (ss_cold) | at least 45 deg |
@@ -57,15 +57,16 @@ typical corner (1.2 V, 27 C); the worst corner is the worst of tt, ss_cold (1.08
 | OTA1 common-mode loop phase margin (extracted) | `ota_ac` | 110.1 deg | 109.7 deg (ff_hot) | at least 45 deg |
 | OTA2 DC gain, phase margin | `ota_ac` | 66.0 dB, 79.6 deg | 60.3 dB, 70.3 deg (ff_hot) | 60 dB, 45 deg |
 | First-stage local common-mode loop margin | `ota_ac` | 77 deg | 73.0 deg (ff_hot) | at least 45 deg (own row) |
-| Settling error 200 ns into the phase (extracted) | `settle` | 0.0087 % | 0.033 % (ss_hot) | at most 0.1 % |
+| Settling error 200 ns into the phase (extracted) | `settle` | 0.0090 % | 0.036 % (ss_hot) | at most 0.1 % |
 | Lowest first summing node, -3 dBFS peak (extracted) | `settle` | 71 mV | 35 mV (ss_cold) | at least 0 V (own row) |
-| Supply rejection at 10 kHz, worst of 20 mismatch samples (extracted) | `psrr` | 96.7 dB | 90.2 dB (ss_hot), 5 samples without an operating point, pending | at least 55 dB |
+| Supply rejection at 10 kHz, worst of 20 mismatch samples (extracted) | `psrr` | 96.7 dB | 90.2 dB (ss_hot) | at least 55 dB |
 | Supply rejection at 1 MHz, worst of 20 mismatch samples (extracted) | `psrr` | 80.0 dB | 75.5 dB (ss_cold) | at least 35 dB |
 | Output common mode, worst of 20 mismatch samples (extracted) | `psrr` | 4.4 mV | 18.3 mV (ss_hot), pending | at most 10 mV (own row) |
 | Bias start-up time, slowest of two starts | `startup` | 0.75 us | 0.94 us (ss_cold) | at most 10 us |
 | Bias current after start-up | `startup` | 2.45 uA | 1.37 uA (ss_cold) | at least 1 uA |
 | Comparator decision time | `comparator` | 2.7 ns | 3.2 ns (ss_hot) | at most 60 ns (own row) |
-| Clock non-overlap | `clockgen` | 4.8 ns | 4.4 to 7.5 ns | 3 to 15 ns (own rows) |
+| Clock non-overlap | `clockgen` | 5.5 ns | 4.2 (ff_hot) to 10.1 ns (ss_hot) | 3 to 15 ns (own rows) |
+| Clock generator nodes beyond the rails | `clockgen` | 64 mV | 64 mV (tt) | at most 100 mV (own row) |
 | Switch margin over settling need | `switches` | 1.36 | 1.22 (ss_hot) | at least 1 (own row) |
 
 Own rows are the project's additions to the specification's rows, and their limits are ours. The
@@ -74,7 +75,7 @@ smaller than the transistors' own.
 
 ![Both integrator outputs and dout at tt](doc/modulator_tt.png)
 
-The plot shows the first 40 us after reset of the same run at tt (schematic), drawn by
+The plot shows the first 40 us after reset of the same run at tt (OTA1 extracted), drawn by
 `benches/plot_modulator.py` from the `modulator` record.
 
 Rows that are not met yet, and parts not built yet, are listed with their figures in
@@ -107,13 +108,15 @@ make test    # unit tests, then signoff run on every configuration, then signoff
 ```
 
 Both need KLayout and the Magic and netgen that `signoff` uses, since OTA1 is drawn and extracted
-first. `make sim` takes about 26 CPU-minutes, since the whole modulator is simulated on
-transistors at the sign-off tolerance (reltol 1e-4); that is more than twice the 10 CPU-minutes a
-corner that we aim at. Most of the time goes into the clock edges, where every switch and both
-OTAs move at once. `make test` runs the four corners of the modulator in parallel with the shorter
-benches and took 31 minutes on eight cores; `make cputime` then read 137 CPU-minutes in all, 105
-of them in the four modulator runs. `make crossings` runs each block's shortest bench at four
-crossings of the corner ranges and writes `doc/corners.md`.
+first. `make sim` takes about 15 CPU-minutes, since the whole modulator is simulated on
+transistors. Most of the time goes into the clock edges, where every switch and both OTAs move at
+once, so the modulator runs trapezoidal at reltol 1e-3 (with a charge tolerance that watches the
+fF clock nodes), which gives the same bitstream mean and reset figures as the sign-off tolerance in
+about half the time (doc/failures.md). `make test` runs the four corners of the modulator in
+parallel with the shorter benches and took 20 minutes on eight cores; `make cputime` then read 77
+CPU-minutes in all, 58 of them in the four modulator runs (12.3 to 16.6 each). `make crossings`
+runs each block's shortest bench at four crossings of the corner ranges and writes
+`doc/corners.md`.
 
 ## Sign-off
 

@@ -239,7 +239,8 @@ CPU-minutes aimed at, at ss_cold.
 end of p1 1 ns before p2 rose, which at tt is 0.4 ns after p1d falls, in the middle of the input
 switches' charge kick. There the figure moved with the tolerance (5.6 mV at reltol 1e-4, 13.8 mV at
 1e-3). The bench now saves p1 and reads each phase 1 ns before it falls. OTA1's step is then 13.5 mV
-at tt at either tolerance, and the worst corner is ff_hot with 18.2 mV.
+at tt at either tolerance on the earlier clock generator, and in the CI run of this revision
+14.3 mV at tt and 18.2 mV at ff_hot, the worst corner.
 
 **Gain loop from the wrong start** (`ota_ac` with the drawn OTA1). After `alterparam` set a held
 output of 0.64 V, the operating point started from the balanced nodesets, failed every stepping
