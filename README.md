@@ -114,7 +114,8 @@ once, so the modulator runs trapezoidal at reltol 1e-3 (with a charge tolerance 
 fF clock nodes), which gives the same bitstream mean and reset figures as the sign-off tolerance in
 about half the time (doc/failures.md). `make test` runs the four corners of the modulator in
 parallel with the shorter benches and took 20 minutes on eight cores; `make cputime` then read 77
-CPU-minutes in all, 58 of them in the four modulator runs (12.3 to 16.6 each). `make crossings`
+CPU-minutes in all, 58 of them in the four modulator runs (12.3 to 16.6 each). A second run, on
+the same machine while other simulations ran beside it, read 84 (13.7 to 18.2 a modulator run). `make crossings`
 runs each block's shortest bench at four crossings of the corner ranges and writes
 `doc/corners.md`.
 
