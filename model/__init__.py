@@ -1,0 +1,1 @@
+"""Behavioural model of the sugdsm loop and the block runs that feed it."""
