@@ -223,6 +223,7 @@ let plb1 = 180 + 180/pi*cph(tlb1)
 let pla2 = 180 + 180/pi*cph(tla2)
 let plb2 = 180 + 180/pi*cph(tlb2)
 let rca1 = real(tca1)
+let rca2 = real(tca2)
 let g1db = db(gain1)
 let g2db = db(gain2)
 
@@ -269,12 +270,14 @@ meas ac pmlb2 find plb2 at=ulb2 > /dev/null
 meas ac qlb2 find plb2 at=1e3 > /dev/null
 let pmlb2 = pmlb2 - 360*floor(qlb2/360)
 meas ac sca1 find rca1 at=1e3 > /dev/null
+meas ac sca2 find rca2 at=1e3 > /dev/null
 
 let dm1 = (pma1+pmb1-abs(pma1-pmb1))/2
 let dm2 = (pma2+pmb2-abs(pma2-pmb2))/2
 let loc1 = (pmla1+pmlb1-abs(pmla1-pmlb1))/2
 let loc2 = (pmla2+pmlb2-abs(pmla2-pmlb2))/2
 let neg1 = sca1 gt 0
+let neg2 = sca2 gt 0
 let ugf1 = ua1/1e6
 let ugf2 = ub1/1e6
 
@@ -293,6 +296,7 @@ echo "local_pm_deg = $&loc1"
 echo "dc_gain2_db = $&dc2"
 echo "dm_pm_deg = $&dm2"
 echo "cm_pm_deg = $&pmca2"
+echo "cm_loop_negative = $&neg2"
 echo "local_pm_deg = $&loc2"
 
 * OTA1 gain with its integrator holding a differential output; each sign of a level prints

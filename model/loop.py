@@ -15,6 +15,9 @@ class Loop:
     a1: float = 0.4
     a2: float = 0.25
 
+    # INT2's output fed back into INT1, as a fraction of Ci1 (zero: no resonator)
+    resonator: float = 0.0
+
     # summing-node parasitic over Ci
     cp1: float = 0.0
     cp2: float = 0.0
@@ -39,7 +42,7 @@ class Loop:
     offset: float = 0.0
     hysteresis: float = 0.0
 
-    # INT1's step per decision as a cubic in the input: c0 + c1 u + c2 u^2 + c3 u^3
+    # INT1's step (charge over Ci1) per decision as a cubic in the input: c0 + c1 u + c2 u^2 + c3 u^3
     step_up: np.ndarray = field(default_factory=lambda: np.zeros(0))
     step_down: np.ndarray = field(default_factory=lambda: np.zeros(0))
 
@@ -52,8 +55,8 @@ class Loop:
 
     def steps(self):
         """Cubic coefficients of INT1's step for q = 1 and q = 0."""
-        up = self.step_up if len(self.step_up) else np.array([-self.vref, 1.0, 0.0, 0.0])
-        down = self.step_down if len(self.step_down) else np.array([self.vref, 1.0, 0.0, 0.0])
+        up = self.step_up if len(self.step_up) else self.a1 * np.array([-self.vref, 1.0, 0.0, 0.0])
+        down = self.step_down if len(self.step_down) else self.a1 * np.array([self.vref, 1.0, 0.0, 0.0])
         return np.asarray(up, float), np.asarray(down, float)
 
 
@@ -153,7 +156,7 @@ def solve_output(rhs, weight, grid, table):
 
 
 @njit(cache=False)
-def clock_loop(u, vref, a1, a2, cp1, cp2, grid1, table1, gain2, step_up, step_down,
+def clock_loop(u, vref, a1, a2, resonator, cp1, cp2, grid1, table1, gain2, step_up, step_down,
                fc1, pm1, slew1, fc2, pm2, slew2, settle_time, swing1, swing2,
                offset, hysteresis):
     clocks = len(u)
@@ -174,7 +177,7 @@ def clock_loop(u, vref, a1, a2, cp1, cp2, grid1, table1, gain2, step_up, step_do
         # INT1: charge from Cs1, finite gain against output level
         step = step_up if v > 0 else step_down
         x = u[n]
-        charge = a1 * (step[0] + x * (step[1] + x * (step[2] + x * step[3])))
+        charge = step[0] + x * (step[1] + x * (step[2] + x * step[3])) - resonator * y2
         x1, _ = lookup(grid1, table1, y1)
         rhs = y1 + (1.0 + cp1) * x1 + charge
         target1 = solve_output(rhs, 1.0 + a1 + cp1, grid1, table1)
@@ -222,7 +225,8 @@ def run(loop, u, seed=1, ripple=0.0, ripple_hz=1e3):
 
     grid1, table1 = virtual_ground_table(loop.gain1_out, loop.gain1)
     step_up, step_down = loop.steps()
-    return clock_loop(u + disturbance, loop.vref, loop.a1, loop.a2, loop.cp1, loop.cp2,
+    return clock_loop(u + disturbance, loop.vref, loop.a1, loop.a2, loop.resonator,
+                      loop.cp1, loop.cp2,
                       grid1, table1, float(loop.gain2), step_up, step_down,
                       float(loop.fc1), float(loop.pm1), float(loop.slew1),
                       float(loop.fc2), float(loop.pm2), float(loop.slew2),

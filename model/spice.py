@@ -34,6 +34,9 @@ def spiceinit(folder):
         raise SpiceError(f"no compiled device models in {kit}")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     lines += [f"osdi {model}" for model in models]
+    # decks include cells/ and benches/ by paths from the project's root
+    root = Path(__file__).resolve().parent.parent
+    lines.append(f"setcs sourcepath = ( $sourcepath '{root}' )")
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 

@@ -1,0 +1,145 @@
+"""Command benches of the model: model, model_ideal and the modulator with its agreement."""
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import blocks, charge, loop, measure, params, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+FCLK = 2.048e6
+BAND = 8e3
+CLOCKS = 2 ** 18
+TONE = 1e3
+LEVEL = -6.0
+RIPPLE = 0.02
+# the ripple run moves the input to 2.5 kHz, so that the 1 kHz spur stands alone
+RIPPLE_TONE = 2.5e3
+AGREEMENT_CLOCKS = 256
+AGREEMENT_INPUT = 0.25
+
+
+def corner():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    vref = float(os.environ.get("SIGNOFF_VREF", "0.6"))
+    fclk = float(os.environ.get("SIGNOFF_FCLK", FCLK))
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    return vdd, temp, vref, fclk, seed
+
+
+def block_figures(folder):
+    """Both block runs of this corner and seed, kept in the run folder for the plots."""
+    header, netlist, _ = spice.environment()
+    found = blocks.measure(header, netlist, folder / "blocks")
+    transfer = charge.measure(header, netlist, folder / "charge")
+    (folder / "blocks.json").write_text(json.dumps(found, indent=1, default=float))
+    (folder / "charge.json").write_text(json.dumps(transfer, indent=1, default=float))
+    return found, transfer
+
+
+def largest_step(model):
+    """INT1's largest step: a -3 dBFS peak against the opposite decision."""
+    return model.a1 * (model.vref * 10 ** (-3 / 20) + model.vref)
+
+
+def settle_time(model, error=1e-3):
+    """Time for INT1 to come within error of its largest step, slewing included."""
+    step = largest_step(model)
+    times = np.linspace(0.0, 0.5 / model.fclk, 4097)
+    for time in times:
+        if abs(loop.settled(0.0, step, model.fc1, model.pm1, model.slew1, time) - step) <= error * step:
+            return time
+    return np.inf
+
+
+def print_figures(found):
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+def model_bench():
+    _, _, folder = spice.environment()
+    vdd, temp, vref, fclk, seed = corner()
+    found, transfer = block_figures(folder)
+    model = params.build(found, transfer, temp, fclk, vref)
+
+    u = loop.sine(CLOCKS, LEVEL, TONE, fclk, vref)
+    bits, y1, y2 = loop.run(model, u, seed=seed)
+    sndr, level = measure.sndr(measure.bipolar(bits), fclk, BAND, TONE)
+    np.save(folder / "bitstream.npy", bits)
+
+    u = loop.sine(CLOCKS, LEVEL, RIPPLE_TONE, fclk, vref)
+    ripple_bits, _, _ = loop.run(model, u, seed=seed, ripple=RIPPLE, ripple_hz=TONE)
+    spur = measure.tone_dbfs(measure.bipolar(ripple_bits), fclk, TONE)
+
+    print_figures({
+        "sndr_db": sndr,
+        "signal_dbfs": level,
+        "ripple_spur_dbfs": spur,
+        "supply_rejection_db": measure.rejection_db(model.supply_gain),
+        "y1_peak_v": np.max(np.abs(y1)),
+        "y2_peak_v": np.max(np.abs(y2)),
+        "settle_time_ns": settle_time(model) * 1e9,
+        "fc1_mhz": model.fc1 / 1e6,
+    })
+
+
+def ideal_bench():
+    model = loop.ideal()
+    u = loop.sine(CLOCKS, LEVEL, TONE, model.fclk, model.vref)
+    bits, _, _ = loop.run(model, u)
+    signal = measure.bipolar(bits)
+    sqnr, _ = measure.sndr(signal, model.fclk, BAND, TONE)
+    # the slope is read well above the tone and below the loop's own peaking
+    slope = measure.shaping_slope(signal, model.fclk, 20e3, 200e3)
+    print_figures({"slope_db_per_decade": slope, "sqnr_db": sqnr})
+
+
+def modulator_bench():
+    header, netlist, folder = spice.environment()
+    vdd, temp, vref, fclk, seed = corner()
+
+    # transistors first: the deck as it stands, then its post-processing
+    body = spice.deck_body(ROOT / "benches/modulator.sp")
+    spice.run("modulator", body, header, netlist, folder)
+    sys.path.insert(0, str(ROOT / "benches"))
+    import modulator_post
+    table = modulator_post.load(folder / "modulator.txt")
+    found, bits = modulator_post.figures(table, vdd)
+    (folder / "bitstream.txt").write_text("".join(str(bit) for bit in bits) + "\n")
+
+    # the model on this corner's block figures, same input and clocks from a true reset,
+    # without noise because the transient has none
+    figures_found, transfer = block_figures(folder)
+    model = params.build(figures_found, transfer, temp, fclk, vref)
+    model.white_variance = 0.0
+    model.flicker_k = 0.0
+    u = np.full(AGREEMENT_CLOCKS, AGREEMENT_INPUT * vref)
+    model_bits, _, _ = loop.run(model, u, seed=seed)
+    model_mean = measure.bipolar(model_bits).mean()
+
+    found["model_mean"] = model_mean
+    found["agreement_diff"] = abs(model_mean - found["bitstream_mean"])
+    print_figures(found)
+
+
+BENCHES = {"model": model_bench, "model_ideal": ideal_bench, "modulator": modulator_bench}
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        print(f"usage: python3 -m model.benches {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[sys.argv[1]]()
+    except (spice.SpiceError, KeyError, ValueError, OSError) as error:
+        print(f"{sys.argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,86 @@
+"""The loop's parameters from one corner's block runs."""
+import numpy as np
+
+from .loop import BOLTZMANN, Loop
+
+A1 = 0.4
+A2 = 0.25
+
+# Each phase lasts half a clock less the widest non-overlap that the clock rows allow.
+NONOVERLAP_MAX = 15e-9
+
+# flicker is read as an integral from 10 Hz to the band edge
+FLICKER_LOW = 10.0
+BAND = 8e3
+
+
+def sampled_white_variance(density, crossover):
+    """Per-sample variance of white noise of one-sided density (V^2/Hz) sampled by a loop of
+    unity-gain crossover beta GBW: its noise bandwidth is pi/2 times the crossover."""
+    return density * np.pi / 2 * crossover
+
+
+def ktc_variance(capacitance, temperature_c):
+    """Input-referred per-sample kT/C of a differential integrator: both sides, both phases."""
+    return 4 * BOLTZMANN * (temperature_c + 273.15) / capacitance
+
+
+def fit_steps(points, a1, cp1, vref):
+    """Cubic fits of INT1's charge step against input for q = 1 and q = 0. The finite-gain part,
+    a1 s2 + cp1 (s2 - s1), is taken out, because the loop adds it from A(out_d)."""
+    fits = {}
+    for decision in (1, -1):
+        chosen = [p for p in points if p["decision"] == decision]
+        if len(chosen) < 5:
+            raise ValueError(f"decision {decision:+d}: {len(chosen)} charge points, 5 needed")
+        u = np.array([p["u"] for p in chosen], float)
+        s1 = np.array([p["sum_p1"] for p in chosen], float)
+        s2 = np.array([p["sum_p2"] for p in chosen], float)
+        dw = np.array([p["dw"] for p in chosen], float)
+        if not (np.all(np.isfinite(u)) and np.all(np.isfinite(dw))
+                and np.all(np.isfinite(s1)) and np.all(np.isfinite(s2))):
+            raise ValueError(f"decision {decision:+d}: charge points that are not finite")
+        step = dw - a1 * s2 - cp1 * (s2 - s1)
+        fits[decision] = np.polynomial.polynomial.polyfit(u, step, 3)
+    return fits[1], fits[-1]
+
+
+def build(blocks, charge, temperature_c, fclk, vref):
+    """A Loop from the block figures of this corner and seed."""
+    capacitance = blocks["capacitance"]
+    ota1, ota2 = blocks["ota1"], blocks["ota2"]
+    comparator, supply = blocks["comparator"], blocks["supply"]
+
+    a1 = capacitance["cs1"] / capacitance["ci1"]
+    a2 = capacitance["cs2"] / capacitance["ci2"]
+    if "cp1" in capacitance:
+        cp1 = capacitance["cp1"] / capacitance["ci1"]
+    else:
+        cp1 = 1.0 / ota1["beta_p2"] - 1.0 - a1
+    if cp1 < 0:
+        raise ValueError(f"summing-node parasitic comes out negative ({cp1:.3g} of Ci1)")
+
+    curve = np.array(ota1["gain_curve"], float)
+    if curve.ndim != 2 or curve.shape[1] != 2 or len(curve) < 5:
+        raise ValueError("OTA1's gain curve needs at least five (out_d, dB) points")
+
+    step_up, step_down = fit_steps(charge["points"], a1, cp1, vref)
+
+    crossover = ota1["fc_p2_hz"]
+    white = (ktc_variance(capacitance["cs1"], temperature_c)
+             + sampled_white_variance(ota1["noise_white_v2_hz"], crossover) * (1 + cp1 / a1) ** 2)
+    flicker = max(ota1["noise_flicker_v2"], 0.0) / np.log(BAND / FLICKER_LOW)
+
+    return Loop(
+        fclk=fclk, vref=vref, a1=a1, a2=a2, cp1=cp1, cp2=0.0,
+        gain1_out=curve[:, 0], gain1=10 ** (curve[:, 1] / 20), gain2=10 ** (ota2["dc_gain_db"] / 20),
+        fc1=crossover, pm1=ota1["pm_p2_deg"], slew1=ota1["slew_v_per_s"],
+        fc2=ota2["fc_p2_hz"], pm2=ota2["pm_p2_deg"], slew2=ota2["slew_v_per_s"],
+        settle_time=0.5 / fclk - NONOVERLAP_MAX,
+        # OTA2's output stage is OTA1's at a quarter of the width and current
+        swing1=ota1["swing_v"], swing2=ota1["swing_v"],
+        offset=comparator["offset_v"], hysteresis=comparator["hysteresis_v"],
+        step_up=step_up, step_down=step_down,
+        white_variance=white, flicker_k=flicker,
+        supply_gain=complex(supply["sum_re"], supply["sum_im"]) * (1 + cp1 / a1),
+    )

@@ -1,0 +1,126 @@
+import numpy as np
+import pytest
+
+from model import loop, measure, params
+
+
+def test_sampled_white_noise_known_answer():
+    # 10 nV/rtHz folded over beta GBW of 0.68 * 20 MHz, in an 8 kHz band at OSR 128
+    variance = params.sampled_white_variance(1e-16, 0.68 * 20e6)
+    assert variance / 128 == pytest.approx(1.7e-11, rel=0.02)
+
+
+def test_ktc_known_answer():
+    # 4 kT / (8 pF OSR) at 105 C
+    assert params.ktc_variance(8e-12, 105.0) / 128 == pytest.approx(2.04e-11, rel=0.01)
+
+
+def test_step_error_single_pole():
+    wc = 2 * np.pi * 10e6
+    assert loop.step_error(50e-9, 10e6, 90.0) == pytest.approx(np.exp(-wc * 50e-9))
+    assert loop.step_error(0.0, 10e6, 90.0) == 1.0
+
+
+def test_step_error_lower_margin_rings():
+    # at 45 degrees the response overshoots early on; at 76 degrees it does not
+    times = np.linspace(1e-9, 100e-9, 200)
+    low = [loop.step_error(t, 10e6, 45.0) for t in times]
+    high = [loop.step_error(t, 10e6, 76.0) for t in times]
+    assert min(low) < 0 <= min(high)
+
+
+def test_slewing_then_settling():
+    # 1 V at 10 V/us takes 100 ns of slew before the linear part
+    assert loop.settled(0.0, 1.0, 100e6, 90.0, 1e7, 50e-9) == pytest.approx(0.5)
+    assert loop.settled(0.0, -1.0, 100e6, 90.0, 1e7, 50e-9) == pytest.approx(-0.5)
+    assert loop.settled(0.0, 1.0, 100e6, 90.0, np.inf, 50e-9) == pytest.approx(1.0, abs=1e-12)
+
+
+def test_finite_gain_leak():
+    # constant gain A: y + w y / A = rhs
+    grid, table = loop.virtual_ground_table([-1, 0, 1], [1000.0, 1000.0, 1000.0])
+    assert loop.solve_output(0.3, 1.4, grid, table) == pytest.approx(0.3 / 1.0014, rel=1e-9)
+    assert loop.solve_output(-0.3, 1.4, grid, table) == pytest.approx(-0.3 / 1.0014, rel=1e-9)
+
+
+def test_gain_curve_sets_virtual_ground():
+    # a gain that halves beyond 0.5 V needs twice the input there
+    grid, table = loop.virtual_ground_table([-1, -0.5, 0, 0.5, 1], [500, 1000, 1000, 1000, 500])
+    x_low, _ = loop.lookup(grid, table, 0.25)
+    x_high, _ = loop.lookup(grid, table, 1.0)
+    assert x_low == pytest.approx(0.25e-3, rel=1e-3)
+    assert x_high == pytest.approx(0.5e-3 + 0.5 * (1e-3 + 2e-3) / 2, rel=1e-2)
+
+
+def test_ideal_loop_figures():
+    clocks = 2 ** 16
+    bits, y1, _ = loop.run(loop.ideal(), loop.sine(clocks, -6, 1e3))
+    sqnr, level = measure.sndr(measure.bipolar(bits), 2.048e6, 8e3, 1e3)
+    assert level == pytest.approx(-6.0, abs=0.1)
+    assert 82 < sqnr < 88
+    assert 0.55 < np.max(np.abs(y1)) < 0.7
+
+
+def test_ideal_dc_mean():
+    bits = loop.modulate_ideal(np.full(256, 0.25))
+    assert abs(measure.bipolar(bits).mean() - 0.25) <= 2 / 256
+
+
+def test_supply_ripple_follows_sign_of_transfer():
+    model = loop.ideal()
+    quiet = np.zeros(4096)
+    model.supply_gain = 0.05 + 0.0j
+    plus = loop.run(model, quiet, ripple=0.02, ripple_hz=8e3)[1]
+    model.supply_gain = -0.05 + 0.0j
+    minus = loop.run(model, quiet, ripple=0.02, ripple_hz=8e3)[1]
+    assert np.corrcoef(plus, minus)[0, 1] < -0.5
+
+
+def test_ripple_spur_level():
+    # 20 mV through a 60 dB rejection is 20 uV, -89.5 dBFS of a 0.6 V full scale
+    model = loop.ideal()
+    model.supply_gain = 1e-3
+    clocks = 2 ** 16
+    bits, _, _ = loop.run(model, loop.sine(clocks, -6, 2.5e3), ripple=0.02, ripple_hz=1e3)
+    spur = measure.tone_dbfs(measure.bipolar(bits), 2.048e6, 1e3)
+    assert spur == pytest.approx(20 * np.log10(0.02e-3 / 0.6), abs=3)
+
+
+def charge_points(c2=0.0, gain=1.0):
+    points = []
+    for decision in (1, -1):
+        for u in np.linspace(-0.36, 0.36, 9):
+            dw = 0.4 * gain * (u - decision * 0.6) + c2 * u ** 2
+            points.append({"u": u, "decision": decision, "dw": dw, "sum_p1": 0.0, "sum_p2": 0.0})
+    return points
+
+
+def test_fit_steps_known_cubic():
+    up, down = params.fit_steps(charge_points(c2=1e-3), 0.4, 0.0, 0.6)
+    assert up[0] == pytest.approx(-0.24)
+    assert down[0] == pytest.approx(0.24)
+    assert up[1] == pytest.approx(0.4)
+    assert up[2] == pytest.approx(1e-3)
+    assert down[3] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_fit_steps_removes_finite_gain_part():
+    points = charge_points()
+    for point in points:
+        point["sum_p2"] = -1e-3
+        point["dw"] += 0.4 * -1e-3
+    up, _ = params.fit_steps(points, 0.4, 0.0, 0.6)
+    assert up[0] == pytest.approx(-0.24)
+
+
+@pytest.mark.parametrize("damage", ["few", "nan", "missing"])
+def test_fit_steps_refuses_bad_points(damage):
+    points = charge_points()
+    if damage == "few":
+        points = [p for p in points if p["decision"] == 1 or p["u"] > 0.2]
+    elif damage == "nan":
+        points[3]["dw"] = float("nan")
+    else:
+        del points[2]["sum_p2"]
+    with pytest.raises((ValueError, KeyError)):
+        params.fit_steps(points, 0.4, 0.0, 0.6)
