@@ -6,7 +6,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test unit signoff pending cputime venv clean layout picture crossings
+.PHONY: sim test unit signoff pending cputime venv clean layout picture crossings resonator plots
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -52,6 +52,14 @@ signoff: venv layout
 # each block's shortest bench at the crossings of the corner ranges, outside CI
 crossings: venv layout
 	$(PYTHON) corners/crossings.py 4
+
+# resonator gain swept on the ideal loop, written to doc/resonator.md
+resonator: venv
+	$(PYTHON) -m model.resonator doc/resonator.md
+
+# the datasheet's plots from the last make test
+plots: venv
+	$(PYTHON) benches/plot_datasheet.py build/signoff/sugdsm/spec doc
 
 pending:
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending

@@ -229,46 +229,99 @@ let g2db = db(gain2)
 
 meas ac dc1 find g1db at=1 > /dev/null
 meas ac dc2 find g2db at=1 > /dev/null
+
+* A loop whose gain is already under one at 1 kHz has no crossing. Its margin is then
+* printed as -180 deg, so the row fails rather than the run stopping on a missing measure.
+let ua1 = 0
 meas ac ua1 when ma1=1 fall=1 from=1e3 > /dev/null
+if ua1 gt 0
+  meas ac pma1 find pa1 at=ua1 > /dev/null
+  meas ac qa1 find pa1 at=1e3 > /dev/null
+  let pma1 = pma1 - 360*floor(qa1/360)
+else
+  let pma1 = -180
+end
+let ub1 = 0
 meas ac ub1 when mb1=1 fall=1 from=1e3 > /dev/null
+if ub1 gt 0
+  meas ac pmb1 find pb1 at=ub1 > /dev/null
+  meas ac qb1 find pb1 at=1e3 > /dev/null
+  let pmb1 = pmb1 - 360*floor(qb1/360)
+else
+  let pmb1 = -180
+end
+let ua2 = 0
 meas ac ua2 when ma2=1 fall=1 from=1e3 > /dev/null
+if ua2 gt 0
+  meas ac pma2 find pa2 at=ua2 > /dev/null
+  meas ac qa2 find pa2 at=1e3 > /dev/null
+  let pma2 = pma2 - 360*floor(qa2/360)
+else
+  let pma2 = -180
+end
+let ub2 = 0
 meas ac ub2 when mb2=1 fall=1 from=1e3 > /dev/null
+if ub2 gt 0
+  meas ac pmb2 find pb2 at=ub2 > /dev/null
+  meas ac qb2 find pb2 at=1e3 > /dev/null
+  let pmb2 = pmb2 - 360*floor(qb2/360)
+else
+  let pmb2 = -180
+end
+let uca1 = 0
 meas ac uca1 when mca1=1 fall=1 from=1e3 > /dev/null
+if uca1 gt 0
+  meas ac pmca1 find pca1 at=uca1 > /dev/null
+  meas ac qca1 find pca1 at=1e3 > /dev/null
+  let pmca1 = pmca1 - 360*floor(qca1/360)
+else
+  let pmca1 = -180
+end
+let uca2 = 0
 meas ac uca2 when mca2=1 fall=1 from=1e3 > /dev/null
+if uca2 gt 0
+  meas ac pmca2 find pca2 at=uca2 > /dev/null
+  meas ac qca2 find pca2 at=1e3 > /dev/null
+  let pmca2 = pmca2 - 360*floor(qca2/360)
+else
+  let pmca2 = -180
+end
+let ula1 = 0
 meas ac ula1 when mla1=1 fall=1 from=1e3 > /dev/null
+if ula1 gt 0
+  meas ac pmla1 find pla1 at=ula1 > /dev/null
+  meas ac qla1 find pla1 at=1e3 > /dev/null
+  let pmla1 = pmla1 - 360*floor(qla1/360)
+else
+  let pmla1 = -180
+end
+let ulb1 = 0
 meas ac ulb1 when mlb1=1 fall=1 from=1e3 > /dev/null
+if ulb1 gt 0
+  meas ac pmlb1 find plb1 at=ulb1 > /dev/null
+  meas ac qlb1 find plb1 at=1e3 > /dev/null
+  let pmlb1 = pmlb1 - 360*floor(qlb1/360)
+else
+  let pmlb1 = -180
+end
+let ula2 = 0
 meas ac ula2 when mla2=1 fall=1 from=1e3 > /dev/null
+if ula2 gt 0
+  meas ac pmla2 find pla2 at=ula2 > /dev/null
+  meas ac qla2 find pla2 at=1e3 > /dev/null
+  let pmla2 = pmla2 - 360*floor(qla2/360)
+else
+  let pmla2 = -180
+end
+let ulb2 = 0
 meas ac ulb2 when mlb2=1 fall=1 from=1e3 > /dev/null
-meas ac pma1 find pa1 at=ua1 > /dev/null
-meas ac qa1 find pa1 at=1e3 > /dev/null
-let pma1 = pma1 - 360*floor(qa1/360)
-meas ac pmb1 find pb1 at=ub1 > /dev/null
-meas ac qb1 find pb1 at=1e3 > /dev/null
-let pmb1 = pmb1 - 360*floor(qb1/360)
-meas ac pma2 find pa2 at=ua2 > /dev/null
-meas ac qa2 find pa2 at=1e3 > /dev/null
-let pma2 = pma2 - 360*floor(qa2/360)
-meas ac pmb2 find pb2 at=ub2 > /dev/null
-meas ac qb2 find pb2 at=1e3 > /dev/null
-let pmb2 = pmb2 - 360*floor(qb2/360)
-meas ac pmca1 find pca1 at=uca1 > /dev/null
-meas ac qca1 find pca1 at=1e3 > /dev/null
-let pmca1 = pmca1 - 360*floor(qca1/360)
-meas ac pmca2 find pca2 at=uca2 > /dev/null
-meas ac qca2 find pca2 at=1e3 > /dev/null
-let pmca2 = pmca2 - 360*floor(qca2/360)
-meas ac pmla1 find pla1 at=ula1 > /dev/null
-meas ac qla1 find pla1 at=1e3 > /dev/null
-let pmla1 = pmla1 - 360*floor(qla1/360)
-meas ac pmlb1 find plb1 at=ulb1 > /dev/null
-meas ac qlb1 find plb1 at=1e3 > /dev/null
-let pmlb1 = pmlb1 - 360*floor(qlb1/360)
-meas ac pmla2 find pla2 at=ula2 > /dev/null
-meas ac qla2 find pla2 at=1e3 > /dev/null
-let pmla2 = pmla2 - 360*floor(qla2/360)
-meas ac pmlb2 find plb2 at=ulb2 > /dev/null
-meas ac qlb2 find plb2 at=1e3 > /dev/null
-let pmlb2 = pmlb2 - 360*floor(qlb2/360)
+if ulb2 gt 0
+  meas ac pmlb2 find plb2 at=ulb2 > /dev/null
+  meas ac qlb2 find plb2 at=1e3 > /dev/null
+  let pmlb2 = pmlb2 - 360*floor(qlb2/360)
+else
+  let pmlb2 = -180
+end
 meas ac sca1 find rca1 at=1e3 > /dev/null
 meas ac sca2 find rca2 at=1e3 > /dev/null
 

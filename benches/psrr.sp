@@ -74,5 +74,10 @@ meas ac r10k find rej at=1e4 > /dev/null
 meas ac r1m find rej at=1e6 > /dev/null
 echo "psrr_10k_db = $&r10k"
 echo "psrr_1m_db = $&r1m"
+
+* the curve for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_curve.txt rej
 .endc
 .end

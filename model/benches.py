@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, charge, loop, measure, params, spice
+from . import loop, measure, params, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 FCLK = 2.048e6
@@ -32,6 +32,7 @@ def corner():
 
 def block_figures(folder):
     """Both block runs of this corner and seed, kept in the run folder for the plots."""
+    from . import blocks, charge
     header, netlist, _ = spice.environment()
     found = blocks.measure(header, netlist, folder / "blocks")
     transfer = charge.measure(header, netlist, folder / "charge")
