@@ -6,7 +6,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test unit signoff pending cputime venv clean layout picture crossings resonator plots
+.PHONY: sim test unit signoff pending cputime venv clean layout picture crossings resonator plots cases flow
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -74,3 +74,11 @@ test: unit
 
 clean:
 	rm -rf build
+
+# sinc3 test bitstreams from the ideal loop
+cases: venv
+	$(PYTHON) -m model.cases
+
+# sinc3 through the stock flow, work in build/flow
+flow:
+	python3 flow/sinc3_flow.py --work build/flow
