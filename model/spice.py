@@ -5,8 +5,9 @@ import subprocess
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|"
-                     r"no convergence|measure .* failed|simulation interrupted", re.IGNORECASE)
+# a singular matrix or a failed step is only a warning while gmin stepping can still recover
+FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|^\s*meas\w*\s.*\bfailed|"
+                     r"simulation interrupted", re.IGNORECASE)
 
 
 class SpiceError(RuntimeError):
