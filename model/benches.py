@@ -2,6 +2,7 @@
 import json
 import os
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -47,13 +48,15 @@ def largest_step(model):
 
 
 def settle_time(model, error=1e-3):
-    """Time for INT1 to come within error of its largest step, slewing included."""
+    """Time after which INT1 stays within error of its largest step, slewing included."""
     step = largest_step(model)
     times = np.linspace(0.0, 0.5 / model.fclk, 4097)
-    for time in times:
-        if abs(loop.settled(0.0, step, model.fc1, model.pm1, model.slew1, time) - step) <= error * step:
-            return time
-    return np.inf
+    outside = [abs(loop.settled(0.0, step, model.fc1, model.pm1, model.slew1, time) - step)
+               > error * step for time in times]
+    if outside[-1]:
+        return np.inf
+    last = max(index for index, flag in enumerate(outside) if flag) if any(outside) else -1
+    return times[last + 1]
 
 
 def print_figures(found):
@@ -72,8 +75,10 @@ def model_bench():
     sndr, level = measure.sndr(measure.bipolar(bits), fclk, BAND, TONE)
     np.save(folder / "bitstream.npy", bits)
 
+    # without noise, so that the 1 kHz bin holds the spur over the quantization floor only
+    quiet = replace(model, white_variance=0.0, flicker_k=0.0)
     u = loop.sine(CLOCKS, LEVEL, RIPPLE_TONE, fclk, vref)
-    ripple_bits, _, _ = loop.run(model, u, seed=seed, ripple=RIPPLE, ripple_hz=TONE)
+    ripple_bits, _, _ = loop.run(quiet, u, seed=seed, ripple=RIPPLE, ripple_hz=TONE)
     spur = measure.tone_dbfs(measure.bipolar(ripple_bits), fclk, TONE)
 
     print_figures({

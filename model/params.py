@@ -3,9 +3,6 @@ import numpy as np
 
 from .loop import BOLTZMANN, Loop
 
-A1 = 0.4
-A2 = 0.25
-
 # Each phase lasts half a clock less the widest non-overlap that the clock rows allow.
 NONOVERLAP_MAX = 15e-9
 
@@ -82,5 +79,7 @@ def build(blocks, charge, temperature_c, fclk, vref):
         offset=comparator["offset_v"], hysteresis=comparator["hysteresis_v"],
         step_up=step_up, step_down=step_down,
         white_variance=white, flicker_k=flicker,
-        supply_gain=complex(supply["sum_re"], supply["sum_im"]) * (1 + cp1 / a1),
+        # The held output's transfer, as the rejection rows measure it, taken as input-referred.
+        # That is conservative by 1/beta of the hold phase (about 0.4 dB).
+        supply_gain=complex(supply["out_re"], supply["out_im"]),
     )
