@@ -6,7 +6,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test unit signoff pending cputime venv clean layout picture crossings resonator plots cases flow
+.PHONY: sim test unit signoff pending cputime venv clean layout picture crossings resonator plots cases flow datasheet
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -60,6 +60,11 @@ resonator: venv
 # the datasheet's plots from the last make test
 plots: venv
 	$(PYTHON) benches/plot_datasheet.py build/signoff/sugdsm/spec doc
+
+# the datasheet's table from the last make test; RUN names that run
+RUN ?= the last make test
+datasheet: venv
+	$(PYTHON) benches/datasheet.py doc/datasheet.template.md build/signoff "$(RUN)" doc/datasheet.md
 
 pending:
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
