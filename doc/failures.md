@@ -295,3 +295,60 @@ summing nodes at 0.5 V as converged. All 20 samples now converge at every corner
 Newton and five at ss_cold by gmin stepping, and the worst figures of the samples that converged
 before are unchanged to within 0.001 dB and 6 uV (scratch runs of `psrr` with 20 samples at each
 corner, before and after).
+
+## Model and its block runs
+
+**Model SNDR 78 to 79 dB at the hot corners** (`model`, 8 mismatch seeds a corner, scratch run
+with OTA1 extracted: 78.2 to 79.4 dB ss_hot, 78.4 to 79.2 dB ff_hot, 80.2 to 81.1 dB ss_cold). The
+block runs read OTA1's input-referred flicker in 10 Hz to 8 kHz as 2.4 to 4.3e-10 V^2, against the
+1e-11 V^2 of the noise budget, and at ss_hot the four 30/0.5 um PMOS of the input pair give 3.6e-10
+of the 4.3e-10 (the NMOS loads 0.8e-10). The quantization noise of the loop is 1.6e-10 V^2 and the
+80 dB row allows 4.5e-10 V^2 in all. Attempts so far, on the schematic with the model bench at the
+nominal corner (`--schematic --samples 0`, OTA1 as its schematic):
+
+1. Input pair at 60/1 um a device (four times the gate area, same W/L): 80.6 dB at ss_hot and at
+   ff_hot, 81.0 dB tt, 81.8 dB ss_cold, against 78.6 dB and 78.7 dB before. The pair's flicker fell
+   to 0.9e-10 V^2, and the loads' 0.8e-10 is now as large. The pair's gate capacitance raised the
+   summing node's parasitic from 0.05 to 0.17 of Ci1, and with it the sampled white noise from 0.7
+   to 1.1e-10 V^2. The loop crossing stays at 28 MHz.
+2. Input pair at 30/2 um (four times the area at a quarter of W/L): 79.3 dB at ss_hot. The pair
+   left weak inversion, its gm fell, the loads' flicker referred to the input grew 2.7 times, and
+   the crossing fell from 28 to 15 MHz.
+3. Attempt 1 with both Miller capacitors doubled: 81.1 dB at ss_hot and 80.5 dB at ff_hot. Half
+   the crossing halves the sampled white noise, but the flicker is unchanged, and the crossing at
+   ss_cold would fall under the 14 MHz that the settling row needs at 60 degrees.
+4. Attempt 1 with the loads at 20/3 um: no operating point within 50 mV of vocm at ss_hot and
+   ff_hot, because the loads no longer mirror the 1.5 um second-stage drivers.
+
+Attempt 1 is being drawn. The model shows that a resonator (doc/resonator.md) on top of attempt 1
+would give about 81 dB at ff_hot; it is not built. The rows `model_sndr` and `model_sndr_stretch`
+stay on the pending list with their figures.
+
+**Whole held loop counted in the noise** (`model` block run `model_noise`, ff_hot). The held
+integrator integrates any current into its summing node, the second stage's gate current and switch
+leakage among them, without bound, so the whole circuit's input-referred noise read about 1e-9 V^2
+in band. The block run now sums only OTA1's own devices, from each device's noise vector in the raw
+file.
+
+**Slewing run stopped at its first time point** (`model` block run `model_slew`, about 30% of
+mismatch samples). The 1e9 H holds of the AC benches carry the operating point's leakage (up to
+14 nA at ff_hot), and the transient could not start from them. The slew deck wires the same cells
+with holds that let go within the first nanosecond.
+
+**Model settling figure read a zero crossing** (`model`, bias resistor fault at tt). With OTA1's
+crossing cut to 4.4 MHz and 71 degrees of margin, the step response rings, and the first time the
+error fell inside 0.1% was a zero crossing (107 ns). The figure is now the time after which the
+error stays inside the band (188 ns). Because even that passes the 200 ns of the settling row, the
+planted bias fault aims at the model's loop crossing (own row `model_crossover`, 14 MHz) instead.
+
+**Nonlinearity that was drift** (`charge_transfer`, ss_cold). Started from a supply ramp, vcmx and
+the CMFB were still settling for about 15 us with the clocks running, which read as 30 ppm of
+nonlinearity. The bench starts from its operating point, with a 1e9 H hold on the CMFB sense node.
+Gear at reltol 1e-4 left an error of 8 to 13 uV that grew with the input (a slope error), and pure
+trapezoidal stopped at refp, so the bench runs trapezoidal with `xmu=0.49` at reltol 1e-4, within
+0.8 uV of a run at 1e-5.
+
+**A loop without a unity crossing stopped `ota_ac`** (`ota_ac` with the CMFB fault applied, every
+corner). The crossing measures of OTA2's loops found nothing, and every figure behind them was
+lost with the run. Each crossing is now measured first, and a loop without one prints a margin of
+-180 degrees, so its rows fail and the others are still printed.
