@@ -121,8 +121,9 @@ XWrp2b rp2b 0 cparasitic c=10f
 * The run starts at DC with every phase low and reset asserted. After a supply ramp vcmx and the
 * CMFB took 15 us to settle, and their drift read as 30 ppm of nonlinearity at ss_cold. Only
 * capacitors reach the CMFB sense node, so a 1e9 H hold sets it at DC and carries no more than
-* its leakage afterwards. rshunt (1 TOhm on every node) gives the floating Cs plates a DC path,
-* without which the operating point is not found, and moves a transfer by nanovolts.
+* its leakage afterwards. rshunt (10 GOhm on every node) gives the floating Cs plates a DC path.
+* At 1 TOhm some mismatch samples found no operating point (tt) or stopped at refp (ff_hot); 10 GOhm
+* moves a transfer by at most 1.5 uV at tt.
 Bcm hcm 0 v={0.5*(v(y1p) + v(y1n)) - v(vocm) + v(xota1.vb)}
 Lcm hcm xota1.cmc 1e9
 .nodeset v(xbias.vng)=0.4 v(xbias.vpg)={vdd-0.58} v(vocm)=0.55 v(vcmx)=0.2
@@ -131,7 +132,7 @@ Lcm hcm xota1.cmc 1e9
 * within 1 uV of these at ss_cold and ff_hot, where reltol 3e-4 left single steps 5 uV off. The
 * slight damping (xmu) keeps the MIM capacitor's series resistance on refp from stalling the
 * step control, which it did with 2 ns edges.
-.options method=trap reltol=1e-4 trtol=20 xmu=0.49 rshunt=1e12
+.options method=trap reltol=1e-4 trtol=20 xmu=0.49 rshunt=1e10
 .save v(y1p) v(y1n) v(s1p) v(s1n) v(p1) v(p2) v(vinp) v(vinn)
 .tran 1n {tstop} 0 10n
 .csparam half={vdd/2}
