@@ -128,11 +128,11 @@ Bcm hcm 0 v={0.5*(v(y1p) + v(y1n)) - v(vocm) + v(xota1.vb)}
 Lcm hcm xota1.cmc 1e9
 .nodeset v(xbias.vng)=0.4 v(xbias.vpg)={vdd-0.58} v(vocm)=0.55 v(vcmx)=0.2
 
-* Trapezoidal at reltol 1e-4 and trtol 20 for run time, damped with xmu=0.4. The MIM capacitors
-* on refp and refn put a picosecond pole there, on which plain trapezoidal stopped ('timestep too
-* small' at refp) in some mismatch samples at ff_hot and tt. The damping moves each step by up to
-* 10 uV at ss_cold, nearly all of it a gain change, and inl_ppm by under 1 ppm.
-.options method=trap reltol=1e-4 trtol=20 xmu=0.4 rshunt=1e10
+* Gear at reltol 1e-4. Trapezoidal, damped or not, stopped with 'timestep too small' at refp in
+* some mismatch samples at every corner: the MIM capacitors there put a picosecond pole on that
+* node. Gear leaves a gain error of about 10 uV at the largest step against trapezoidal at 1e-5,
+* and inl_ppm within 1.1 ppm of it.
+.options method=gear reltol=1e-4 trtol=20 rshunt=1e10
 .save v(y1p) v(y1n) v(s1p) v(s1n) v(p1) v(p2) v(vinp) v(vinn)
 .tran 1n {tstop} 0 10n
 .csparam half={vdd/2}
