@@ -130,8 +130,8 @@ Lcm hcm xota1.cmc 1e9
 
 * Gear at reltol 1e-4. Trapezoidal, damped or not, stopped with 'timestep too small' at refp in
 * some mismatch samples at every corner: the MIM capacitors there put a picosecond pole on that
-* node. Gear leaves a gain error of about 10 uV at the largest step against trapezoidal at 1e-5,
-* and inl_ppm within 1.1 ppm of it.
+* node. Against trapezoidal at reltol 1e-5, gear leaves an error of 8 to 13 uV that grows with the
+* input (a gain error), and its inl_ppm lies within 1.1 ppm of damped trapezoidal at 1e-4.
 .options method=gear reltol=1e-4 trtol=20 rshunt=1e10
 .save v(y1p) v(y1n) v(s1p) v(s1n) v(p1) v(p2) v(vinp) v(vinn)
 .tran 1n {tstop} 0 10n
