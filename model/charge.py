@@ -84,7 +84,23 @@ def result(found, source):
     return {"points": found_points, "inl_ppm": worst}
 
 
+# Gear and trapezoidal each stop at refp in a few different mismatch samples (about one in 16),
+# never both in the same one, so a run that stops is repeated once with damped trapezoidal.
+GEAR = "method=gear"
+TRAPEZOIDAL = "method=trap xmu=0.4"
+
+
 def measure(header, netlist, folder):
     """Run the charge_transfer deck on the corner's header and cells."""
-    found = spice.run("charge_transfer", spice.deck_body(DECK), header, netlist, folder)
-    return result(found, "charge_transfer")
+    body = spice.deck_body(DECK)
+    if GEAR not in body:
+        raise spice.SpiceError(f"{DECK} does not run {GEAR}")
+    try:
+        found = spice.run("charge_transfer", body, header, netlist, folder)
+        return result(found, "charge_transfer")
+    except spice.SpiceError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    found = spice.run("charge_transfer_trap", body.replace(GEAR, TRAPEZOIDAL), header, netlist,
+                      folder)
+    return result(found, "charge_transfer_trap")
