@@ -47,7 +47,9 @@ Cload dout 0 20f
 * a looser chgtol the step control steps over whole clock edges and the Newton iterate after them
 * turns to NaN at refp.
 .options method=trap reltol=1e-3 chgtol=1e-16
-.tran 2n {tstop} 0 10n
+* A step of up to 10 ns let the trapezoidal rule ring on rst and p1 at reset release, and the run
+* stopped at refp (tt), so the step is capped at 5 ns.
+.tran 2n {tstop} 0 5n
 
 .control
 set wr_singlescale

@@ -1,13 +1,11 @@
 * OTA1: two-stage fully differential Miller OTA with switched-capacitor CMFB, the first
-* integrator's amplifier; the ota cell at k = 1 in drawn sizes, wire loads come from extraction
+* integrator's amplifier; the ota cell at k = 1 in drawn sizes with a common-mode servo in place
+* of its level diode, wire loads come from extraction
 .subckt ota1 vdd vss inp inn outp outn ibias vocm p1 p1b p2 p2b rst
 
 * bias
 xmpb ibias ibias vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ diode for 10 uA, 10 um fingers as the whole PMOS family
-xmpv vb ibias vdd vdd sg13_lv_pmos w=11.2u l=2u ng=1 as=3.808p ad=3.808p ps=23.08u pd=23.08u $ 5.6 uA into the level diode
-xmnv vb vb vss vss sg13_lv_nmos w=3u l=1.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ finger and density of xmn6c, so vb is its gate level
 xcbp ibias vdd cap_cmim w=26u l=26u $ 1 pF, PMOS gates follow vdd
-xcbv vb vss cap_cmim w=26u l=26u $ 1 pF
 
 * first stage
 xmpt tail ibias vdd vdd sg13_lv_pmos w=120u l=2u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u $ 60 uA, long for a high tail impedance
@@ -52,6 +50,18 @@ xccn nzn outn cap_cmim w=37u l=40u $ 2.2 pF
 xmn6c outp cmg vss vss sg13_lv_nmos w=18u l=1.5u ng=6 as=4.32p ad=3.42p ps=26.88u pd=20.28u $ about 38 uA share of the second stage
 xmn7c outn cmg vss vss sg13_lv_nmos w=18u l=1.5u ng=6 as=4.32p ad=3.42p ps=26.88u pd=20.28u $ matched to xmn6c
 xrcm cmc cmg vss rppd w=0.5u l=0.5u $ 0.4 kOhm, test point of the CM loop
+
+* common-mode servo
+* The SC CMFB holds cmg - vb at out_cm - vocm, and a 1% error in the output branch's current
+* balance moves cmg, and with it out_cm, by about 4 mV. This follower makes vb, the refresh level,
+* the slow average of cmg, which brings out_cm onto vocm. Trim devices beside xmn6c and xmn7c
+* would take width from the fast path of the CM loop and enlarge the out_cm step between phases.
+xmst stail ibias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.25 uA, slews vb up in about 1.5 us at power-up
+xmsa sdiode cmg stail vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ weak inversion, in the vdd well
+xmsb vb vb stail vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ matched to xmsa, its gate on the output
+xmsd sdiode sdiode vss vss sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long and narrow, so sdiode sits near vb
+xmsm vb sdiode vss vss sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matched to xmsd
+xcbv vb vss cap_cmim w=26u l=26u $ 1 pF, about 0.6 MHz with xmsa and xmsb
 
 * sense capacitors
 xcmp cmc outp cap_cmim w=16.8u l=10u $ 0.25 pF

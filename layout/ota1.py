@@ -4,8 +4,6 @@ import pya
 # device sizes as in cells/ota1.spice: kind, w (um), l (um), fingers
 MOS = {
     "xmpb": ("pmos", 20, 2, 2),
-    "xmpv": ("pmos", 11.2, 2, 1),
-    "xmnv": ("nmos", 3, 1.5, 1),
     "xmpt": ("pmos", 120, 2, 12),
     "xmp1a": ("pmos", 30, 0.5, 6),
     "xmp1b": ("pmos", 30, 0.5, 6),
@@ -24,6 +22,11 @@ MOS = {
     "xmp9": ("pmos", 360, 2, 36),
     "xmn6c": ("nmos", 18, 1.5, 6),
     "xmn7c": ("nmos", 18, 1.5, 6),
+    "xmst": ("pmos", 0.5, 2, 1),
+    "xmsa": ("pmos", 20, 1, 2),
+    "xmsb": ("pmos", 20, 1, 2),
+    "xmsd": ("nmos", 1, 16, 1),
+    "xmsm": ("nmos", 1, 16, 1),
     "xsop": ("nmos", 0.5, 1, 1),
     "xsopb": ("pmos", 1, 1, 1),
     "xson": ("nmos", 0.5, 1, 1),
@@ -305,13 +308,13 @@ PAIR = row([
     ("dr", dummy("pmos", wfp, MOS["xmp1a"][2]), True),
 ], Y_PAIR, "bottom")
 
-# tail halves centred over the pair, the bias devices beside them
+# tail halves centred over the pair, the bias diode beside them
 tl, tr = split("xmpt")
 wf3 = tl[1] / tl[3]
 P3 = row([
     ("dl", dummy("pmos", wf3, tl[2]), True),
-    ("gap", width(MOS["xmpb"]) - width(MOS["xmpv"]) - GAP, False),
-    ("v", MOS["xmpv"], False), ("tl", tl, False), ("tr", tr, False), ("b", MOS["xmpb"], False),
+    ("gap", width(MOS["xmpb"]), False),
+    ("tl", tl, False), ("tr", tr, False), ("b", MOS["xmpb"], False),
     ("dr", dummy("pmos", wf3, tl[2]), True),
 ], Y_P3, "bottom")
 
@@ -330,11 +333,11 @@ P1 = row([
     ("dr", dummy("pmos", wf8, p8a[2]), True),
 ], Y_P1, "bottom")
 
-# CMFB switches and the vb diode
+# CMFB switches with room for xrcm between the two sides
 N3 = row([
     ("sop", MOS["xsop"], False), ("svp", MOS["xsvp"], False),
     ("sgp", MOS["xsgp"], False), ("sbp", MOS["xsbp"], False),
-    ("mnv", MOS["xmnv"], False), ("gap", 1.5, False),
+    ("gap", 5.18, False),
     ("sbn", MOS["xsbn"], False), ("sgn", MOS["xsgn"], False),
     ("svn", MOS["xsvn"], False), ("son", MOS["xson"], False),
 ], Y_N3, "bottom", gap=1.5)
@@ -475,13 +478,11 @@ hwire("m2", left3, right3, Y_VB3, 0.5)
 hwire("m2", left3, right3, Y_IB3, 0.5)
 for key in ("tl", "tr"):
     P3[key].tap(P3[key].drains(), Y_TAIL3, 1.0)
-P3["v"].tap(P3["v"].drains(), Y_VB3, 0.5)
 P3["b"].tap(P3["b"].drains(), Y_IB3, 0.5)
-X_IB = [snap((P3[key].x1 + P3[key].x2) / 2) for key in ("v", "b")]
-for x in X_IB:
-    vwire("m3", x, Y_IB[0] - 0.2, Y_IB[2] + 0.2, 0.4)
-    for y in Y_IB + [Y_IB3]:
-        via(x, y, "m2", "m3")
+X_IB = snap((P3["b"].x1 + P3["b"].x2) / 2)
+vwire("m3", X_IB, Y_IB[0] - 0.2, Y_IB[2] + 0.2, 0.4)
+for y in Y_IB + [Y_IB3]:
+    via(X_IB, y, "m2", "m3")
 
 # tail node
 for x in (-10.0, -6.0, -2.0, 2.0, 6.0, 10.0):
@@ -557,12 +558,6 @@ for x, y in ((X_OUT, Y_OP2), (-X_OUT, Y_ON2)):
     vwire("m3", x, Y_OUT3 - 0.3, y, 0.6)
     via(x, Y_OUT3, "m2", "m3", 0.3)
 
-# vb diode: gate to drain, source up to the substrate tie
-mnv = N3["mnv"]
-mnv.riser(mnv.strips[1], Y_VB)
-rect("m1", mnv.gates[0] - 0.1, mnv.gy - 0.11, mnv.strips[1] + 0.08, mnv.y + 0.3)
-vwire("m1", mnv.strips[0], mnv.y + mnv.wf - 0.2, Y_S0 + 0.5, 0.16)
-
 # nulling resistors beside the pair, Miller capacitors over the vdd well
 Y_CC = Y_T2 + 0.9 - CAP["xccp"][1]
 Y_ISLAND = Y_CC - 1.8
@@ -592,7 +587,7 @@ hwire("m2", X_OUT - 0.3, clamp.gates[0] + 0.2, clamp.gy, 0.4)
 
 # CM loop resistor between the switches, up to cmg
 w, l = RES["xrcm"]
-low, high = rppd(w, l, snap(mnv.x2 + 1.25) - w / 2, Y_N3 + 0.5)
+low, high = rppd(w, l, snap(N3["sbp"].x2 + 4.93) - w / 2, Y_N3 + 0.5)
 vwire("m1", high[0], high[1], Y_CMC, 0.26)
 via1(high[0], Y_CMC)
 via(low[0], low[1], "m1", "m3")
@@ -701,6 +696,79 @@ for sign, side in ((-1, "p"), (1, "n")):
 hwire("m4", X_VDD, plates["xcbp"].right - 0.1, Y_TAB, 0.6)
 via(plates["xcbp"].right - 0.3, Y_TAB, "m4", "m5")
 
+# common-mode servo pair beside the tail row
+X_SERVO = snap(P3["dr"].x2 + 1.1)
+kind, w, l, ng = MOS["xmst"]
+mst = Mos(kind, w, l, ng, X_SERVO, Y_P3)
+wfs = MOS["xmsa"][1] / MOS["xmsa"][3]
+x = snap(mst.x2 + GAP)
+SERVO = {}
+outer = dummy("pmos", wfs, MOS["xmsa"][2])
+for key, spec, is_dummy in (("dl", outer, True), ("sa", MOS["xmsa"], False),
+                            ("sb", MOS["xmsb"], False), ("dr", outer, True)):
+    kind, w, l, ng = spec
+    SERVO[key] = Mos(kind, w, l, ng, x, Y_P3, "bottom", is_dummy)
+    x = snap(x + width(spec) + GAP)
+sa, sb = SERVO["sa"], SERVO["sb"]
+
+Y_STAIL, Y_SDIODE, Y_VBS = Y_TAIL3, Y_P3 + 3.6, Y_P3 + 4.6
+X_SD = snap(SERVO["dr"].x2 + 1.2)
+X_VBS = snap(X_W1 - 2.4)
+X_CMG = sa.gates[-1]
+hwire("m2", mst.strips[1] - 0.2, sb.strips[-1] + 0.2, Y_STAIL, 0.5)
+hwire("m2", sa.drains()[0] - 0.2, X_SD + 0.2, Y_SDIODE, 0.5)
+hwire("m2", sb.gates[0] - 0.2, X_VBS + 0.2, Y_VBS, 0.5)
+for device in (sa, sb):
+    device.tap(device.sources(), Y_STAIL, 0.5)
+sa.tap(sa.drains(), Y_SDIODE, 0.5)
+sb.tap(sb.drains(), Y_VBS, 0.5)
+for key in ("dl", "dr"):
+    SERVO[key].tap(SERVO[key].strips, Y_VDD3, 2.0)
+mst.riser(mst.strips[0], Y_VDD3)
+mst.riser(mst.strips[1], Y_STAIL)
+
+# servo gates, with xmsb's gate and drain on vb
+hwire("m2", P3["b"].gates[-1], mst.gates[0] + 0.2, Y_IB[0], 0.4)
+mst.gate_via(mst.gates[0])
+hwire("m2", right3, sb.gates[0] + 0.2, Y_VB3, 0.5)
+sb.gate_via(sb.gates[0])
+vwire("m3", sb.gates[0], Y_IB[0] - 0.2, Y_VBS + 0.2, 0.4)
+for y in (Y_IB[0], Y_VB3, Y_VBS):
+    via(sb.gates[0], y, "m2", "m3")
+sa.gate_via(X_CMG)
+vwire("m3", X_CMG, Y_CMG - 0.2, Y_IB[0] + 0.2, 0.4)
+via(X_CMG, Y_IB[0], "m2", "m3")
+via(X_CMG, Y_CMG, "m2", "m3")
+
+# servo mirror right of xrzn, xmsd stacked over xmsm with the gate bars facing
+X_MIR, Y_MIR = snap(X_SERVO + 4.1), Y_N2 + 10.0
+kind, w, l, ng = MOS["xmsm"]
+msm = Mos(kind, w, l, ng, X_MIR, Y_MIR, "top")
+msd = Mos(kind, w, l, ng, X_MIR, snap(msm.gy + 1.44), "bottom")
+rect("m1", msm.x1 + 0.34, msm.gy - 0.11, msm.x2 - 0.34, msd.gy + 0.11)
+rect("m1", msd.x2 - 1.0, msd.gy - 0.11, msd.strips[1] + 0.08, msd.y + 0.3)
+Y_GATES = (msm.gy + msd.gy) / 2
+via1(X_SD, Y_GATES)
+via(X_SD, Y_GATES, "m2", "m3")
+vwire("m3", X_SD, Y_GATES - 0.2, Y_SDIODE + 0.2, 0.4)
+via(X_SD, Y_SDIODE, "m2", "m3")
+
+# mirror output up the side to xmsb's drain
+msm.tap(msm.drains(), msm.y + 0.5, 0.4)
+hwire("m2", msm.drains()[0] - 0.2, X_VBS + 0.2, msm.y + 0.5, 0.4)
+vwire("m3", X_VBS, msm.y + 0.3, Y_VBS + 0.2, 0.4)
+for y in (msm.y + 0.5, Y_VBS):
+    via(X_VBS, y, "m2", "m3")
+
+# mirror sources to vss
+X_VSSM = snap(X_MIR + 1.5)
+for device in (msm, msd):
+    device.tap(device.sources(), device.y + 0.5, 0.4)
+    hwire("m2", device.sources()[0] - 0.2, X_VSSM + 0.2, device.y + 0.5, 0.4)
+    via(X_VSSM, device.y + 0.5, "m2", "m3")
+vwire("m3", X_VSSM, Y_VSS2 - 0.2, msd.y + 0.7, 0.4)
+via(X_VSSM, Y_VSS2, "m2", "m3")
+
 # ports; p1b has no device in the schematic and gets a stub of its own
 hwire("m2", X_OUT - 0.3, X_OUT + 1.2, Y_N3 - 0.3, 0.4)
 label("m2", 0.0, Y_T2 + 0.5, "vdd")
@@ -709,7 +777,7 @@ label("m2", PAIR["1a"].gates[0], Y_INP, "inp")
 label("m2", PAIR["1a"].gates[0], Y_INN, "inn")
 label("m3", X_OUT, Y_VSS2 + 4.0, "outp")
 label("m3", -X_OUT, Y_VSS2 + 4.0, "outn")
-label("m3", X_IB[0], Y_VDD3 + 2.0, "ibias")
+label("m3", X_IB, Y_VDD3 + 2.0, "ibias")
 label("m2", X_OUT + 0.5, Y_VOCM, "vocm")
 label("m2", X_OUT + 0.5, Y_PH1, "p1")
 label("m2", X_OUT + 0.5, Y_N3 - 0.3, "p1b")

@@ -68,16 +68,20 @@ output common mode by 8 mV, and device mismatch adds about 3 mV rms. The refresh
 shortened (below), which did not move it. The rows `psrr_op_outcm` and `psrr_op_sumcm` stay on
 the pending list.
 
-A second attempt, on the schematic only and not kept yet, adds a slow common-mode servo beside the
-SC CMFB. A 0.25 uA PMOS pair (20/1 um, weak inversion) compares cmg with vb and drives a third of
-the CMFB width (xmn6t and xmn7t, 6/1.5 um, beside xmn6c and xmn7c at 12/1.5 um), and 0.3 pF on its
-output keeps it below the CM loop's crossing. In scratch runs of `ota_ac` and `psrr` on the
-schematic, out_cm came within 0.9 mV of vocm at every corner and within 2.8 mV over the converged
-mismatch samples at ss_hot and ff_hot, and dc_gain at ff_hot rose from 60.4 to 60.8 dB, while the
-CM phase margin fell from about 110 to 73 deg and ota1_gain_swing at ff_hot lost 0.3 dB. It is not
-in the cells, because it is not drawn yet (OTA1 is simulated from its layout and LVS would fail),
-the same servo in OTA2 found no operating point at ss_cold, and those psrr runs were made before
-the bench's operating-point repair below, with 8 of 20 samples at ss_hot without one.
+A second attempt added a slow common-mode servo beside the SC CMFB: a 0.25 uA PMOS pair (20/1 um,
+weak inversion) compared cmg with vb and drove trim devices of a third of the CMFB width beside
+xmn6c and xmn7c, with 0.3 pF on its output. On the schematic it held out_cm within 2.8 mV over the
+mismatch samples, but drawn and run in the modulator it raised OTA1's out_cm step between the
+phases from 14.3 to 20.9 mV at tt (limit 20), because the servo moved its trim within each clock and
+the CMFB devices had lost width, and the CM phase margin fell from 110 to 73 deg.
+
+The design now carries a third version. The same pair and NMOS mirror form a unity-gain follower
+of cmg that drives vb, the refresh level of the SC CMFB, in place of the level diode. vb is then the
+slow average of cmg, which pulls out_cm onto vocm, and the fast CM path is untouched. With OTA1
+drawn and extracted (scratch runs of each bench at the four corners), psrr's out_cm came within
+2.81 mV of vocm over 20 samples at every corner (was 18.3 mV at ss_hot), ota_ac's within 0.74 mV,
+dc_gain at ff_hot rose from 60.4 to 60.8 dB, the CM margin stayed at about 110 deg, and the
+modulator's out_cm step was 14.9 mV at tt and 19.2 mV at ff_hot (was 14.3 and 18.2).
 
 **CMFB refresh charge on the control node** (design review D3). The 0.5/5 um refresh switches on
 cmc each held 21 to 29 fC. They are now 0.5/0.5 um, a tenth of the channel charge, and OTA2's sense
@@ -171,6 +175,10 @@ start after the first clock edges.
 simulations the run at ff_hot had not finished after 60 minutes. In the CI run of `make test`, with
 a core each, the four corners took about 26 CPU-minutes apiece, as before. The bench now has 100
 minutes.
+
+**'Timestep too small' at refp at reset release** (`modulator`, tt, with the servo in OTA1, at
+12.0 us). The trapezoidal rule rang on the bench's rst and p1 nodes with steps of up to 10 ns. The
+step is now capped at 5 ns, and all four corners run (932 CPU-seconds at tt in a scratch run).
 
 **reltol 1e-3 stops at refp** (`modulator`, ff_hot at 86.7 us and ss_hot at 136.7 us, scratch runs
 of the bench deck). refp is only the first undriven node in the matrix: with the reference and
