@@ -128,11 +128,12 @@ Bcm hcm 0 v={0.5*(v(y1p) + v(y1n)) - v(vocm) + v(xota1.vb)}
 Lcm hcm xota1.cmc 1e9
 .nodeset v(xbias.vng)=0.4 v(xbias.vpg)={vdd-0.58} v(vocm)=0.55 v(vcmx)=0.2
 
-* Gear at reltol 1e-4. Trapezoidal, damped or not, stopped with 'timestep too small' at refp in
-* some mismatch samples at every corner: the MIM capacitors there put a picosecond pole on that
-* node. Against trapezoidal at reltol 1e-5, gear leaves an error of 8 to 13 uV that grows with the
-* input (a gain error), and its inl_ppm lies within 1.1 ppm of damped trapezoidal at 1e-4.
-.options method=gear reltol=1e-4 trtol=20 rshunt=1e10
+* Gear at reltol 1e-4 with the default truncation tolerance. Trapezoidal, damped or not, and gear
+* with trtol=20 each stopped with 'timestep too small' at refp in some mismatch samples: the MIM
+* capacitors there put a picosecond pole on that node. Against trapezoidal at reltol 1e-5, gear
+* leaves an error of 8 to 13 uV that grows with the input (a gain error), and its inl_ppm lies
+* within 1.1 ppm of damped trapezoidal at 1e-4.
+.options method=gear reltol=1e-4 rshunt=1e10
 .save v(y1p) v(y1n) v(s1p) v(s1n) v(p1) v(p2) v(vinp) v(vinn)
 .tran 1n {tstop} 0 10n
 .csparam half={vdd/2}

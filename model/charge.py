@@ -84,8 +84,8 @@ def result(found, source):
     return {"points": found_points, "inl_ppm": worst}
 
 
-# Gear and trapezoidal each stop at refp in a few different mismatch samples (about one in 16),
-# never both in the same one, so a run that stops is repeated once with damped trapezoidal.
+# A run that stops at refp is repeated once with damped trapezoidal. In the samples tried, no
+# sample stopped with both methods.
 GEAR = "method=gear"
 TRAPEZOIDAL = "method=trap xmu=0.4"
 
