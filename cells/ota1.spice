@@ -1,6 +1,6 @@
 * OTA1: two-stage fully differential Miller OTA with switched-capacitor CMFB, the first
-* integrator's amplifier; the ota cell at k = 1 in drawn sizes with a common-mode servo in place
-* of its level diode, wire loads come from extraction
+* integrator's amplifier; the ota cell at k = 1 in drawn sizes with a larger input pair and a
+* common-mode servo in place of its level diode, wire loads come from extraction
 .subckt ota1 vdd vss inp inn outp outn ibias vocm p1 p1b p2 p2b rst
 
 * bias
@@ -9,18 +9,18 @@ xcbp ibias vdd cap_cmim w=26u l=26u $ 1 pF, PMOS gates follow vdd
 
 * first stage
 xmpt tail ibias vdd vdd sg13_lv_pmos w=120u l=2u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u $ 60 uA, long for a high tail impedance
-xmp1a x1n inp tail tail sg13_lv_pmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ 30 uA a side, weak inversion for gm/Id
-xmp1b x1n inp tail tail sg13_lv_pmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ second half of the inp side
-xmp2a x1p inn tail tail sg13_lv_pmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ matched to xmp1a
-xmp2b x1p inn tail tail sg13_lv_pmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ matched to xmp1b
+xmp1a x1n inp tail tail sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ 30 uA a side in weak inversion, 60 um^2 of gate to hold down the in-band flicker
+xmp1b x1n inp tail tail sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ second half of the inp side
+xmp2a x1p inn tail tail sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ matched to xmp1a
+xmp2b x1p inn tail tail sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ matched to xmp1b
 xmn3a x1n lg vss vss sg13_lv_nmos w=10u l=1.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ long for flicker, same L and finger as xmn6
 xmn3b x1n lg vss vss sg13_lv_nmos w=10u l=1.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ second half of the x1n load
 xmn4a x1p lg vss vss sg13_lv_nmos w=10u l=1.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ matched to xmn3a
 xmn4b x1p lg vss vss sg13_lv_nmos w=10u l=1.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ matched to xmn3b
 
-* The cross-coupled pair cancels about 0.7 of the conductance at x1p and x1n (0.55 at ff_hot,
-* 0.83 at ss_cold), because the NMOS loads reach an intrinsic gain of only 25 to 35. Above 1 the
-* first stage latches, so scale it together with the loads when resizing.
+* The cross-coupled pair cancels about 0.8 of the conductance at x1p and x1n (0.62 at ff_hot,
+* 0.95 at ss_cold), because the NMOS loads reach an intrinsic gain of only 25 to 35. Above 1 the
+* first stage latches, so scale it together with the loads and the input pair when resizing.
 xmx1 x1n x1p vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA, long, the width kept at the ota cell's smallest
 xmx2 x1p x1n vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to xmx1
 

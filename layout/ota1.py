@@ -5,10 +5,10 @@ import pya
 MOS = {
     "xmpb": ("pmos", 20, 2, 2),
     "xmpt": ("pmos", 120, 2, 12),
-    "xmp1a": ("pmos", 30, 0.5, 6),
-    "xmp1b": ("pmos", 30, 0.5, 6),
-    "xmp2a": ("pmos", 30, 0.5, 6),
-    "xmp2b": ("pmos", 30, 0.5, 6),
+    "xmp1a": ("pmos", 60, 1, 6),
+    "xmp1b": ("pmos", 60, 1, 6),
+    "xmp2a": ("pmos", 60, 1, 6),
+    "xmp2b": ("pmos", 60, 1, 6),
     "xmn3a": ("nmos", 10, 1.5, 2),
     "xmn3b": ("nmos", 10, 1.5, 2),
     "xmn4a": ("nmos", 10, 1.5, 2),
@@ -271,7 +271,7 @@ def span(devices, margin=0.3):
 Y_N2 = 0.0
 Y_N1 = Y_N2 + 8.38
 Y_PAIR = Y_N1 + 7.0
-Y_P3 = Y_PAIR + 8.0
+Y_P3 = Y_PAIR + 14.3
 Y_P2 = Y_P3 + 14.2
 Y_P1 = Y_P2 + 11.5
 Y_N3 = Y_N2 - 8.0
@@ -402,7 +402,7 @@ for key in ("4a", "4b", "x2"):
 
 # input pair: gates below, x1n, x1p and tail over the fingers
 Y_INP, Y_INN = Y_PAIR - 0.44, Y_PAIR - 1.24
-Y_X1NP, Y_X1PP, Y_TAILP = Y_PAIR + 1.0, Y_PAIR + 2.0, Y_PAIR + 3.7
+Y_X1NP, Y_X1PP, Y_TAILP = Y_PAIR + 1.0, Y_PAIR + 2.0, Y_PAIR + 8.7
 leftp, rightp = span(PAIR.values())
 hwire("m2", PAIR["1a"].gates[0] - 0.2, PAIR["1b"].gates[-1] + 0.2, Y_INP, 0.4)
 hwire("m2", PAIR["1a"].gates[0] - 0.2, PAIR["1b"].gates[-1] + 0.2, Y_INN, 0.4)
@@ -429,11 +429,16 @@ for x, levels in ((-3.0, (Y_X1NP, Y_X1N1, Y_X1N)), (3.0, (Y_X1PP, Y_X1P1, Y_X1P)
     for y in levels:
         via(x, y, "m2", "m3")
 
-# tail well, tied to tail at both ends of the pair
+# tail well, tied to tail at both ends of the pair and along its top
+# The pair row is over 40 um long, and the end ties alone leave its middle more than 20 um
+# from a tie (LU.a). The strip along the top covers it.
 X_W2 = rightp + 2.0
-rect("nwell", -X_W2, Y_PAIR - 0.5, X_W2, Y_PAIR + wfp + 0.5)
+Y_TIEP = Y_PAIR + wfp + 0.5
+rect("nwell", -X_W2, Y_PAIR - 0.5, X_W2, Y_TIEP + 1.5)
 for x in (-X_W2 + 0.5, X_W2 - 1.5):
-    tie(*tap("ntap1", x, Y_PAIR + 0.5, wfp - 1.0, True))
+    tie(*tap("ntap1", x, Y_PAIR + 0.5, Y_TIEP + 0.5 - Y_PAIR, True))
+strip_pair = tap("ntap1", -X_W2 + 1.8, Y_TIEP, 2 * X_W2 - 3.6, False)
+tie(*strip_pair)
 hwire("m2", -X_W2 + 0.3, X_W2 - 0.3, Y_TAILP, 1.2)
 
 # vdd well: ntap1 on both sides, between the tail row and the loads, and on top
@@ -487,8 +492,8 @@ for y in Y_IB + [Y_IB3]:
 # tail node
 for x in (-10.0, -6.0, -2.0, 2.0, 6.0, 10.0):
     vwire("m3", x, Y_TAILP - 0.2, Y_TAIL3 + 0.2, 0.6)
-    via(x, Y_TAILP, "m2", "m3")
-    via(x, Y_TAIL3, "m2", "m3")
+    for y in (Y_TAILP, (strip_pair[1] + strip_pair[3]) / 2, Y_TAIL3):
+        via(x, y, "m2", "m3")
 
 # substrate ties under the second stage, merged with its vss track
 Y_S0 = Y_N2 - 1.6
@@ -675,11 +680,18 @@ for sign, name, x_line in ((-1, "xcbv", -16.0), (1, "xcbp", 16.0)):
     rect("tm1", sign * 21.0, Y_ISB - 0.82, tm1.right - 0.5 if sign < 0 else tm1.left + 0.5, Y_ISB + 0.82)
     hwire("m4", sign * 21.0, x_line, Y_ISB, 0.4)
 hwire("m2", -16.2, N3["sbp"].strips[1], Y_VB, 0.4)
-vwire("m4", -16.0, Y_ISB - 0.2, Y_VB3 + 0.2, 0.4)
-via(-16.0, Y_VB3, "m2", "m4")
+# Both lines step out around the pair row. Over it they would sit above xmp1a and xmp1b
+# only, and ibias, which follows vdd, would reach inp alone.
+Y_STEP1, Y_STEP2 = Y_PAIR - 2.0, (Y_TIEP + Y_P3 + 1.0) / 2
+for sign, y_top in ((-1, Y_VB3), (1, Y_IB[0])):
+    x, x_out = sign * 16.0, sign * (X_W2 + 1.0)
+    vwire("m4", x, Y_ISB - 0.2, Y_STEP1 + 0.2, 0.4)
+    hwire("m4", x, x_out, Y_STEP1, 0.4)
+    vwire("m4", x_out, Y_STEP1 - 0.2, Y_STEP2 + 0.2, 0.4)
+    hwire("m4", x_out, x, Y_STEP2, 0.4)
+    vwire("m4", x, Y_STEP2 - 0.2, y_top + 0.2, 0.4)
+    via(x, y_top, "m2", "m4")
 via(-16.0, Y_VB, "m2", "m4")
-vwire("m4", 16.0, Y_ISB - 0.2, Y_IB[0] + 0.2, 0.4)
-via(16.0, Y_IB[0], "m2", "m4")
 
 # vss to xcbv through a plate tab; vdd down the sides to the small wells and xcbp
 Y_TAB = Y_R0 + 12.0
