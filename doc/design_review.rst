@@ -6,8 +6,7 @@ concrete cases through it at the worst corner. A second reading of the plan adde
 S3, A1 reviews the cross-coupled pair that the circuit added to the plan's OTA, and D1 to D6 come
 from a review of the first whole schematic and its benches. Each row names
 the failing case, how much it mattered, the fix that the design carries, and the bench or run that
-shows it. Rows marked *model* are covered by the Python model, which is not built
-yet; they stay on the pending list until it is.
+shows it.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +23,9 @@ yet; they stay on the pending list until it is.
      - blocks every row
      - The CMFB drives NMOS devices beside the second-stage drivers (one inversion). The first
        stage holds its own common mode at its load gates. PMOS tail and loads are referred to VDD.
-     - ``ota_ac``: ``cm_loop_negative`` (own row ``cm_loop_sign``) and ``cm_pm_deg`` at every
-       corner. A planted CMFB fault is not built yet and stands in signoff/pending.
+     - ``ota_ac``: ``cm_loop_negative`` of both OTAs (own row ``cm_loop_sign``) and ``cm_pm_deg``
+       at every corner. The planted fault ``cmfb_sense_reversed`` puts OTA2's CMFB devices on the
+       first-stage outputs, the plan's positive loop, and must fail ``cm_loop_sign``.
    * - R2
      - After the supply ramp the summing nodes sit near vocm, above the PMOS pair's range, and a
        reset that leaves y1 above 0.5 V costs two counts. A first decision on a balanced input is
@@ -59,8 +59,11 @@ yet; they stay on the pending list until it is.
      - Sampled white OTA noise folds over beta times GBW, about 20 times an 8 kHz ``.noise``
        integral, and kT/C grows with the corner's capacitance.
      - model would be optimistic
-     - The model folds each corner's white density with its beta, GBW and load.
-     - *model* (pending).
+     - The model folds each corner's white density over pi/2 times the integrating phase's loop
+       crossing, with the noise gain of the summing node's parasitic, and takes kT/C from each
+       corner's Cs1 and the flicker from the same ``.noise`` run.
+     - ``model``: ``sndr_db`` at every corner and seed; unit tests of the R6 known answer
+       (tests/test_model.py).
    * - R7
      - At 60 degrees of phase margin 0.1% takes 8.35 time constants, so the first integrator needs
        14 MHz at ss.
@@ -70,8 +73,9 @@ yet; they stay on the pending list until it is.
    * - R8
      - The stretch route with a resonator did not close at the plan's figures.
      - stretch only
-     - Cs1 is 8 pF, and the model decides the resonator.
-     - *model* (pending).
+     - Cs1 is 8 pF, and the model decides the resonator. On the ideal loop the best gain is 6e-4
+       of Ci1 (88.4 dB against 84.4 dB); the resonator is not built.
+     - ``make resonator`` (doc/resonator.md); ``model_sndr_stretch`` printed at every corner.
    * - R9
      - The start-up rows pass with no start-up circuit, because a fast supply ramp starts the
        beta multiplier by itself.
@@ -89,8 +93,9 @@ yet; they stay on the pending list until it is.
        OTA1's second stage carries 1.5 times its first current (180 uA a side) to pull the output
        up at that rate.
      - ``settle``: ``sum_min_v`` at least 0 V at every corner (own row ``summing_node_floor``),
-       and ``error_pct`` for the settling the resistor costs. The signal-dependent charge is left
-       to the model, which is not built yet.
+       and ``error_pct`` for the settling the resistor costs. ``charge_transfer`` measures the
+       charge per transfer against input level for both decisions at every corner (own row
+       ``transfer_linearity``), and the model takes it into INT1's step.
    * - S2
      - A bootstrapped reset short clocked by rst alone never charges during a static reset, and
        leaks off during a long one.
@@ -130,11 +135,11 @@ yet; they stay on the pending list until it is.
      - OTA1's gain was read only at balance. At the -6 dBFS swing (0.64 V differential) and 1.08 V
        the second-stage PMOS sits at its saturation voltage at ss_hot.
      - costs SNDR
-     - Not fixed yet. Half the second-stage current density, and longer loads and drivers, were
-       tried and not kept (doc/failures.md).
+     - The input pair at 60/1 um a device raised the first stage's output resistance, which lifts
+       the gain at the swing (doc/failures.md has the attempts that were not kept). The model
+       takes OTA1's gain against output level from its block runs.
      - ``ota_ac`` prints ``gain_0_db``, ``gain_064_db`` and ``gain_076_db`` at every corner; own
-       row ``ota1_gain_swing`` (60 dB) is pending at ss_hot and ff_hot, and ``dc_gain2_db`` has
-       its own row ``ota2_dc_gain``.
+       row ``ota1_gain_swing`` (60 dB), and ``dc_gain2_db`` has its own row ``ota2_dc_gain``.
    * - D3
      - Each 0.5/5 um CMFB refresh switch dumped 21 to 29 fC onto cmc at every p2 fall, so OTA2's
        output common mode stepped about 100 mV between the phases.

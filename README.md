@@ -6,10 +6,13 @@ delta-sigma modulator with a one-bit quantizer, clocked at 2.048 MHz. With OSR 1
 is 8 kHz, and it must hold 80 dB SNDR there while a CPU core switches beside it on the same supply.
 The whole signal path is differential from the input switches to the comparator, so disturbances
 that reach both halves alike cancel. Full scale is the differential reference, refp - refn = 0.6 V.
+A sinc3 decimator in SystemVerilog turns the bitstream into 22-bit words at 16 kHz, and a Python
+model of the loop, fed by block simulations at each corner, gives the SNDR that a transistor
+transient of a whole record could not.
 
 ```
- vinp,vinn ─▶ BOOT ─▶ INT1 ──────────▶ BOOT ─▶ INT2 ─────────▶ COMP ─▶ dout
-               Cs1 8p, Ci1 20p,           Cs2 0.5p, Ci2 2p,    StrongARM
+ vinp,vinn ─▶ BOOT ─▶ INT1 ──────────▶ BOOT ─▶ INT2 ─────────▶ COMP ─▶ dout ─▶ SINC3 ─▶ dout[21:0], valid
+               Cs1 8p, Ci1 20p,           Cs2 0.5p, Ci2 2p,    StrongARM          (rtl/sinc3.sv)
                OTA1, SC CMFB              OTA2, SC CMFB        + SR latch
                   ▲ DAC1                     ▲ DAC2              │
                   └──── refp/refn, gated by dout and p2d ◀───────┘
@@ -27,7 +30,7 @@ and of the reference.
 | Port | Direction | Level |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| vinp, vinn | input | 0.55 V common mode, at most 0.6 V differential; drive through 1 kOhm or less |
+| vinp, vinn | input | 0.55 V common mode, stable up to 0.42 V differential peak (-3 dBFS); drive through 1 kOhm or less |
 | refp, refn | input | 0.85 V and 0.25 V; external reference through 100 Ohm or less (15 pF on chip each) |
 | clk | input | 2.048 MHz, 50% duty |
 | rst | input | high to reset; released at least 20 clocks after power-up |
@@ -35,6 +38,30 @@ and of the reference.
 
 While rst is high, the integrators hold zero and dout is low. The integrators leave reset at the
 first rising clock edge after rst falls, and dout carries the first decision one clock later.
+Bring up vdd before the reference and the input. The decimator's ports, the operating conditions
+and every figure are in the [datasheet](doc/datasheet.md).
+
+## Model
+
+`model/` holds a clock-by-clock model of the loop (numba) that reads like its equations: two
+delaying integrators of 0.4 and 0.25, OTA1's gain against its output level, settling from the
+loop crossing, phase margin and slew rate of each integrating phase, output swing, kT/C of both
+phases from the corner's own Cs1, OTA1's white noise folded over the loop bandwidth and its
+flicker, comparator offset and hysteresis, supply ripple through the measured rejection, and the
+measured charge step of INT1 against input level for each decision. Every one of these comes from
+block runs (`benches/model_*.sp`, `benches/charge_transfer.sp`) that the bench makes at its own
+corner and mismatch seed on the same netlists as the other benches, OTA1 extracted. The noise is an
+estimate from `.noise`, since ngspice has no periodic noise analysis.
+
+| Bench | What it runs |
+|---|---|
+| `model` | block runs, then a 2^18-clock record at -6 dBFS and 1 kHz (SNDR) and one with 20 mV of 1 kHz ripple on vdd (spur); 8 seeds at each corner |
+| `model_ideal` | the ideal loop: noise-shaping slope and SQNR |
+| `modulator` | the whole modulator on transistors, then the model on the same corner's block runs for the same input and 256 clocks (`agreement_diff`) |
+| `charge_transfer` | INT1's charge per transfer against input level for both decisions, own row `transfer_linearity` |
+| `sinc3_sim`, `sinc3_flow` | the decimator in Icarus against a numpy reference, with a reset test, and through the stock OpenROAD flow at the slow and fast corners |
+
+`make resonator` sweeps a resonator path on the ideal loop (doc/resonator.md).
 
 ## Results
 
@@ -83,16 +110,18 @@ Rows that are not met yet, and parts not built yet, are listed with their figure
 
 ## OTA1 layout
 
-OTA1 with its CMFB is drawn by `layout/ota1.py` from the kit's PCells and takes 10,609 um^2
+OTA1 with its CMFB is drawn by `layout/ota1.py` from the kit's PCells and takes 11,274 um^2
 (`ota1.area_um2` from `signoff run signoff/ota1.toml`, which also passes the kit's DRC deck, LVS,
 its own DC gain row and our own LU.b and wide-metal spacing checks). The input pair sits in one row
-(dummy, 1a, 2a, 2b, 1b, dummy) in its own n-well, the loads and the cross-coupled pair share the
-row below it, the tail is split on both sides of a short tail strap, and the capacitors sit over
-the devices and resistors.
+(dummy, 1a, 2a, 2b, 1b, dummy) in its own n-well, with 60/1 um devices for low flicker noise. The
+loads and the cross-coupled pair share the row below it, the tail is split on both sides of a short
+tail strap, the common-mode servo sits beside the bias devices, and the capacitors sit over the
+devices and resistors.
 
 ![OTA1 layout](doc/ota1_layout.png)
 
-Every bench that holds OTA1 (ota_ac, psrr, settle and modulator) simulates its layout, extracted
+Every bench that holds OTA1 (ota_ac, psrr, settle, charge_transfer, modulator and the model's
+block runs) simulates its layout, extracted
 by Magic with wiring capacitance only. `make layout` draws it and writes that netlist with each
 transistor's fingers and each resistor's pieces merged into one device, which keeps the long
 benches at their schematic's speed; the merge keeps the capacitance between device nets exactly.
@@ -108,16 +137,23 @@ make test    # unit tests, then signoff run on every configuration, then signoff
 ```
 
 Both need KLayout and the Magic and netgen that `signoff` uses, since OTA1 is drawn and extracted
-first. `make sim` takes about 15 CPU-minutes, since the whole modulator is simulated on
-transistors. Most of the time goes into the clock edges, where every switch and both OTAs move at
-once, so the modulator runs trapezoidal at reltol 1e-3 (with a charge tolerance that watches the
-fF clock nodes), which gives the same bitstream mean and reset figures as the sign-off tolerance in
-about half the time (doc/failures.md). `make test` runs the four corners of the modulator in
-parallel with the shorter benches and took 20 minutes on eight cores; `make cputime` then read 77
-CPU-minutes in all, 58 of them in the four modulator runs (12.3 to 16.6 each). A second run, on
-the same machine while other simulations ran beside it, read 84 (13.7 to 18.2 a modulator run). `make crossings`
-runs each block's shortest bench at four crossings of the corner ranges and writes
-`doc/corners.md`.
+first, and Icarus Verilog and OpenROAD-flow-scripts (`$FLOW_HOME`) for the decimator. `make sim`
+takes about 16 CPU-minutes, since the whole modulator is simulated on transistors before the model
+runs on the same corner's block figures. Most of the time goes into the clock edges, where every
+switch and both OTAs move at once, so the modulator runs trapezoidal at reltol 1e-3 (with a charge
+tolerance that watches the fF clock nodes), which gives the same bitstream mean and reset figures
+as the sign-off tolerance in about half the time (doc/failures.md). `make cputime` prints each
+bench's CPU minutes after `make test`.
+
+Other targets, outside CI:
+
+| Target | What it does |
+|---|---|
+| `make crossings` | each block's shortest bench at four crossings of the corner ranges, into doc/corners.md |
+| `make resonator` | the resonator gain swept on the ideal loop, into doc/resonator.md |
+| `make flow` | the decimator through the stock flow, in build/flow |
+| `make cases` | the decimator's test bitstreams from the model, into tests/cases/ |
+| `make plots`, `make datasheet` | the datasheet's plots and figure table from the last `make test` |
 
 ## Sign-off
 
@@ -131,12 +167,14 @@ is listed in `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block |
-| benches/ | ngspice decks and their post-processing scripts |
+| benches/ | ngspice decks, the model's block-run decks, post-processing and plot scripts |
+| model/ | the loop model, its measurements, block-run readers and command benches |
+| rtl/, tb/, flow/ | the sinc3 decimator, its Icarus testbench and its stock-flow script |
 | layout/ | OTA1's layout script, the extracted-netlist merge, our own LU.b and wide-metal checks |
 | signoff/ | the sign-off configurations (sugdsm and ota1), the locked limits and the pending list |
 | corners/ | the crossing corners and their script |
-| tests/ | unit tests of the project's own scripts and measurements, planted faults in tests/faults/ |
-| doc/ | design review, design failures, crossings, plots |
+| tests/ | unit tests of the project's own scripts and measurements, decimator cases in tests/cases/, planted faults in tests/faults/ |
+| doc/ | datasheet, design review, design failures, crossings, resonator sweep, plots |
 
-The Python packages (the `klayout` module among them) are listed in `requirements.txt` and
-installed into `.venv` by the Makefile.
+The Python packages (numpy, scipy, numba, matplotlib, pytest and the `klayout` module) are listed
+in `requirements.txt` and installed into `.venv` by the Makefile.

@@ -56,8 +56,10 @@ saturation voltage there is 0.20 V, and its output conductance rose 18 times. OT
 from 62.5 dB at balance to 57.7 dB, and 49.7 dB at 0.76 V. A variant with half the PMOS current
 density (bias diode and tail twice as wide, second-stage NMOS half as wide, so 90 uA in the
 second stage) read 59.4 dB at 0.64 V, but its phase margin fell from 93 to 70 degrees and its
-crossing from 33 to 26 MHz at ss_hot, and ff_hot kept 58.9 dB. It was not kept. The row
-`ota1_gain_swing` stays on the pending list.
+crossing from 33 to 26 MHz at ss_hot, and ff_hot kept 58.9 dB. It was not kept. The input pair at
+60/1 um a device, drawn for flicker noise (section Model below), raised the first stage's output
+resistance, and the gain at 0.64 V now reads 60.8 dB at ss_hot and 61.4 dB at ff_hot (scratch
+`ota_ac` runs with OTA1 extracted), so `ota1_gain_swing` is met.
 
 **Output common mode 8 to 10 mV off at the outer corners** (`ota_ac`: 9.8 mV ss_cold, 8.1 mV
 ss_hot, 8.6 mV ff_hot, 1.5 mV tt; `psrr` with mismatch up to 16.6 mV at ff_hot). The SC CMFB
@@ -328,9 +330,13 @@ nominal corner (`--schematic --samples 0`, OTA1 as its schematic):
 4. Attempt 1 with the loads at 20/3 um: no operating point within 50 mV of vocm at ss_hot and
    ff_hot, because the loads no longer mirror the 1.5 um second-stage drivers.
 
-Attempt 1 is being drawn. The model shows that a resonator (doc/resonator.md) on top of attempt 1
-would give about 81 dB at ff_hot; it is not built. The rows `model_sndr` and `model_sndr_stretch`
-stay on the pending list with their figures.
+Attempt 1 is drawn and is in the design. With OTA1 extracted, the model at the nominal corners read
+81.0 dB tt, 81.6 dB ss_cold, 80.7 dB ss_hot and 79.95 dB ff_hot (scratch runs of `model --samples
+0`, before the common-mode servo was merged). The larger pair also lowers the first stage's output
+conductance, so the cross-coupled pair now cancels 0.95 of it at ss_cold (0.83 before; above 1 the
+stage latches); no mismatch sample of `psrr` or `ota_ac` latched. The model shows that a resonator
+(doc/resonator.md) on top of attempt 1 would add about 1 dB; it is not built. The loads' flicker
+is the next term to cut. The row `model_sndr` stays on the pending list with its figures.
 
 **Whole held loop counted in the noise** (`model` block run `model_noise`, ff_hot). The held
 integrator integrates any current into its summing node, the second stage's gate current and switch
