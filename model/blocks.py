@@ -43,11 +43,14 @@ def count_of(found, key, source, least=3):
     return int(value)
 
 
-def crossover(freq, gain_db, phase_deg):
+def crossover(freq, gain_db, phase_deg, trusted=1e4):
     """Unity crossing of a loop gain and its phase margin.
 
-    The phase is taken where the loop gain peaks, which must be near 0 degrees (negative feedback),
-    and is unwrapped from there. Magnitude and phase are interpolated on a log frequency axis."""
+    Below about 1 kHz the held summing nodes leak through the off switches, and with OTA1's gain
+    at ss_cold the leak can turn the loop's phase around there. The phase is therefore read from
+    the point of largest gain at or above trusted (Hz), where a loop with negative feedback lies
+    between -135 and +45 degrees, and is unwrapped from there. Magnitude and phase are
+    interpolated on a log frequency axis."""
     freq, gain_db, phase_deg = (np.asarray(item, dtype=float) for item in (freq, gain_db, phase_deg))
     if not (freq.ndim == 1 and len(freq) >= 3 and freq.shape == gain_db.shape == phase_deg.shape):
         raise ValueError("loop gain: need three or more points of frequency, gain and phase")
@@ -56,13 +59,17 @@ def crossover(freq, gain_db, phase_deg):
     if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
         raise ValueError("loop gain: frequencies must be positive and rising")
 
-    peak = int(np.argmax(gain_db))
+    band = np.nonzero(freq >= trusted)[0]
+    if len(band) < 2:
+        raise ValueError(f"loop gain: fewer than two points at or above {trusted:g} Hz")
+    peak = int(band[np.argmax(gain_db[band])])
     if gain_db[peak] <= 0:
         raise ValueError("loop gain: never above 0 dB")
     phase = np.degrees(np.unwrap(np.radians(phase_deg)))
-    phase -= 360 * round(phase[peak] / 360)
-    if abs(phase[peak]) > 45:
-        raise ValueError(f"loop gain: phase {phase[peak]:.1f} deg at its peak, the feedback is not negative")
+    phase -= 360 * np.floor((phase[peak] + 180) / 360)
+    if not -135 < phase[peak] < 45:
+        raise ValueError(f"loop gain: phase {phase[peak]:.1f} deg at {freq[peak]:.3g} Hz, "
+                         f"the feedback is not negative")
 
     below = np.nonzero(gain_db[peak + 1:] <= 0)[0]
     if len(below) == 0:

@@ -62,6 +62,22 @@ def test_crossover_with_a_leak_and_a_wrapped_phase():
     assert margin == pytest.approx(want_margin, abs=0.5)
 
 
+def test_phase_turned_by_the_leak_below_the_trusted_band():
+    # below 1 kHz the loop rises to a peak with its phase turned round, as the held summing node's
+    # leak did at ss_cold; the crossing is read from the band above 10 kHz
+    freq, gain, phase = printed(two_pole(FREQ, first=2e3))
+    low = freq < 1e3
+    gain, phase = gain.copy(), phase.copy()
+    gain[low] += 3.0
+    phase[low] += 180.0
+    fc, margin = blocks.crossover(freq, gain, phase)
+    want_fc, want_margin = exact_crossing(first=2e3)
+    assert fc == pytest.approx(want_fc, rel=0.01)
+    assert margin == pytest.approx(want_margin, abs=0.5)
+    with pytest.raises(ValueError, match="not negative"):
+        blocks.crossover(freq, gain, phase, trusted=100.0)
+
+
 def test_positive_feedback_is_refused():
     freq, gain, phase = printed(-two_pole(FREQ))
     with pytest.raises(ValueError, match="not negative"):
