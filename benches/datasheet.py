@@ -38,7 +38,7 @@ ROWS = {
     "local_cm_stability": ("First-stage local common-mode margin", "both phases, both OTAs"),
     "settling": ("First integrator settling error", "full-reference step, 200 ns into the phase"),
     "summing_node_floor": ("Lowest first summing node", "-3 dBFS peak against the opposite decision"),
-    "charge_inl": ("INT1 transferred charge, deviation from a line", "-0.3 to +0.3 V, each decision"),
+    "transfer_linearity": ("INT1 transferred charge, deviation from a line", "-0.3 to +0.3 V, each decision"),
     "startup_time": ("Bias start-up time", "from the supply ramp and from zero current"),
     "startup_current": ("Bias current after start-up", ""),
     "release_y1": ("INT1 output at reset release", "differential"),
@@ -99,7 +99,7 @@ def number(value):
     return f"{value:.2g}"
 
 
-def table(rows, values, run):
+def table(rows, values, run, runs):
     lines = ["| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |",
              "|---|---|---|---|---|---|---|---|"]
     for name, (parameter, conditions) in ROWS.items():
@@ -120,14 +120,33 @@ def table(rows, values, run):
             limit = f"{limit} (stretch)" if limit else "reported"
         if not found:
             lines.append(f"| {parameter} | {conditions} | | not measured | | {row.get('unit', '')} "
-                         f"| {limit} | {OWN_SOURCES.get(name, SOURCES.get(bench, 'schematic'))}, {run} |")
+                         f"| {limit} | {OWN_SOURCES.get(name, SOURCES.get(bench, 'schematic'))} |")
             continue
+        if name in runs:
+            conditions = f"{conditions}; {runs[name][0]} of {runs[name][1]} runs finished"
         numbers = [value for _, value in found]
         typical = [value for where, value in found if where.startswith("tt")]
         typ = number(sorted(typical)[len(typical) // 2]) if typical else ""
         lines.append(f"| {parameter} | {conditions} | {number(min(numbers))} | {typ} "
                      f"| {number(max(numbers))} | {row.get('unit', '')} | {limit} "
-                     f"| {OWN_SOURCES.get(name, SOURCES.get(bench, 'schematic'))}, {run} |")
+                     f"| {OWN_SOURCES.get(name, SOURCES.get(bench, 'schematic'))} |")
+    return "\n".join(lines)
+
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+BY_CORNER = {"model_sndr": ("SNDR, worst seed (dB)", min), "ripple_spur": ("Ripple spur, worst seed (dBFS)", max),
+             "agreement": ("Model against transistors", max), "function": ("Bitstream mean error", max)}
+
+
+def by_corner(values):
+    """The model's main rows, worst value at each corner."""
+    lines = ["| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for name, (title, worst) in BY_CORNER.items():
+        cells = []
+        for corner in CORNERS:
+            found = [value for where, value in values.get(name, []) if where.split()[0] == corner]
+            cells.append(number(worst(found)) if found else "not measured")
+        lines.append(f"| {title} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
@@ -160,6 +179,32 @@ def fill(text, build, run):
     return re.sub(r"\{\{([A-Za-z0-9_.]+)\}\}", value, text)
 
 
+def printed_runs(build, rows, values):
+    """For a row whose run set is incomplete, sign-off writes no values; read what each run that
+    finished printed instead, and count the runs."""
+    runs = {}
+    for name, row in rows.items():
+        if values.get(name):
+            continue
+        bench, _, figure = row["figure"].partition(".")
+        folders = sorted((build / "sugdsm/spec" / bench).glob("*"))
+        if row.get("samples"):
+            folders = [folder for folder in folders if "_sample_" in folder.name]
+        found = []
+        for folder in folders:
+            log = folder / "command.log"
+            if not log.exists():
+                continue
+            for line in log.read_text(errors="replace").splitlines():
+                match = re.match(rf"^\s*{re.escape(figure)}\s*=\s*(\S+)\s*$", line)
+                if match:
+                    found.append((folder.name.replace("_sample_", " sample "), float(match.group(1))))
+        if found:
+            values[name] = found
+            runs[name] = (len(found), len(folders))
+    return runs
+
+
 def main():
     if len(sys.argv) != 5:
         print(__doc__, file=sys.stderr)
@@ -171,7 +216,10 @@ def main():
         print(f"{template}: needs exactly one {{{{figures}}}} line", file=sys.stderr)
         return 1
     rows = rows_of(ROOT / "signoff/sugdsm.toml")
-    text = text.replace("{{figures}}", table(rows, values_of(build / "sugdsm/spec/values.csv"), run))
+    values = values_of(build / "sugdsm/spec/values.csv")
+    runs = printed_runs(build, rows, values)
+    text = text.replace("{{figures}}", table(rows, values, run, runs))
+    text = text.replace("{{by_corner}}", by_corner(values))
     Path(output).write_text(fill(text, build, run))
     return 0
 

@@ -84,8 +84,8 @@ def result(found, source):
     return {"points": found_points, "inl_ppm": worst}
 
 
-# A run that stops at refp is repeated once with damped trapezoidal. In the samples tried, no
-# sample stopped with both methods.
+# A run that stops at refp is repeated once with damped trapezoidal. Two of the 32 samples of a
+# CI run (ss_hot, seeds 5 and 6) stopped with both methods, and their model runs then fail.
 GEAR = "method=gear"
 TRAPEZOIDAL = "method=trap xmu=0.4"
 

@@ -65,40 +65,31 @@ estimate from `.noise`, since ngspice has no periodic noise analysis.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sugdsm.toml` of this revision (the CI run of
-`make test`) and is named by its bench. OTA1 is simulated from its drawn layout, extracted with
-wiring capacitance (marked *extracted*); every other block is its schematic. The tt column is the
-typical corner (1.2 V, 27 C); the worst corner is the worst of tt, ss_cold (1.08 V, -40 C), ss_hot
-(1.08 V, 105 C) and ff_hot (1.32 V, 105 C).
+Every figure below comes from the CI run of `make test` on this revision (`signoff run` of each
+configuration). OTA1 is simulated from its drawn layout, extracted with wiring capacitance; every
+other block is its schematic. The worst corner is the worst of tt (1.2 V, 27 C), ss_cold (1.08 V,
+-40 C), ss_hot (1.08 V, 105 C) and ff_hot (1.32 V, 105 C), and of the mismatch samples where a row
+has them. The [datasheet](doc/datasheet.md) has every row with its minimum, typical and maximum.
 
-| Figure | Bench | tt | Worst corner | Limit |
-|---|---|---|---|---|
-| Bitstream mean error, +0.25 FS DC, 256 clocks (extracted) | `modulator` | 0 (mean 0.25) | 0 at every corner | at most 0.01 |
-| Power, clock generator included (extracted) | `modulator` | 661 uW | | at most 900 uW (tt) |
-| Output common mode at reset release, OTA2 (extracted) | `modulator` | 4.1 mV | 18.7 mV (ss_hot) | at most 20 mV (own row) |
-| Output common-mode step from the end of p1 to the end of p2, OTA1 / OTA2 (extracted) | `modulator` | 14.3 / 3.8 mV | 18.2 / 6.1 mV (ff_hot) | at most 20 mV (own rows) |
-| OTA1 DC gain (extracted) | `ota_ac` | 65.9 dB | 60.4 dB (ff_hot) | at least 60 dB |
-| OTA1 gain holding 0.64 V differential (extracted) | `ota_ac` | 65.1 dB | 57.7 dB (ss_hot), pending | at least 60 dB (own row) |
-| OTA1 phase margin, sampling phase (p1) (extracted) | `ota_ac` | 91.6 deg, 49.7 MHz | 82.3 deg (ss_cold) | at least 45 deg |
-| OTA1 phase margin, integrating phase (p2) (extracted) | `ota_ac` | 99.9 deg, 30.8 MHz | 89.5 deg (ff_hot) | at least 45 deg |
-| OTA1 common-mode loop phase margin (extracted) | `ota_ac` | 110.1 deg | 109.7 deg (ff_hot) | at least 45 deg |
-| OTA2 DC gain, phase margin | `ota_ac` | 66.0 dB, 79.6 deg | 60.3 dB, 70.3 deg (ff_hot) | 60 dB, 45 deg |
-| First-stage local common-mode loop margin | `ota_ac` | 77 deg | 73.0 deg (ff_hot) | at least 45 deg (own row) |
-| Settling error 200 ns into the phase (extracted) | `settle` | 0.0090 % | 0.036 % (ss_hot) | at most 0.1 % |
-| Lowest first summing node, -3 dBFS peak (extracted) | `settle` | 71 mV | 35 mV (ss_cold) | at least 0 V (own row) |
-| Supply rejection at 10 kHz, worst of 20 mismatch samples (extracted) | `psrr` | 96.7 dB | 90.2 dB (ss_hot) | at least 55 dB |
-| Supply rejection at 1 MHz, worst of 20 mismatch samples (extracted) | `psrr` | 80.0 dB | 75.5 dB (ss_cold) | at least 35 dB |
-| Output common mode, worst of 20 mismatch samples (extracted) | `psrr` | 4.4 mV | 18.3 mV (ss_hot), pending | at most 10 mV (own row) |
-| Bias start-up time, slowest of two starts | `startup` | 0.75 us | 0.94 us (ss_cold) | at most 10 us |
-| Bias current after start-up | `startup` | 2.45 uA | 1.37 uA (ss_cold) | at least 1 uA |
-| Comparator decision time | `comparator` | 2.7 ns | 3.2 ns (ss_hot) | at most 60 ns (own row) |
-| Clock non-overlap | `clockgen` | 5.5 ns | 4.2 (ff_hot) to 10.1 ns (ss_hot) | 3 to 15 ns (own rows) |
-| Clock generator nodes beyond the rails | `clockgen` | 64 mV | 64 mV (tt) | at most 100 mV (own row) |
-| Switch margin over settling need | `switches` | 1.36 | 1.22 (ss_hot) | at least 1 (own row) |
+| Figure | Bench | Source | tt | Worst corner | Limit |
+|---|---|---|---|---|---|
+| SNDR, -6 dBFS, 1 kHz, 8 kHz band, worst of 8 seeds | `model` | model | 80.5 dB | 79.7 dB (ff_hot; 29 of 32 runs finished) | at least 80 dB |
+| Spur from 20 mV of 1 kHz supply ripple, worst of 8 seeds | `model` | model | -122 dBFS | -105 dBFS (ff_hot) | at most -80 dBFS (stretch) |
+| Noise-shaping slope and SQNR, ideal loop | `model_ideal` | model | 40.4 dB/decade, 84.4 dB | | 37 to 43 dB/decade |
+| Bitstream mean error, +0.25 FS DC, 256 clocks | `modulator` | extracted | 0 | 0 at every corner | at most 0.01 |
+| Model against transistors, same input and clocks | `modulator` | extracted, model | 0 | 0.0078 (ss_cold, one bit) | at most 0.01 |
+| Power, clock generator included | `modulator` | extracted | 655 uW | | at most 900 uW (tt) |
+| Supply rejection at 10 kHz / 1 MHz, worst of 20 samples | `psrr` | extracted | 93.3 / 75.5 dB | 87.5 dB (ss_hot) / 71.0 dB (ss_cold) | at least 55 / 35 dB |
+| OTA1 DC gain / at 0.64 V differential | `ota_ac` | extracted | 70.0 / 68.9 dB | 63.2 dB (ff_hot) / 60.8 dB (ss_hot) | at least 60 dB |
+| Differential / common-mode phase margin | `ota_ac` | extracted | 79.3 / 98.9 deg | 69.8 deg (ss_cold) / 95.8 deg (ff_hot) | at least 45 deg |
+| Settling error 200 ns into the phase | `settle` | extracted | 0.0067 % | 0.033 % (ss_hot) | at most 0.1 % |
+| INT1 charge step, deviation from a line | `charge_transfer` | extracted | 1.0 ppm | 6.1 ppm (ss_hot) | at most 20 ppm (own row) |
+| Decimator: mismatched words, unknown bits after reset | `sinc3_sim` | RTL | 0, 0 | | 0 |
+| Decimator: routing violations, slack slow / fast | `sinc3_flow` | stock flow | 0, 0.29 / 0.12 ns | | 0, at least 0 ns |
 
-Own rows are the project's additions to the specification's rows, and their limits are ours. The
-DAC's slope-limit resistor is part of the switch path that `switches` measures, so its margin is
-smaller than the transistors' own.
+Rows that are not met yet are listed with their figures in `signoff/pending`, which `make test`
+prints. Own rows are the project's additions to the specification's rows, and their limits are
+ours.
 
 ![Both integrator outputs and dout at tt](doc/modulator_tt.png)
 

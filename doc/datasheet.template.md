@@ -27,12 +27,16 @@ are listed with their reasons in `signoff/pending`.
 
 {{figures}}
 
+The model's main figures at each corner (worst of the mismatch seeds):
+
+{{by_corner}}
+
 The model's noise is an estimate. ngspice has no periodic noise analysis, so the model takes
 OTA1's input-referred white noise and its 10 Hz to 8 kHz flicker from a `.noise` run of the held
 integrator, folds the white part over the integrating phase's noise bandwidth (pi/2 times the loop
 crossing), and adds kT/C of both phases from the corner's own Cs1. In the CI runs the flicker of
 OTA1's input pair and loads is the largest term after quantization noise, which is why the SNDR
-row is missed at the hot corners.
+row is missed at ff_hot (doc/failures.md has the attempts so far).
 
 ## Operating conditions
 

@@ -366,3 +366,15 @@ trapezoidal stopped at refp, so the bench runs trapezoidal with `xmu=0.49` at re
 corner). The crossing measures of OTA2's loops found nothing, and every figure behind them was
 lost with the run. Each crossing is now measured first, and a loop without one prints a margin of
 -180 degrees, so its rows fail and the others are still printed.
+
+**Loop phase read in the leak** (`model` block run `model_loop`, ss_cold, every seed, first CI run
+with the larger input pair). With OTA1's gain at 82 dB, the held summing node's leak below 1 kHz
+turned the loop's phase round at the gain's peak (141 Hz, 180 deg), and the crossing reader refused
+the loop as positive feedback. The reader now takes its reference point from the band above 10 kHz,
+where the feedback factor is read too, and the same samples give 21 MHz and 94 deg.
+
+**Model runs that still fail** (`model`, CI run with the larger pair and the servo: 3 of 32 runs).
+At ss_cold seed 3 the gain block run (`model_gain`) finds no operating point, and at ss_hot seeds 5
+and 6 `charge_transfer` stops at refp both with gear and with damped trapezoidal. The MIM
+capacitors' picosecond pole on refp is the common cause of the charge-transfer stops; these runs
+are not fixed yet and the row `model_sndr` is on the pending list in any case.

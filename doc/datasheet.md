@@ -1,0 +1,162 @@
+# sugdsm datasheet
+
+sugdsm is the sensor ADC modulator of a microcontroller on IHP SG13G2 (sg13_lv devices). It is a
+fully differential second-order switched-capacitor delta-sigma modulator with a one-bit quantizer,
+clocked at 2.048 MHz, followed by a sinc3 decimator that gives 22-bit words at 16 kHz. The signal
+band is 8 kHz (OSR 128). Because the whole signal path is differential, a disturbance that reaches
+both halves alike cancels, which is what lets it sit beside a switching CPU core on the same supply.
+
+```
+ vinp,vinn ─▶ BOOT ─▶ INT1 ──────────▶ BOOT ─▶ INT2 ─────────▶ COMP ─▶ dout ─▶ SINC3 ─▶ dout[21:0], valid
+               Cs1 8p, Ci1 20p,           Cs2 0.5p, Ci2 2p,    StrongARM          (logic, 16 kHz)
+               OTA1, SC CMFB              OTA2, SC CMFB        + SR latch
+                  ▲ DAC1                     ▲ DAC2              │
+                  └──── refp/refn, gated by dout and p2d ◀───────┘
+ clk, rst ─▶ CLOCKGEN: p1, p1d, p2, p2d, retimed resets     BIAS: constant-gm     CMREF: vcmx, vocm
+```
+
+## Figures
+
+Every figure below comes from the CI run of make test on this revision (2026-12-26). The typical value is the tt corner (1.2 V, 27 C); min and
+max run over the corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_hot (1.32 V,
+105 C) and over the mismatch samples where the conditions name them. The source column says what
+was simulated. *extracted OTA1* means OTA1 as drawn, extracted with wiring capacitance, with every
+other block as its schematic with estimated wire loads. *model* is the Python model of the loop run
+on block figures that the same bench simulated at that corner and seed. Rows that miss their limit
+are listed with their reasons in `signoff/pending`.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| SNDR | -6 dBFS, 1 kHz, 8 kHz band, OSR 128, 8 mismatch seeds a corner; 29 of 32 runs finished | 79.7 | 80.8 | 82.4 | dB | at least 80 | model |
+| SNDR, stretch goal 86 dB | as above; 29 of 32 runs finished | 79.7 | 80.8 | 82.4 | dB | at least 86 (stretch) | model |
+| Spur from supply ripple, stretch goal | 20 mV at 1 kHz on vdd, 8 seeds a corner; 29 of 32 runs finished | -139 | -134 | -105 | dBFS | at most -80 (stretch) | model |
+| Noise shaping slope, ideal loop | 20 to 200 kHz | 40.4 | 40.4 | 40.4 | dB/dec | 37 to 43 | model (ideal) |
+| INT1 loop crossing taken by the model | integrating phase, tt | 30.3 | 30.3 | 30.3 | MHz | at least 14 | model |
+| Bitstream mean error | +0.25 FS DC, 256 clocks from reset | 0 | 0 | 0 |  | at most 0.01 | extracted OTA1 |
+| Model against transistors, bitstream mean | same input and clocks | 0 | 0 | 0.0078 |  | at most 0.01 | extracted OTA1 |
+| Supply power, clock generator included | tt, 2.048 MHz | 655 | 655 | 655 | uW | at most 900 | extracted OTA1 |
+| Supply rejection, first integrator | 10 kHz, worst of 20 mismatch samples | 87.5 | 102 | 124 | dB | at least 55 | extracted OTA1 |
+| Supply rejection, first integrator | 1 MHz, worst of 20 mismatch samples | 71 | 83.6 | 96.7 | dB | at least 35 | extracted OTA1 |
+| Input offset, untrimmed | 3 sigma of 20 samples, tt | -2.81 | 2.46 | 2.46 | mV | reported | extracted OTA1 |
+| OTA1 DC gain | with its CMFB and the integrator's load | 63.2 | 70 | 82.4 | dB | at least 60 | extracted OTA1, schematic OTA2 |
+| OTA2 DC gain | with its CMFB, comparator as load | 60.3 | 66 | 71 | dB | at least 60 | schematic |
+| OTA1 gain at the -6 dBFS swing | 0.64 V differential held | 60.8 | 69 | 80.7 | dB | at least 60 | extracted OTA1, schematic OTA2 |
+| Differential loop phase margin | worse of both phases, both OTAs | 69.8 | 79.6 | 81.8 | deg | at least 45 | extracted OTA1, schematic OTA2 |
+| Common-mode loop phase margin | CMFB in hold, both OTAs | 95.8 | 110 | 111 | deg | at least 45 | extracted OTA1, schematic OTA2 |
+| First-stage local common-mode margin | both phases, both OTAs | 73 | 95.6 | 98.8 | deg | at least 45 | extracted OTA1, schematic OTA2 |
+| First integrator settling error | full-reference step, 200 ns into the phase | 0.0067 | 0.0067 | 0.033 | % | at most 0.1 | extracted OTA1 |
+| Lowest first summing node | -3 dBFS peak against the opposite decision | 0.024 | 0.062 | 0.084 | V | at least 0 | extracted OTA1 |
+| INT1 transferred charge, deviation from a line | -0.3 to +0.3 V, each decision | 1.03 | 1.03 | 6.08 | ppm | at most 20 | extracted OTA1 |
+| Bias start-up time | from the supply ramp and from zero current | 0.34 | 0.75 | 0.94 | us | at most 10 | schematic |
+| Bias current after start-up |  | 1.37 | 2.45 | 4.43 | uA | at least 1 | schematic |
+| INT1 output at reset release | differential | 0.00068 | 0.0048 | 0.29 | mV | at most 20 | extracted OTA1 |
+| INT1 output common mode at reset release | from vocm | 2.99 | 5.87 | 6.87 | mV | at most 20 | extracted OTA1 |
+| INT1 output common-mode step | end of p1 to end of p2 | 9.92 | 14.9 | 19.1 | mV | at most 20 | extracted OTA1 |
+| Comparator decision time | 1 mV to 0.2 V inputs | 2.46 | 2.73 | 3.18 | ns | at most 60 | schematic |
+| Clock non-overlap, smaller gap | at vdd/2 | 4.16 | 5.51 | 10.1 | ns | at least 3 | schematic |
+| Clock non-overlap, larger gap | at vdd/2 | 4.17 | 5.52 | 10.1 | ns | at most 15 | schematic |
+| Switch settling margin | worst switch over its node's range | 1.22 | 1.36 | 1.5 |  | at least 1 | schematic |
+| Output common mode of the rejection bench | 20 mismatch samples | 0.0052 | 0.58 | 2.14 | mV | at most 10 | extracted OTA1 |
+| Decimator: mismatched words | model bitstreams against numpy | 0 | 0 | 0 |  | at most 0 | RTL |
+| Decimator: unknown output bits after reset | Icarus | 0 | 0 | 0 |  | at most 0 | RTL |
+| Decimator: violations after routing | stock flow | 0 | 0 | 0 |  | at most 0 | stock flow |
+| Decimator: worst slack, slow corner | 2.048 MHz, 5% derate | 0.29 | 0.29 | 0.29 | ns | at least 0 | stock flow |
+| Decimator: worst slack, fast corner | 2.048 MHz, 5% derate | 0.12 | 0.12 | 0.12 | ns | at least 0 | stock flow |
+
+The model's main figures at each corner (worst of the mismatch seeds):
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| SNDR, worst seed (dB) | 80.5 | 81.3 | 80.3 | 79.7 |
+| Ripple spur, worst seed (dBFS) | -122 | -122 | -117 | -105 |
+| Model against transistors | 0 | 0.0078 | 0 | 0 |
+| Bitstream mean error | 0 | 0 | 0 | 0 |
+
+The model's noise is an estimate. ngspice has no periodic noise analysis, so the model takes
+OTA1's input-referred white noise and its 10 Hz to 8 kHz flicker from a `.noise` run of the held
+integrator, folds the white part over the integrating phase's noise bandwidth (pi/2 times the loop
+crossing), and adds kT/C of both phases from the corner's own Cs1. In the CI runs the flicker of
+OTA1's input pair and loads is the largest term after quantization noise, which is why the SNDR
+row is missed at ff_hot (doc/failures.md has the attempts so far).
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply vdd | 1.08 to 1.32 V |
+| Temperature | -40 to 105 C |
+| Clock clk | 2.048 MHz, 50% duty |
+| Reference refp, refn | 0.85 V and 0.25 V (0.6 V differential is full scale), from an external reference through 100 Ohm or less; 15 pF on chip on each |
+| Input vinp, vinn | 0.55 V common mode, driven through 1 kOhm or less a side |
+| Stable input range | up to -3 dBFS peak (0.42 V differential); the SNDR of the ideal loop falls from 86 dB at -3 dBFS to 79 dB at -1 dBFS |
+| Reset rst | high to reset, released at least 20 clocks after the supply is up |
+
+Power-up order: bring up vdd first, then the reference and the input. A reference above vdd
+forward-biases the DAC's PMOS sources into their n-well, so the benches ramp vdd in 1 us and the
+reference and input over the next microsecond. While rst is high the integrators hold zero and
+dout is low; the integrators leave reset at the first rising clock edge after rst falls, and dout
+carries the first decision one clock later.
+
+Each DAC phase draws up to 5 pC from refp or refn, and the first integrator samples the input on
+8 pF a side. The source impedances above keep the reference droop and the input's settling inside
+the 0.1% that the first integrator settles to.
+
+## Decimator
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | the modulator clock inverted, so din is sampled in the middle of the p2 phase in which dout is valid |
+| rst_n | input | low to reset; asserted at once, released through two flip-flops |
+| din | input | dout of the modulator, 1 is +1 and 0 is -1 |
+| dout[21:0] | output | two's complement, full scale +-2^21; the one word +2^21 saturates to 2^21 - 1 |
+| valid | output | one clock high with each new word, 16 kHz |
+
+The integrators take din from the third rising edge after rst_n rises, and the first three words
+after reset are the filter filling up. Through the kit's stock flow it takes
+1,688 cells and 24,148 um^2 of cell area.
+
+## Area
+
+OTA1 with its CMFB is drawn and takes 11,274 um^2. The rest is not drawn, and its area is an
+estimate from the capacitors, which cover most of it (cap_cmim at 1.5 fF/um^2, with the devices
+under them):
+
+| Part | Capacitance | Area (um^2), estimated |
+|---|---|---|
+| INT1: Cs1 and Ci1, both sides | 56 pF | 37,300 |
+| Reference decoupling, refp and refn | 30 pF | 20,000 |
+| CMREF decoupling of vcmx and vocm | 18 pF | 12,700 |
+| INT2 and OTA2 with its CMFB | 9 pF | 6,000 |
+| Bias, bootstraps, clock generator | 3 pF | 2,400 |
+| Devices outside the capacitors and wiring, 15% | | 11,800 |
+| OTA1, drawn | | 11,274 |
+| Modulator in all, estimated | | about 0.1 mm^2 |
+
+## Plots
+
+![Model output spectrum at -6 dBFS](model_spectrum.png)
+
+The model's output spectrum at tt with the block figures of the model bench's first tt seed,
+-6 dBFS at 1 kHz, 2^18 clocks, 4-term Blackman-Harris window (the window of every SNDR figure here).
+The dashed line is the 8 kHz band edge.
+
+![SNDR against input level](model_sndr_level.png)
+
+SNDR against input level on the same model, with the ideal loop for comparison.
+
+![Supply rejection against frequency](psrr_tt.png)
+
+Rejection from vdd to the first integrator's differential output in its hold phase, with OTA1
+extracted, for the 20 mismatch samples of the psrr bench at tt.
+
+![OTA1 layout](ota1_layout.png)
+
+## Stretch rows
+
+The 86 dB SNDR stretch row is not met; see the SNDR rows above. A resonator path (INT2's output fed
+back into INT1) moves the noise-transfer zeros into the band. On the ideal loop it gives 88.4 dB
+of SQNR at g = 6e-4 of Ci1 against 84.4 dB without (`make resonator`, doc/resonator.md). It is not
+built. The supply-ripple spur row is printed above with its figure.
+
+The plots are drawn by `make plots` (benches/plot_datasheet.py) and this table by `make datasheet`
+(benches/datasheet.py from doc/datasheet.template.md), both from the run named at the top.
