@@ -51,12 +51,11 @@ def settle_time(model, error=1e-3):
     """Time after which INT1 stays within error of its largest step, slewing included."""
     step = largest_step(model)
     times = np.linspace(0.0, 0.5 / model.fclk, 4097)
-    outside = [abs(loop.settled(0.0, step, model.fc1, model.pm1, model.slew1, time) - step)
-               > error * step for time in times]
-    if outside[-1]:
+    outside = np.flatnonzero([abs(loop.settled(0.0, step, model.fc1, model.pm1, model.slew1, time)
+                                  - step) > error * step for time in times])
+    if len(outside) and outside[-1] == len(times) - 1:
         return np.inf
-    last = max(index for index, flag in enumerate(outside) if flag) if any(outside) else -1
-    return times[last + 1]
+    return times[outside[-1] + 1] if len(outside) else times[0]
 
 
 def print_figures(found):
