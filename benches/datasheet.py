@@ -15,6 +15,9 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.spice import figures as log_figures  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # parameter and conditions for the datasheet, in its order; rows not named here are left out
@@ -158,10 +161,9 @@ def printed(build, bench, name):
         for log in ("command.log", "run.log"):
             path = folder / log
             if path.exists():
-                for line in path.read_text(errors="replace").splitlines():
-                    match = re.match(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", line)
-                    if match:
-                        return float(match.group(1))
+                found = log_figures(path.read_text(errors="replace"), str(path))
+                if name in found:
+                    return found[name]
     raise ValueError(f"{bench} printed no {name} under {build}")
 
 
@@ -195,10 +197,9 @@ def printed_runs(build, rows, values):
             log = folder / "command.log"
             if not log.exists():
                 continue
-            for line in log.read_text(errors="replace").splitlines():
-                match = re.match(rf"^\s*{re.escape(figure)}\s*=\s*(\S+)\s*$", line)
-                if match:
-                    found.append((folder.name.replace("_sample_", " sample "), float(match.group(1))))
+            printed = log_figures(log.read_text(errors="replace"), str(log))
+            if figure in printed:
+                found.append((folder.name.replace("_sample_", " sample "), printed[figure]))
         if found:
             values[name] = found
             runs[name] = (len(found), len(folders))
