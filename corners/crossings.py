@@ -9,7 +9,6 @@ from concurrent.futures import ThreadPoolExecutor
 CONFIG = "corners/crossings.toml"
 CORNERS = {
     "ss_cold_typ": "ss MOS, 1.08 V, -40 C, typical passives",
-    "ff_low_hot": "ff MOS, 1.08 V, 105 C, bcs passives",
     "ss_mos_bcs": "ss MOS, 1.2 V, 27 C, bcs resistors and capacitors",
     "ff_mos_wcs": "ff MOS, 1.2 V, 27 C, wcs resistors and capacitors",
 }
@@ -42,9 +41,9 @@ def main(workers):
         results = list(pool.map(run, jobs))
     lines = ["# Crossings of the corner ranges", "",
              "Written by `corners/crossings.py` (`make crossings`) from one run of each block's shortest "
-             "bench at four crossings of the ranges, outside CI. OTA1 is its extracted layout, the other "
+             "bench at three crossings of the ranges, outside CI. OTA1 is its extracted layout, the other "
              "blocks are schematics, and psrr runs without mismatch, so it prints its figures without a "
-             "verdict. The sign-off corners are tt, ss_cold, ss_hot and ff_hot; these add:", ""]
+             "verdict. The sign-off corners are tt, ss_cold, ss_hot, ff_hot and ff_low_hot; these add:", ""]
     lines += [f"- {name}: {text}" for name, text in CORNERS.items()]
     missed = [(b, c, r) for b, c, rows in results for r in rows if r[1] not in ("met", "printed")]
     lines += ["", "| bench | row | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]

@@ -140,7 +140,7 @@ Other targets, outside CI:
 
 | Target | What it does |
 |---|---|
-| `make crossings` | each block's shortest bench at four crossings of the corner ranges, into doc/corners.md |
+| `make crossings` | each block's shortest bench at three crossings of the corner ranges, into doc/corners.md |
 | `make resonator` | the resonator gain swept on the ideal loop, into doc/resonator.md |
 | `make flow` | the decimator through the stock flow, in build/flow |
 | `make cases` | the decimator's test bitstreams from the model, into tests/cases/ |
