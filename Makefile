@@ -59,12 +59,12 @@ resonator: venv
 
 # the datasheet's plots from the last make test
 plots: venv
-	$(PYTHON) benches/plot_datasheet.py build/signoff/sugdsm/spec doc
+	$(PYTHON) tools/plot_datasheet.py build/signoff/sugdsm/spec doc
 
 # the datasheet's table from the last make test; RUN names that run
 RUN ?= the last make test
 datasheet: venv
-	$(PYTHON) benches/datasheet.py doc/datasheet.template.md build/signoff "$(RUN)" doc/datasheet.md
+	$(PYTHON) tools/datasheet.py doc/datasheet.template.md build/signoff "$(RUN)" doc/datasheet.md
 
 pending:
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending

@@ -47,14 +47,14 @@ def drc_violations(report, log):
 
 
 def worst_slack(text):
-    """Worst of the setup and hold slack (ns) that report_worst_slack printed."""
+    """Setup and hold slack (ns) that report_worst_slack printed."""
     slacks = []
     for kind in ("max", "min"):
         found = re.findall(rf"^worst slack {kind} {NUMBER}$", text, re.MULTILINE)
         if len(found) != 1:
             raise ValueError(f"found {len(found)} lines of worst slack {kind}")
         slacks.append(float(found[0]))
-    return min(slacks)
+    return tuple(slacks)
 
 
 def size(text):
@@ -111,7 +111,10 @@ def main():
     print(f"die_area_um2 = {die_area:.0f}")
     print(f"drc_violations = {violations}")
     for corner in CORNERS:
-        print(f"slack_{corner}_ns = {slacks[corner]:.3f}")
+        setup, hold = slacks[corner]
+        print(f"slack_{corner}_setup_ns = {setup:.3f}")
+        print(f"slack_{corner}_hold_ns = {hold:.3f}")
+        print(f"slack_{corner}_ns = {min(setup, hold):.3f}")
     return 0
 
 

@@ -73,13 +73,14 @@ def test_garbled_report(tmp_path, report):
         flow.drc_violations(*write(tmp_path, report, 3))
 
 
-@pytest.mark.parametrize("setup, hold, worst", [
-    ("230.262", "0.288", 0.288),
-    ("-1.500", "0.288", -1.5),
-    ("0.040", "-0.020", -0.02),
+@pytest.mark.parametrize("setup, hold", [
+    ("230.262", "0.288"),
+    ("-1.500", "0.288"),
+    ("0.040", "-0.020"),
 ])
-def test_worst_slack(setup, hold, worst):
-    assert flow.worst_slack(SLACK.format(setup=setup, hold=hold)) == pytest.approx(worst)
+def test_worst_slack(setup, hold):
+    found = flow.worst_slack(SLACK.format(setup=setup, hold=hold))
+    assert found == pytest.approx((float(setup), float(hold)))
 
 
 @pytest.mark.parametrize("text", [

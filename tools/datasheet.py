@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Fill the datasheet's figure table from one signoff run.
 
-    python3 benches/datasheet.py TEMPLATE BUILD RUN OUTPUT
+    python3 tools/datasheet.py TEMPLATE BUILD RUN OUTPUT
 
 TEMPLATE holds the hand-written text with the line {{figures}} where the table goes, BUILD is the
 run's build/signoff folder and RUN names the run. {{run}} becomes RUN, {{ota1.area_um2}} the drawn
@@ -14,6 +14,8 @@ import sys
 import tomllib
 from collections import defaultdict
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.spice import figures as log_figures  # noqa: E402
@@ -32,7 +34,6 @@ ROWS = {
     "power": ("Supply power, clock generator included", "tt, 2.048 MHz"),
     "psrr_10k": ("Supply rejection, first integrator", "10 kHz, worst of 20 mismatch samples"),
     "psrr_1m": ("Supply rejection, first integrator", "1 MHz, worst of 20 mismatch samples"),
-    "input_offset": ("Input offset, untrimmed", "3 sigma of 20 samples, tt"),
     "dc_gain": ("OTA1 DC gain", "with its CMFB and the integrator's load"),
     "ota2_dc_gain": ("OTA2 DC gain", "with its CMFB, comparator as load"),
     "ota1_gain_swing": ("OTA1 gain at the -6 dBFS swing", "0.64 V differential held"),
@@ -55,8 +56,8 @@ ROWS = {
     "sinc3_bench": ("Decimator: mismatched words", "model bitstreams against numpy"),
     "sinc3_reset": ("Decimator: unknown output bits after reset", "Icarus"),
     "sinc3_routed": ("Decimator: violations after routing", "stock flow"),
-    "sinc3_slack_slow": ("Decimator: worst slack, slow corner", "2.048 MHz, 5% derate"),
-    "sinc3_slack_fast": ("Decimator: worst slack, fast corner", "2.048 MHz, 5% derate"),
+    "sinc3_slack_slow": ("Decimator: worse of setup and hold slack, slow corner", "2.048 MHz, 5% derate"),
+    "sinc3_slack_fast": ("Decimator: worse of setup and hold slack, fast corner", "2.048 MHz, 5% derate"),
 }
 
 SOURCES = {
@@ -136,7 +137,7 @@ def table(rows, values, run, runs):
     return "\n".join(lines)
 
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_low_hot")
 BY_CORNER = {"model_sndr": ("SNDR, worst seed (dB)", min), "ripple_spur": ("Ripple spur, worst seed (dBFS)", max),
              "agreement": ("Model against transistors", max), "function": ("Bitstream mean error", max)}
 
@@ -177,8 +178,35 @@ def fill(text, build, run):
         if key == "ota1.area_um2":
             return f"{ota1[key]:,.0f}"
         bench, _, name = key.partition(".")
-        return f"{printed(build, bench, name):,.0f}"
+        found = printed(build, bench, name)
+        return f"{found:,.0f}" if abs(found) >= 1000 else number(found)
     return re.sub(r"\{\{([A-Za-z0-9_.]+)\}\}", value, text)
+
+
+def sample_figures(build, bench, figure, corner="tt"):
+    """One figure from every mismatch sample of a bench at one corner."""
+    found = []
+    for folder in sorted((build / "sugdsm/spec" / bench).glob(f"{corner}_sample_*")):
+        for log in ("command.log", "run.log"):
+            path = folder / log
+            if path.exists():
+                printed = log_figures(path.read_text(errors="replace"), str(path))
+                if figure in printed:
+                    found.append(printed[figure])
+                break
+    return found
+
+
+def offset_row(build):
+    """Input offset as a designer reads it: 3 sigma over the samples at tt, and the worst sample."""
+    found = sample_figures(build, "psrr", "offset_mv")
+    if len(found) < 2:
+        raise ValueError(f"psrr printed offset_mv in {len(found)} samples at tt under {build}")
+    sigma = float(np.std(found, ddof=1))
+    worst = max(found, key=abs)
+    return (f"| Input offset, untrimmed | {len(found)} mismatch samples at tt | "
+            f"| 3 sigma {number(3 * sigma)} | worst sample {number(worst)} | mV | reported, not bound "
+            "| extracted OTA1 |")
 
 
 def printed_runs(build, rows, values):
@@ -219,7 +247,7 @@ def main():
     rows = rows_of(ROOT / "signoff/sugdsm.toml")
     values = values_of(build / "sugdsm/spec/values.csv")
     runs = printed_runs(build, rows, values)
-    text = text.replace("{{figures}}", table(rows, values, run, runs))
+    text = text.replace("{{figures}}", table(rows, values, run, runs) + "\n" + offset_row(build))
     text = text.replace("{{by_corner}}", by_corner(values))
     Path(output).write_text(fill(text, build, run))
     return 0

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's plots from one signoff run: python3 benches/plot_datasheet.py SPEC_FOLDER DOC_FOLDER.
+"""The datasheet's plots from one signoff run: python3 tools/plot_datasheet.py SPEC_FOLDER DOC_FOLDER.
 
 SPEC_FOLDER is build/signoff/sugdsm/spec of a `signoff run`. The model's spectrum and its SNDR
 against input level use the block figures of the model bench's first tt sample; supply rejection

@@ -117,5 +117,5 @@ back into INT1) moves the noise-transfer zeros into the band. On the ideal loop 
 of SQNR at g = 6e-4 of Ci1 against 84.4 dB without (`make resonator`, doc/resonator.md). It is not
 built. The supply-ripple spur row is printed above with its figure.
 
-The plots are drawn by `make plots` (benches/plot_datasheet.py) and this table by `make datasheet`
-(benches/datasheet.py from doc/datasheet.template.md), both from the run named at the top.
+The plots are drawn by `make plots` (tools/plot_datasheet.py) and this table by `make datasheet`
+(tools/datasheet.py from doc/datasheet.template.md), both from the run named at the top.
