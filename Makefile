@@ -6,7 +6,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test unit signoff pending cputime venv clean layout picture crossings resonator plots cases flow datasheet
+.PHONY: sim test unit signoff pending cputime venv clean layout picture crossings resonator plots cases flow datasheet noise-check budget
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -56,6 +56,16 @@ crossings: venv layout
 # resonator gain swept on the ideal loop, written to doc/resonator.md
 resonator: venv
 	$(PYTHON) -m model.resonator doc/resonator.md
+
+# R6 check, outside CI (about half an hour): INT1 on transistors at ff_hot with a seeded noise
+# source at OTA1's input against the model's sampled variance, written to doc/noise_check.md
+noise-check: venv layout
+	signoff sim signoff/sugdsm.toml model --corner ff_hot --samples 0 --out build/noise_check/sim
+	$(PYTHON) -m model.noise_check build/noise_check/sim/spec/model/ff_hot build/noise_check doc/noise_check.md
+
+# the model's error budget from the last make test, each corner's worst seed, to doc/budget.md
+budget: venv
+	$(PYTHON) -m model.budget build/signoff/sugdsm/spec doc/budget.md "$(RUN)"
 
 # the datasheet's plots from the last make test
 plots: venv

@@ -1,4 +1,4 @@
-sugdsm model blocks: OTA1 input-referred noise with both integrators held in p2 on the real bias and ladder
+sugdsm model blocks: OTA1's noise in the charge that Cs1 carries in p2, both integrators held on the real bias and ladder
 .include $ROOT/cells/integrator.spice
 .include $ROOT/benches/held_loop.spice
 
@@ -26,6 +26,16 @@ Vdnb1 b_i1n b_s1p dc 0
 Vdpb2 b_i2p b_s2n dc 0
 Vdnb2 b_i2n b_s2p dc 0
 
+* The noise output is the charge on Cs1's switched right plate over Cs1, differential: the voltage
+* across Cs1, whose left plate hangs on the DAC's switch and resistor, plus the right plate's own
+* parasitic (weight w = its capacitance over Cs1, set below from the operating point) times the
+* plate's voltage. This is the charge that Cs1 carries into Ci1 and gives back in p1, referred to
+* the input. The held summing node's parasitic is left out: it keeps its charge from clock to clock.
+Eqp qp 0 xb.xint1.sp_r xb.xint1.lp 1
+Ewp wp qp xb.xint1.sp_r 0 0
+Eqn qn 0 xb.xint1.sn_r xb.xint1.ln 1
+Ewn wn qn xb.xint1.sn_r 0 0
+
 * start near the solution
 .nodeset v(b_y1p)=0.55 v(b_y1n)=0.55 v(b_s1p)=0.2 v(b_s1n)=0.2 v(xb.xo1.tail)=0.7
 + v(xb.xo1.x1p)=0.35 v(xb.xo1.x1n)=0.35 v(xb.xo1.mid)=0.35 v(xb.xo1.lg)=0.35
@@ -44,8 +54,31 @@ Vdnb2 b_i2n b_s2p dc 0
 set noaskquit
 optran 1 1 1 0 0 0
 
-* Every device's contribution goes into the raw file, where the OTA's own are summed.
-noise v(b_y1p,b_y1n) vdpb1 dec 20 10 1e8 1
+* The right plate's parasitic: its wire load and, at the operating point, the drain side of both
+* switches (intrinsic, overlap and junction capacitance)
+op
+let cpp = @c.xb.xint1.xw3.c1[capacitance]
++ + @n.xb.xint1.xm1p.nsg13_lv_nmos[cdd] + @n.xb.xint1.xm1p.nsg13_lv_nmos[cgdol]
++ + @n.xb.xint1.xm1p.nsg13_lv_nmos[cjd]
++ + @n.xb.xint1.xm2p.nsg13_lv_nmos[cdd] + @n.xb.xint1.xm2p.nsg13_lv_nmos[cgdol]
++ + @n.xb.xint1.xm2p.nsg13_lv_nmos[cjd]
+let cpn = @c.xb.xint1.xw4.c1[capacitance]
++ + @n.xb.xint1.xm1n.nsg13_lv_nmos[cdd] + @n.xb.xint1.xm1n.nsg13_lv_nmos[cgdol]
++ + @n.xb.xint1.xm1n.nsg13_lv_nmos[cjd]
++ + @n.xb.xint1.xm2n.nsg13_lv_nmos[cdd] + @n.xb.xint1.xm2n.nsg13_lv_nmos[cgdol]
++ + @n.xb.xint1.xm2n.nsg13_lv_nmos[cjd]
+let wp = cpp/@c.xb.xint1.xcsp.c1[capacitance]
+let wn = cpn/@c.xb.xint1.xcsn.c1[capacitance]
+echo "right_plate_p_f = $&cpp"
+echo "right_plate_n_f = $&cpn"
+echo "right_plate_p_w = $&wp"
+echo "right_plate_n_w = $&wn"
+alter ewp gain = $&wp
+alter ewn gain = $&wn
+
+* Every device's contribution goes into the raw file, where the OTA's own are summed. The sweep
+* runs to 10 GHz, far past the roll-off of Cs1's charge, whose density is integrated whole.
+noise v(wp,wn) vdpb1 dec 20 10 1e10 1
 setplot noise1
 write model_noise.raw
 let count = length(frequency)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loop, measure, params, spice
+from . import budget, loop, measure, params, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 FCLK = 2.048e6
@@ -20,6 +20,12 @@ RIPPLE = 0.02
 RIPPLE_TONE = 2.5e3
 AGREEMENT_CLOCKS = 256
 AGREEMENT_INPUT = 0.25
+# One flicker draw moves the in-band noise by tens of percent (loop.flicker_noise), so the SNDR
+# figure is the signal over the mean noise power of this many draws, each with its own white
+# noise and flicker from the seed [bench seed, draw].
+DRAWS = 8
+# the resonator of doc/resonator.md's best row, as a fraction of Ci1
+RESONATOR = 6e-4
 
 
 def corner():
@@ -63,6 +69,24 @@ def print_figures(found):
         print(f"{name} = {value:.6g}")
 
 
+def draws(model, u, seed, count=DRAWS):
+    """SNDR of the mean noise power of count noise draws, the single draws' SNDR, the signal
+    level, the mean in-band noise (V^2) and the first draw's run."""
+    signal, noise, single = [], [], []
+    first = None
+    for draw in range(count):
+        run = loop.run(model, u, seed=[seed, draw])
+        if first is None:
+            first = run
+        power, floor = measure.in_band(measure.bipolar(run[0]), model.fclk, BAND, TONE)
+        signal.append(power)
+        noise.append(floor)
+        single.append(10 * np.log10(power / floor))
+    sndr = 10 * np.log10(np.mean(signal) / np.mean(noise))
+    level = 10 * np.log10(np.mean(signal))
+    return sndr, np.array(single), level, measure.volts_squared(np.mean(noise), model.vref), first
+
+
 def model_bench():
     _, _, folder = spice.environment()
     vdd, temp, vref, fclk, seed = corner()
@@ -70,8 +94,7 @@ def model_bench():
     model = params.build(found, transfer, temp, fclk, vref)
 
     u = loop.sine(CLOCKS, LEVEL, TONE, fclk, vref)
-    bits, y1, y2 = loop.run(model, u, seed=seed)
-    sndr, level = measure.sndr(measure.bipolar(bits), fclk, BAND, TONE)
+    sndr, single, level, noise_v2, (bits, y1, y2) = draws(model, u, seed)
     np.save(folder / "bitstream.npy", bits)
 
     # without noise, so that the 1 kHz bin holds the spur over the quantization floor only
@@ -80,8 +103,12 @@ def model_bench():
     ripple_bits, _, _ = loop.run(quiet, u, seed=seed, ripple=RIPPLE, ripple_hz=TONE)
     spur = measure.tone_dbfs(measure.bipolar(ripple_bits), fclk, TONE)
 
+    terms = budget.terms(model, params.noise_parts(found, temp), seed)
+    terms[budget.figure_name("model")] = noise_v2
     print_figures({
         "sndr_db": sndr,
+        "sndr_draw_min_db": single.min(),
+        "sndr_draw_max_db": single.max(),
         "signal_dbfs": level,
         "ripple_spur_dbfs": spur,
         "supply_rejection_db": measure.rejection_db(model.supply_gain),
@@ -89,6 +116,7 @@ def model_bench():
         "y2_peak_v": np.max(np.abs(y2)),
         "settle_time_ns": settle_time(model) * 1e9,
         "fc1_mhz": model.fc1 / 1e6,
+        **terms,
     })
 
 
@@ -100,7 +128,11 @@ def ideal_bench():
     sqnr, _ = measure.sndr(signal, model.fclk, BAND, TONE)
     # the slope is read well above the tone and below the loop's own peaking
     slope = measure.shaping_slope(signal, model.fclk, 20e3, 200e3)
-    print_figures({"slope_db_per_decade": slope, "sqnr_db": sqnr})
+    # the same ideal loop with the resonator of doc/resonator.md
+    resonated, _, _ = loop.run(replace(model, resonator=RESONATOR), u)
+    sqnr_resonator, _ = measure.sndr(measure.bipolar(resonated), model.fclk, BAND, TONE)
+    print_figures({"slope_db_per_decade": slope, "sqnr_db": sqnr,
+                   "sqnr_resonator_db": sqnr_resonator})
 
 
 def modulator_bench():

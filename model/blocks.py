@@ -25,6 +25,13 @@ LEAST_STEP = 0.1
 # flicker components as PSP, the rppd model and ngspice's resistor name them
 FLICKER_WORDS = ("flicker", "1/f", "1overf")
 
+# The sampled white noise is the whole integral of its density, which must have rolled off inside
+# the sweep: its top decade may hold at most this share of the total.
+TOP_DECADE_SHARE = 0.01
+
+# the input-referred white floor is read at and below this frequency, where OTA1 still has gain
+FLOOR_TOP = 1e6
+
 
 def deck(name):
     return spice.deck_body(BENCHES / f"{name}.sp")
@@ -169,6 +176,34 @@ def band_integral(freq, density, low, high):
     return total
 
 
+def sampled_variance(freq, density, top_share=TOP_DECADE_SHARE):
+    """Variance of one sample of noise of one-sided density (V^2/Hz) that has rolled off: the
+    density integrated over the whole sweep (each interval as a power law) and over the tail
+    beyond it (the last interval's power law carried on). Returns the variance and the share of it
+    in the top decade of the sweep. A density that falls no faster than 1/f at the end of the
+    sweep, or whose top decade holds more than top_share, has not rolled off and is refused."""
+    freq, density = np.asarray(freq, dtype=float), np.asarray(density, dtype=float)
+    if not (freq.ndim == 1 and len(freq) >= 3 and freq.shape == density.shape):
+        raise ValueError("noise: need three or more points of frequency and density")
+    if not np.all(np.isfinite(freq) & np.isfinite(density)):
+        raise ValueError("noise: values that are not finite")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise ValueError("noise: frequencies must be positive and rising")
+    if freq[-1] < 100 * freq[0]:
+        raise ValueError("noise: the sweep spans less than two decades")
+    inside = band_integral(freq, density, freq[0], freq[-1])
+    slope = math.log(density[-1] / density[-2]) / math.log(freq[-1] / freq[-2])
+    if slope >= -1:
+        raise ValueError(f"noise: the density falls as f^{slope:.2f} at {freq[-1]:.3g} Hz, "
+                         f"it has not rolled off")
+    total = inside + density[-1] * freq[-1] / (-slope - 1)
+    share = band_integral(freq, density, freq[-1] / 10, freq[-1]) / total
+    if share > top_share:
+        raise ValueError(f"noise: the top decade to {freq[-1]:.3g} Hz holds {share:.1%} of the "
+                         f"sampled variance, more than {top_share:.0%}: the density has not rolled off")
+    return total, share
+
+
 def noise_split(freq, white, flicker, band=BAND):
     """White density, flicker power in band and corner of input-referred noise split by kind.
 
@@ -223,8 +258,9 @@ def read_raw(path):
     return names, data
 
 
-def device_noise(names, data, device):
-    """Input-referred noise densities of one instance's devices: frequency, white and flicker.
+def device_noise(names, data, device, referred=True):
+    """Noise densities of one instance's devices: frequency, white and flicker, referred to the
+    noise input (or, with referred false, at the noise output).
 
     A device's own vector (onoise_ELEMENT) is the sum of its components (onoise_ELEMENT_KIND),
     and elements are named as flattened, so device 'xb.xo1.' takes every n.xb.xo1.* and r.xb.xo1.*."""
@@ -276,6 +312,8 @@ def device_noise(names, data, device):
     if not np.allclose(white + flicker, devices, rtol=1e-3, atol=0):
         raise SpiceError(f"noise: components of {device} do not add up to their devices")
     freq = data[:, columns["frequency"]]
+    if not referred:
+        return freq, white, flicker
     return freq, white / gain, flicker / gain
 
 
@@ -351,23 +389,41 @@ def gain_run(header, netlist, folder):
 
 
 def noise_run(header, netlist, folder):
-    """OTA1's input-referred noise in p2.
+    """OTA1's noise in the charge that Cs1 carries into Ci1 in p2, referred to the input.
 
-    KLU breaks .noise, so this deck runs on the sparse solver. Only OTA1's own devices count:
-    the held loop integrates any current into the summing node (switch leakage, gate current)
-    without bound, while the clocked integrator starts every transfer afresh."""
+    The deck's output is that charge over Cs1 (benches/model_noise.sp), through the network of the
+    integrating phase: Cs1 with its switches, the DAC's switch and resistor, OTA1 in its loop.
+    KLU breaks .noise, so this deck runs on the sparse solver. Only OTA1's own devices count: the
+    held loop integrates any current into the summing node (switch leakage, gate current) without
+    bound, while the clocked integrator starts every transfer afresh, and the switches' and the
+    DAC resistor's thermal noise is kT/C, which the model takes on its own.
+
+    The per-sample white variance is the whole white density of the charge, integrated until it
+    has rolled off. The flicker is OTA1's input-referred flicker in band (10 Hz to 8 kHz), referred
+    through this same charge (its gain from OTA1's input is 0.998 in band), and the white floor is
+    OTA1's input-referred white density below 1 MHz, for the record."""
     found = spice.run("model_noise", deck("model_noise"), header, netlist, folder, options="sparse")
     source = f"model_noise ({folder / 'model_noise.log'})"
     count = count_of(found, "noise_count", source)
+    keys = ["right_plate_p_f", "right_plate_n_f", "right_plate_p_w", "right_plate_n_w"]
+    plate_p, plate_n, weight_p, weight_n = spice.need(found, keys, source)
+    if not (0 < weight_p < 0.1 and 0 < weight_n < 0.1):
+        raise SpiceError(f"{source}: right-plate weights {weight_p:.4g} and {weight_n:.4g} "
+                         f"are not small positive fractions of Cs1")
     names, data = read_raw(folder / "model_noise.raw")
     if len(data) != count:
         raise SpiceError(f"{source}: {len(data)} points in the raw file, {count} printed")
-    freq, white, flicker = device_noise(names, data, "xb.xo1.")
+    freq, white_in, flicker_in = device_noise(names, data, "xb.xo1.")
+    _, white, _ = device_noise(names, data, "xb.xo1.", referred=False)
+    low = freq <= FLOOR_TOP
     try:
-        floor, power, corner = noise_split(freq, white, flicker)
+        floor, power, corner = noise_split(freq[low], white_in[low], flicker_in[low])
+        variance, share = sampled_variance(freq, white)
     except ValueError as error:
         raise SpiceError(f"{source}: {error}") from None
-    return {"noise_white_v2_hz": floor, "noise_flicker_v2": power, "noise_corner_hz": corner}
+    return {"noise_white_v2_hz": floor, "noise_flicker_v2": power, "noise_corner_hz": corner,
+            "noise_sampled_v2": variance, "noise_top_share": share,
+            "cs1_right_plate_f": (plate_p + plate_n) / 2}
 
 
 def slew_run(header, netlist, folder):
@@ -429,6 +485,7 @@ def main():
                         ("ota1_slew_v_per_us", ota1["slew_v_per_s"] / 1e6),
                         ("ota1_swing_v", ota1["swing_v"]),
                         ("ota1_white_nv_rthz", math.sqrt(ota1["noise_white_v2_hz"]) * 1e9),
+                        ("ota1_sampled_uv", math.sqrt(ota1["noise_sampled_v2"]) * 1e6),
                         ("ota1_flicker_uv", math.sqrt(ota1["noise_flicker_v2"]) * 1e6),
                         ("ota2_fc_p2_mhz", ota2["fc_p2_hz"] / 1e6),
                         ("comparator_offset_mv", result["comparator"]["offset_v"] * 1e3),

@@ -156,8 +156,8 @@ def solve_output(rhs, weight, grid, table):
 
 
 @njit(cache=False)
-def clock_loop(u, vref, a1, a2, resonator, cp1, cp2, grid1, table1, gain2, step_up, step_down,
-               fc1, pm1, slew1, fc2, pm2, slew2, settle_time, swing1, swing2,
+def clock_loop(u, summing, vref, a1, a2, resonator, cp1, cp2, grid1, table1, gain2, step_up,
+               step_down, fc1, pm1, slew1, fc2, pm2, slew2, settle_time, swing1, swing2,
                offset, hysteresis):
     clocks = len(u)
     bits = np.zeros(clocks, np.int8)
@@ -166,6 +166,7 @@ def clock_loop(u, vref, a1, a2, resonator, cp1, cp2, grid1, table1, gain2, step_
     y1 = 0.0
     y2 = 0.0
     previous = -1.0
+    held = 0.0
 
     for n in range(clocks):
         # comparator on INT2's held output, latch preset low by reset
@@ -178,6 +179,12 @@ def clock_loop(u, vref, a1, a2, resonator, cp1, cp2, grid1, table1, gain2, step_
         step = step_up if v > 0 else step_down
         x = u[n]
         charge = step[0] + x * (step[1] + x * (step[2] + x * step[3])) - resonator * y2
+        # A disturbance e of INT1's summing node at the end of the integrating phase: Cs1 carries
+        # a1 e, and the parasitic held on the node adds (1 + cp1) times its change from the last
+        # clock, which is shaped out of the band.
+        e = summing[n]
+        charge += a1 * e + (1.0 + cp1) * (e - held)
+        held = e
         x1, _ = lookup(grid1, table1, y1)
         rhs = y1 + (1.0 + cp1) * x1 + charge
         target1 = solve_output(rhs, 1.0 + a1 + cp1, grid1, table1)
@@ -197,7 +204,13 @@ def clock_loop(u, vref, a1, a2, resonator, cp1, cp2, grid1, table1, gain2, step_
 
 
 def flicker_noise(clocks, k, fclk, rng):
-    """Seeded noise of one-sided density k/f, by shaping white noise in frequency."""
+    """Seeded noise of one-sided density k/f, by shaping white noise in frequency.
+
+    Each FFT bin of the run gets a complex Gaussian amplitude of the density's variance, so one
+    draw is one sample of a Gaussian 1/f process over the run. Its power in band is itself random:
+    the lowest bins of the band hold as much of it as the highest decades and have only a few
+    degrees of freedom, so one draw moves the in-band flicker by tens of percent and the SNDR by
+    about 0.2 dB. The model bench therefore averages the noise power of several draws."""
     if k <= 0.0:
         return np.zeros(clocks)
     spectrum = rng.standard_normal(clocks // 2 + 1) + 1j * rng.standard_normal(clocks // 2 + 1)
@@ -209,10 +222,20 @@ def flicker_noise(clocks, k, fclk, rng):
     return np.fft.irfft(spectrum, clocks)
 
 
-def run(loop, u, seed=1, ripple=0.0, ripple_hz=1e3):
-    """Bitstream (1 is +1) and both integrator outputs for the input u (V, one a clock)."""
+def run(loop, u, seed=1, ripple=0.0, ripple_hz=1e3, summing=None):
+    """Bitstream (1 is +1) and both integrator outputs for the input u (V, one a clock).
+
+    seed is anything numpy's default_rng takes (a number, or a list such as [seed, draw]). The
+    white noise (kT/C and OTA1's sampled white noise, one Gaussian draw a clock) and the flicker
+    come from that one generator. summing, if given, is a disturbance of INT1's summing node at
+    the end of each integrating phase (V, one a clock), entering by charge conservation."""
     u = np.asarray(u, float)
     clocks = len(u)
+    if summing is None:
+        summing = np.zeros(clocks)
+    summing = np.asarray(summing, float)
+    if summing.shape != u.shape:
+        raise ValueError("the summing-node disturbance needs one value a clock")
     rng = np.random.default_rng(seed)
     disturbance = np.zeros(clocks)
     if loop.white_variance > 0.0:
@@ -225,7 +248,7 @@ def run(loop, u, seed=1, ripple=0.0, ripple_hz=1e3):
 
     grid1, table1 = virtual_ground_table(loop.gain1_out, loop.gain1)
     step_up, step_down = loop.steps()
-    return clock_loop(u + disturbance, loop.vref, loop.a1, loop.a2, loop.resonator,
+    return clock_loop(u + disturbance, summing, loop.vref, loop.a1, loop.a2, loop.resonator,
                       loop.cp1, loop.cp2,
                       grid1, table1, float(loop.gain2), step_up, step_down,
                       float(loop.fc1), float(loop.pm1), float(loop.slew1),

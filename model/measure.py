@@ -34,8 +34,10 @@ def band_edge(clocks, fclk, band):
     return int(np.floor(band * clocks / fclk))
 
 
-def sndr(signal, fclk, band, tone_hz):
-    """In-band SNDR in dB and signal level in dBFS. DC and its lobe are left out."""
+def in_band(signal, fclk, band, tone_hz):
+    """Signal power (its lobe) and in-band noise power, in the spectrum's units (a full-scale
+    sine's peak squared). DC and its lobe are left out, and the noise in the bins of the tone's
+    lobe is filled in at the mean of the other bins."""
     power = spectrum(signal)
     clocks = len(signal)
     edge = band_edge(clocks, fclk, band)
@@ -45,11 +47,21 @@ def sndr(signal, fclk, band, tone_hz):
     signal_bins = np.arange(tone - LOBE, tone + LOBE + 1)
     band_bins = np.arange(LOBE + 1, edge + 1)
     rest = np.setdiff1d(band_bins, signal_bins)
-    signal_power = power[signal_bins].sum()
-    noise_power = power[rest].sum() * len(band_bins) / len(rest)
+    return power[signal_bins].sum(), power[rest].sum() * len(band_bins) / len(rest)
+
+
+def sndr(signal, fclk, band, tone_hz):
+    """In-band SNDR in dB and signal level in dBFS. DC and its lobe are left out."""
+    signal_power, noise_power = in_band(signal, fclk, band, tone_hz)
     if noise_power <= 0.0:
         raise ValueError("no in-band noise")
     return 10 * np.log10(signal_power / noise_power), 10 * np.log10(signal_power)
+
+
+def volts_squared(power, vref):
+    """A power in the spectrum's units as a mean square in V^2 for full scale vref (a full-scale
+    sine of peak vref has mean square vref^2 / 2)."""
+    return power * vref ** 2 / 2
 
 
 def tone_dbfs(signal, fclk, frequency):

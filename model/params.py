@@ -11,15 +11,31 @@ FLICKER_LOW = 10.0
 BAND = 8e3
 
 
-def sampled_white_variance(density, crossover):
-    """Per-sample variance of white noise of one-sided density (V^2/Hz) sampled by a loop of
-    unity-gain crossover beta GBW: its noise bandwidth is pi/2 times the crossover."""
-    return density * np.pi / 2 * crossover
-
-
 def ktc_variance(capacitance, temperature_c):
     """Input-referred per-sample kT/C of a differential integrator: both sides, both phases."""
     return 4 * BOLTZMANN * (temperature_c + 273.15) / capacitance
+
+
+def noise_parts(blocks, temperature_c):
+    """The model's input-referred noise, by source: per-sample variances of kT/C and of OTA1's
+    sampled white noise (V^2), and the flicker density K of K/f (V^2).
+
+    OTA1's white noise is the variance of the charge that Cs1 carries into Ci1 in p2, over Cs1:
+    the block run integrates its whole density through the integrating phase's network (Cs1, its
+    switches, the DAC's switch and resistor, OTA1 in its loop). By charge conservation,
+    y1[n+1] = y1[n] + a1 (u - v + s[n+1]) + (1 + Cp/Ci1) (s[n+1] - s[n]) for a summing-node
+    voltage s, so the parasitic held on the summing node adds only the difference term, which is
+    shaped out of the band, and weights nothing in band. kT/C takes both phases on the corner's
+    own Cs1; the switches' and the DAC resistor's thermal noise is in it, so the block run counts
+    OTA1's devices alone. The flicker is OTA1's input-referred flicker in 10 Hz to 8 kHz spread as
+    K/f."""
+    capacitance, ota1 = blocks["capacitance"], blocks["ota1"]
+    sampled = ota1["noise_sampled_v2"]
+    if not (np.isfinite(sampled) and sampled > 0):
+        raise ValueError(f"OTA1's sampled white variance {sampled} is not positive")
+    return {"ktc": ktc_variance(capacitance["cs1"], temperature_c),
+            "ota1_white": sampled,
+            "flicker_k": max(ota1["noise_flicker_v2"], 0.0) / np.log(BAND / FLICKER_LOW)}
 
 
 def fit_steps(points, a1, cp1, vref):
@@ -60,9 +76,7 @@ def build(blocks, charge, temperature_c, fclk, vref):
     step_up, step_down = fit_steps(charge["points"], a1, cp1, vref)
 
     crossover = ota1["fc_p2_hz"]
-    white = (ktc_variance(capacitance["cs1"], temperature_c)
-             + sampled_white_variance(ota1["noise_white_v2_hz"], crossover) * (1 + cp1 / a1) ** 2)
-    flicker = max(ota1["noise_flicker_v2"], 0.0) / np.log(BAND / FLICKER_LOW)
+    noise = noise_parts(blocks, temperature_c)
 
     return Loop(
         fclk=fclk, vref=vref, a1=a1, a2=a2, cp1=cp1, cp2=0.0,
@@ -74,7 +88,7 @@ def build(blocks, charge, temperature_c, fclk, vref):
         swing1=ota1["swing_v"], swing2=ota1["swing_v"],
         offset=comparator["offset_v"], hysteresis=comparator["hysteresis_v"],
         step_up=step_up, step_down=step_down,
-        white_variance=white, flicker_k=flicker,
+        white_variance=noise["ktc"] + noise["ota1_white"], flicker_k=noise["flicker_k"],
         # The held output's transfer, as the rejection rows measure it, taken as input-referred.
         # In the block runs it read 0.9 to 40 times the summing node's own transfer (ss_cold and
         # ff_hot mismatch samples), so it is the more cautious of the two.

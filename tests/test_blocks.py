@@ -316,6 +316,50 @@ def test_device_noise_refuses_missing_or_inconsistent_vectors():
         blocks.device_noise([names[index] for index in keep], rows[:, keep], "xb.xo1.")
 
 
+def test_device_noise_at_the_output():
+    names, rows = noise_table()
+    _, white, flicker = blocks.device_noise(names, rows, "xb.xo1.", referred=False)
+    assert flicker == pytest.approx(np.array([17.0, 8.5]))
+    assert white == pytest.approx(np.array([3.75, 3.75]))
+
+
+def noise_deck_output(tmp_path, monkeypatch, weight=0.0057):
+    """A model_noise run faked from its printed figures and a raw file: OTA1's white noise in
+    Cs1's charge rolls off at 10 MHz (the DAC resistor on Cs1), its flicker is 6e-11/f, the gain
+    from OTA1's input to the charge is 1 in band, and a switch's noise must not count."""
+    sweep = 10 * 10 ** (np.arange(181) / 20)
+    gain = 1 / (1 + (sweep / 1e7) ** 2)
+    white = WHITE * gain
+    flicker = FLICKER_K / sweep * gain
+    switch = 1e-15 * np.ones(len(sweep))
+    output = white + flicker + switch
+    names = ["frequency", "inoise_spectrum",
+             "onoise_n.xb.xo1.x0.nsg13_lv_pmos", "onoise_n.xb.xo1.x0.nsg13_lv_pmos_flicker",
+             "onoise_n.xb.xo1.x0.nsg13_lv_pmos_idid", "onoise_n.xb.xint1.xm2p.nsg13_lv_nmos",
+             "onoise_spectrum"]
+    columns = [sweep, np.sqrt(output / gain), np.sqrt(white + flicker), np.sqrt(flicker),
+               np.sqrt(white), np.sqrt(switch), np.sqrt(output)]
+    write_raw(tmp_path / "model_noise.raw", names, np.column_stack(columns))
+    printed = {"noise_count": float(len(sweep)), "right_plate_p_f": 4.1e-14,
+               "right_plate_n_f": 4.1e-14, "right_plate_p_w": weight, "right_plate_n_w": weight}
+    monkeypatch.setattr(blocks.spice, "run", lambda *args, **kwargs: dict(printed))
+    return blocks.noise_run(tmp_path / "header", tmp_path / "cells", tmp_path)
+
+
+def test_noise_run_integrates_the_charge_of_cs1(tmp_path, monkeypatch):
+    found = noise_deck_output(tmp_path, monkeypatch)
+    assert found["noise_sampled_v2"] == pytest.approx(WHITE * math.pi / 2 * 1e7, rel=1e-3)
+    assert found["noise_top_share"] < 0.01
+    assert found["noise_white_v2_hz"] == pytest.approx(WHITE, rel=0.03)
+    assert found["noise_flicker_v2"] == pytest.approx(FLICKER_K * math.log(800), rel=1e-3)
+    assert found["cs1_right_plate_f"] == pytest.approx(4.1e-14)
+
+
+def test_noise_run_refuses_a_weight_that_is_no_parasitic(tmp_path, monkeypatch):
+    with pytest.raises(SpiceError, match="right-plate"):
+        noise_deck_output(tmp_path, monkeypatch, weight=1.5)
+
+
 # printed lists
 
 def test_printed_list_must_be_whole():

@@ -85,3 +85,16 @@ def test_garbled_signal_fails():
         measure.sndr(tone(0.5, 1e3)[:32], FCLK, 8e3, 1e3)
     with pytest.raises(ValueError):
         measure.sndr(tone(0.5, 1e3), FCLK, 8e3, 9e3)
+
+
+def test_in_band_noise_in_volts_squared():
+    # white noise of variance s^2 (full scale 1) puts s^2 * band / (fclk / 2) in band: at a
+    # full scale of 0.6 V that is 0.36 times as many V^2
+    rng = np.random.default_rng(11)
+    sigma = 1e-3
+    signal = tone(0.5, 1e3) + sigma * rng.standard_normal(CLOCKS)
+    level, noise = measure.in_band(signal, FCLK, 8e3, 1e3)
+    assert level == pytest.approx(0.25, rel=1e-3)
+    assert measure.volts_squared(noise, 0.6) == pytest.approx(0.36 * sigma ** 2 * 8e3 / (FCLK / 2),
+                                                              rel=0.1)
+    assert measure.volts_squared(level, 0.6) == pytest.approx(0.3 ** 2 / 2, rel=1e-3)

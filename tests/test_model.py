@@ -1,13 +1,87 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
-from model import loop, measure, params
+from model import benches, blocks, loop, measure, params
+
+FCLK = 2.048e6
+# a noise sweep as the block run takes it: 20 points a decade, 10 Hz to 10 GHz
+SWEEP = 10 * 10 ** (np.arange(181) / 20)
+
+
+def one_pole(white, crossing):
+    return white / (1 + (SWEEP / crossing) ** 2)
 
 
 def test_sampled_white_noise_known_answer():
-    # 10 nV/rtHz folded over beta GBW of 0.68 * 20 MHz, in an 8 kHz band at OSR 128
-    variance = params.sampled_white_variance(1e-16, 0.68 * 20e6)
+    # R6: 10 nV/rtHz through a one-pole roll-off at beta GBW = 0.68 * 20 MHz, sampled once a
+    # clock and integrated over the whole sweep, is about 1.7e-11 V^2 in 8 kHz at OSR 128
+    variance, share = blocks.sampled_variance(SWEEP, one_pole(1e-16, 0.68 * 20e6))
     assert variance / 128 == pytest.approx(1.7e-11, rel=0.02)
+    assert variance == pytest.approx(1e-16 * np.pi / 2 * 0.68 * 20e6, rel=1e-3)
+    assert share < 0.01
+
+
+def test_sampled_noise_that_has_not_rolled_off_is_refused():
+    # the old sweep ended at 100 MHz, where half of this density's variance still lies in the
+    # top decade; a density that is still flat at the end has no finite variance
+    short = SWEEP <= 1e8
+    with pytest.raises(ValueError, match="top decade"):
+        blocks.sampled_variance(SWEEP[short], one_pole(1e-16, 0.68 * 20e6)[short])
+    with pytest.raises(ValueError, match="not rolled off"):
+        blocks.sampled_variance(SWEEP, np.full(len(SWEEP), 1e-16))
+    with pytest.raises(ValueError, match="not finite"):
+        blocks.sampled_variance(SWEEP, np.full(len(SWEEP), np.nan))
+
+
+def in_band_v2(model, u, seed, summing=None):
+    bits, _, _ = loop.run(model, u, seed=seed, summing=summing)
+    _, power = measure.in_band(measure.bipolar(bits), FCLK, 8e3, 1e3)
+    return measure.volts_squared(power, model.vref)
+
+
+def test_held_summing_node_parasitic_is_shaped_out_of_band():
+    # y1[n+1] = y1[n] + a1 (u - v + s[n+1]) + (1 + cp) (s[n+1] - s[n]): a summing-node noise s
+    # gives a1^2 var(s) in band, as the same noise at the input does, and not (a1 + cp)^2 var(s),
+    # the old weighting (2.03 with cp = 0.17 of Ci1)
+    clocks, variance = 2 ** 17, 1e-7
+    model = replace(loop.ideal(), cp1=0.17, white_variance=1e-14)
+    u = loop.sine(clocks, -6, 1e3)
+    floor, summing, at_input = [], [], []
+    for run in range(4):
+        noise = np.sqrt(variance) * np.random.default_rng(50 + run).standard_normal(clocks)
+        floor.append(in_band_v2(model, u, run))
+        summing.append(in_band_v2(model, u, run, summing=noise))
+        at_input.append(in_band_v2(model, u + noise, run))
+    expected = variance * 2 * 8e3 / FCLK
+    from_summing = np.mean(summing) - np.mean(floor)
+    from_input = np.mean(at_input) - np.mean(floor)
+    assert from_summing == pytest.approx(expected, rel=0.1)
+    assert from_summing == pytest.approx(from_input, rel=0.1)
+    assert from_summing < expected * (1 + 0.17 / 0.4) ** 2 / 1.5
+
+
+def test_flicker_draws_spread_and_their_average():
+    # With the ff_hot noise (flicker 1.44e-10 V^2 in 10 Hz to 8 kHz, 4.8e-9 V^2 white a sample)
+    # one draw's SNDR spreads by about 0.35 dB (one sigma, 80.6 to 82.3 dB in 48 draws); the
+    # bench's figure, the mean noise power of eight draws, by about a third of that.
+    model = replace(loop.ideal(), white_variance=4.8e-9, flicker_k=1.44e-10 / np.log(800))
+    u = loop.sine(2 ** 18, -6, 1e3)
+    runs = [benches.draws(model, u, seed) for seed in range(6)]
+    single = np.concatenate([run[1] for run in runs])
+    averaged = np.array([run[0] for run in runs])
+    assert 0.15 < np.std(single) < 0.6
+    assert np.std(averaged) < np.std(single) / 2
+    assert np.ptp(averaged) < 0.5
+
+
+def test_resonator_raises_the_ideal_sqnr():
+    u = loop.sine(2 ** 18, -6, 1e3)
+    plain, _ = measure.sndr(measure.bipolar(loop.run(loop.ideal(), u)[0]), FCLK, 8e3, 1e3)
+    model = replace(loop.ideal(), resonator=benches.RESONATOR)
+    resonated, _ = measure.sndr(measure.bipolar(loop.run(model, u)[0]), FCLK, 8e3, 1e3)
+    assert resonated > plain + 2
 
 
 def test_ktc_known_answer():
