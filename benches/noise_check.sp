@@ -14,16 +14,13 @@ sugdsm R6 check: INT1 clocked with a seeded noise source at OTA1's input, Cs1's 
 
 Vdd vdd 0 {vdd}
 
-* external reference, 100 Ohm, with its decoupling through 2 Ohm of routing: straight on refp the
-* MIM capacitor's picosecond pole stopped the run ('timestep too small' at refp)
+* external reference, 100 Ohm without decoupling, as in the .noise run whose transfer the model
+* integrates. With the decoupling MIM capacitors on refp the run stopped there ('timestep too
+* small'), through 2 Ohm of routing too.
 Vrefp refp_src 0 {vcm + vref/2}
 Vrefn refn_src 0 {vcm - vref/2}
 Rrefp refp_src refp 100
 Rrefn refn_src refn 100
-Rdp refp dcp 2
-Rdn refn dcn 2
-XCrp dcp 0 cap_cmim w=100u l=100u
-XCrn dcn 0 cap_cmim w=100u l=100u
 
 * input at 0 through 1 kOhm
 Vinp vinp_src 0 {vcm}
