@@ -15,8 +15,7 @@ sugdsm R6 check: INT1 clocked with a seeded noise source at OTA1's input, Cs1's 
 Vdd vdd 0 {vdd}
 
 * external reference, 100 Ohm without decoupling, as in the .noise run whose transfer the model
-* integrates. With the decoupling MIM capacitors on refp the run stopped there ('timestep too
-* small'), through 2 Ohm of routing too.
+* integrates
 Vrefp refp_src 0 {vcm + vref/2}
 Vrefn refn_src 0 {vcm - vref/2}
 Rrefp refp_src refp 100
@@ -101,14 +100,16 @@ XWrp1b rp1b 0 cparasitic c=10f
 XWrp2 rp2 0 cparasitic c=10f
 XWrp2b rp2b 0 cparasitic c=10f
 
-* start from the operating point, as charge_transfer does
+* start from the operating point, as charge_transfer does, but without its 10 GOhm node shunts:
+* with them the nominal ff_hot run stopped at refp within the first picoseconds ('timestep too
+* small', gear and damped trapezoidal alike), with or without the reference's decoupling
 Bcm hcm 0 v={0.5*(v(y1p) + v(y1n)) - v(vocm) + v(xota1.vb)}
 Lcm hcm xota1.cmc 1e9
 .nodeset v(xbias.vng)=0.4 v(xbias.vpg)={vdd-0.58} v(vocm)=0.55 v(vcmx)=0.2
 
 * Cs1's right and left plates, the outputs and the source. The source's corners are breakpoints,
 * so the step is at most its own between them and 10 ns elsewhere, as in charge_transfer.
-.options method=gear rshunt=1e10
+.options method=gear
 .save v(xint1.sp_r) v(xint1.sn_r) v(xint1.lp) v(xint1.ln) v(p2) v(y1p) v(y1n) v(i1p) v(s1n)
 .tran 1n {tstop} 0 10n
 
