@@ -24,8 +24,12 @@ that floor. Small terms are separated from the floor in two ways:
   of the floor's spread under it;
 - the other terms (distortion and finite gain, settling and slew, comparator) cannot be scaled.
   Their standard error is budget_resolution_v2, the spread of a difference of two means of RUNS
-  floor runs; a term within about twice that of zero is not separated from the floor, and may
-  print negative.
+  floor runs (128 runs: 5.9% a run, 8-run means spread 2.8e-12 V^2 as expected). But the floor
+  itself moves with the loop's coefficients: at ff_hot seed 5, Cs/Ci of the corner (0.06% off
+  0.4 and 0.25) alone moved it by -1.7e-11 V^2, and the charge transfer's slope, which differs
+  between the two decisions, by +2.7e-11. The distortion and finite-gain term switches those on
+  with the rest, so it reads that movement as well as distortion, and may be negative. A term
+  within FLOOR_MOVE or twice its standard error of zero is not separated from the floor.
 - supply ripple (20 mV at 1 kHz on vdd, through the corner's measured transfer) is a spur: the run
   moves the tone to 2.5 kHz, as the ripple row does, and the term is the power of the 1 kHz lobe
   less the same lobe of the ideal loop. The SNDR run has no ripple, so budget_sum_v2 leaves it out.
@@ -56,6 +60,8 @@ RIPPLE_TONE = 2.5e3
 RUNS = 8
 DITHER = 1e-14
 NOISE_SCALE = 100.0
+# how far the ideal loop's floor moves with small changes of its coefficients, V^2
+FLOOR_MOVE = 2e-11
 
 # printed name (budget_NAME_v2) and the words for it, in the budget's order
 TERMS = [
@@ -199,9 +205,13 @@ def write(runs, run_name):
         "Each corner's worst seed (lowest `model.sndr_db` of its mismatch seeds). Every term is",
         "the in-band power (V^2 at the input, 8 kHz band, -6 dBFS 1 kHz tone, 2^18 clocks) of the",
         "ideal loop with that term alone switched on, less the quantization floor; how small",
-        "terms are separated from the floor is in model/budget.py. A term that is not scaled and",
-        "lies within twice the standard error (last row) of zero is not separated from the floor.",
-        "The ripple term is a spur read with the tone at 2.5 kHz and is not in the sum.",
+        "terms are separated from the floor is in model/budget.py. The noise terms are switched",
+        "on at a hundred times their variance and scaled back. The others are not separated from",
+        f"the floor within twice their standard error (last row) or {FLOOR_MOVE:.0e} V^2, which is",
+        "how far the floor itself moves with a change of the loop's coefficients as small as the",
+        "corners' Cs/Ci: the distortion and finite-gain term switches on the corner's coefficients",
+        "with its charge transfer and gain, so it can read negative. The ripple term is a spur",
+        "read with the tone at 2.5 kHz and is not in the sum.",
         "",
         header,
         "|---|" + "---|" * len(worst),
@@ -213,10 +223,12 @@ def write(runs, run_name):
         for _, found in worst.values():
             value = found[figure_name(name)]
             unresolved = name in ("gain", "settling", "comparator") and \
-                abs(value) < 2 * found[figure_name("resolution")]
+                abs(value) < max(2 * found[figure_name("resolution")], FLOOR_MOVE)
             cells.append(f"({number(value)})" if unresolved else number(value))
         lines.append(f"| {title} | " + " | ".join(cells) + " |")
-    lines += ["", "A value in brackets is not separated from the quantization floor.", "",
+    lines += ["", "A value in brackets is not separated from the quantization floor. The sum and the",
+              "whole model differ by the terms' own spread and the flicker draws' (the model's",
+              "figure is the mean of eight draws).", "",
               "| Corner | Finished seeds (SNDR dB) | Failed seeds |", "|---|---|---|"]
     for corner, found in runs.items():
         finished = ", ".join(f"{seed} ({values['sndr_db']:.2f})"

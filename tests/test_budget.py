@@ -63,6 +63,7 @@ def test_budget_takes_each_corners_worst_seed(tmp_path):
     assert "| SNDR (dB) | 79.00 | 80.50 | 81.00 | 80.50 | 80.50 |" in text
     # a term that is not scaled and lies within twice the standard error is bracketed
     assert "(-1.00e-12)" in text
+    assert "| Distortion and finite gain" in text
     assert "| ss_hot | 1 (81.00) | 2 |" in text
 
 
