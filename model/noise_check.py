@@ -164,6 +164,7 @@ def commit():
 
 def check(run, work, clocks=CLOCKS):
     run, work = Path(run), Path(work)
+    started = commit()
     header, netlist = run / "header.spice", run / "cells.spice"
     for path in (header, netlist, run / "blocks.json", run / "blocks" / "model_noise.log"):
         if not path.exists():
@@ -197,7 +198,7 @@ def check(run, work, clocks=CLOCKS):
         "sigma_v": sigma, "window_s": WINDOW, "weights": list(weights),
         "measured_v2": measured, "model_v2": predicted, "old_v2": old, "floor_v2": floor,
         "ratio": measured / predicted, "ratio_error": math.sqrt(2 / freedom),
-        "commit": commit(), "date": datetime.date.today().isoformat(), "run": str(run),
+        "commit": started, "date": datetime.date.today().isoformat(), "run": str(run),
     }
 
 
@@ -228,6 +229,10 @@ decision's own straight line in time.
 | Measured over model | {r['ratio']:.3f} +- {r['ratio_error'] * r['ratio']:.3f} |
 | Transient's own floor (source at zero, {QUIET_CLOCKS} clocks) | {r['floor_v2']:.2e} V^2 |
 | Old estimate (density x pi/2 x crossing x (1 + Cp/Cs)^2) | {r['old_v2']:.4e} V^2 |
+
+The transient lies {abs(r['ratio'] - 1) / r['ratio_error']:.1f} standard errors from the model's
+integration for the same source; the old estimate is {r['old_v2'] / r['measured_v2']:.1f} times what
+the transient measures.
 """
 
 
