@@ -54,15 +54,18 @@ def tg(name, title, levels, nsize, psize, need):
 need8 = 3.0   # kOhm, 8 pF in a tenth of a phase
 need05 = 48.0
 need01 = 240.0
+needres = 2000.0
 needstatic = 5.0
 boot("boot1", "INT1 input bootstrap", probe(0.25, 0.85, 7), "", need8)
 boot("boot2", "INT2 input bootstrap", probe(0.17, 0.93, 9), "w=2u cw=10u", need05)
+boot("bootres", "resonator bootstraps, y2 and the left-plate short", probe(0.17, 0.93, 9), "w=2u cw=10u", needres)
 boot("bootrst", "reset short bootstrap", probe(0.2, 0.9, 8), "w=4u cw=12u", needstatic)
 plate1 = "w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u"
 plate2 = "w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u"
 sumrst = "w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
 mos("plate1", "INT1 plate switches, vcmx and summing node", "nmos", [0.1, 0.2, 0.3], plate1, need8, "clk")
 mos("plate2", "INT2 plate switches", "nmos", [0.1, 0.2, 0.3], plate2, need05, "clk")
+mos("plater", "resonator plate switches", "nmos", [0.1, 0.2, 0.3], "w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u", needres, "clk")
 mos("sumrst", "summing-node reset", "nmos", [0.1, 0.2, 0.3], sumrst, needstatic, "clk")
 clamp = "w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u"
 mos("clamp", "first-stage reset clamp", "nmos", probe(0.2, 0.5, 4), clamp, needstatic, "clk")
@@ -89,7 +92,8 @@ for name in ("dacp1", "dacn1", "dacp2", "dacn2"):
     rows.append((name, dac_rows[name], need8 if name.endswith("1") else need05))
 
 w("* Every switch has 10 mV across it. The need is a tenth of a 240 ns phase over its capacitor")
-w("* (3 kOhm for 8 pF, 48 kOhm for 0.5 pF, 240 kOhm for the 0.1 pF CMFB refresh capacitor), or")
+w("* (3 kOhm for 8 pF, 48 kOhm for 0.5 pF, 240 kOhm for the 0.1 pF CMFB refresh capacitor, 2 MOhm")
+w("* for the 12 fF resonator capacitor), or")
 w("* 5 kOhm for a static switch.")
 w(".control")
 w("* stop late in the second on-phase, after one recharge of the boost capacitors")

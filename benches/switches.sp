@@ -68,6 +68,35 @@ xboot2_8 vdd vss clk clkb boot2_8_in boot2_8_out bootstrap w=2u cw=10u
 vi_boot2_8 boot2_8_in 0 0.93
 vo_boot2_8 boot2_8_out 0 0.940
 
+* resonator bootstraps, y2 and the left-plate short
+xbootres_0 vdd vss clk clkb bootres_0_in bootres_0_out bootstrap w=2u cw=10u
+vi_bootres_0 bootres_0_in 0 0.17
+vo_bootres_0 bootres_0_out 0 0.180
+xbootres_1 vdd vss clk clkb bootres_1_in bootres_1_out bootstrap w=2u cw=10u
+vi_bootres_1 bootres_1_in 0 0.265
+vo_bootres_1 bootres_1_out 0 0.275
+xbootres_2 vdd vss clk clkb bootres_2_in bootres_2_out bootstrap w=2u cw=10u
+vi_bootres_2 bootres_2_in 0 0.36
+vo_bootres_2 bootres_2_out 0 0.370
+xbootres_3 vdd vss clk clkb bootres_3_in bootres_3_out bootstrap w=2u cw=10u
+vi_bootres_3 bootres_3_in 0 0.455
+vo_bootres_3 bootres_3_out 0 0.465
+xbootres_4 vdd vss clk clkb bootres_4_in bootres_4_out bootstrap w=2u cw=10u
+vi_bootres_4 bootres_4_in 0 0.55
+vo_bootres_4 bootres_4_out 0 0.560
+xbootres_5 vdd vss clk clkb bootres_5_in bootres_5_out bootstrap w=2u cw=10u
+vi_bootres_5 bootres_5_in 0 0.645
+vo_bootres_5 bootres_5_out 0 0.655
+xbootres_6 vdd vss clk clkb bootres_6_in bootres_6_out bootstrap w=2u cw=10u
+vi_bootres_6 bootres_6_in 0 0.74
+vo_bootres_6 bootres_6_out 0 0.750
+xbootres_7 vdd vss clk clkb bootres_7_in bootres_7_out bootstrap w=2u cw=10u
+vi_bootres_7 bootres_7_in 0 0.835
+vo_bootres_7 bootres_7_out 0 0.845
+xbootres_8 vdd vss clk clkb bootres_8_in bootres_8_out bootstrap w=2u cw=10u
+vi_bootres_8 bootres_8_in 0 0.93
+vo_bootres_8 bootres_8_out 0 0.940
+
 * reset short bootstrap
 xbootrst_0 vdd vss clk clkb bootrst_0_in bootrst_0_out bootstrap w=4u cw=12u
 vi_bootrst_0 bootrst_0_in 0 0.2
@@ -115,6 +144,17 @@ vo_plate2_1 plate2_1_out 0 0.210
 xplate2_2 plate2_2_out clk plate2_2_in vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 vi_plate2_2 plate2_2_in 0 0.3
 vo_plate2_2 plate2_2_out 0 0.310
+
+* resonator plate switches
+xplater_0 plater_0_out clk plater_0_in vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+vi_plater_0 plater_0_in 0 0.1
+vo_plater_0 plater_0_out 0 0.110
+xplater_1 plater_1_out clk plater_1_in vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+vi_plater_1 plater_1_in 0 0.2
+vo_plater_1 plater_1_out 0 0.210
+xplater_2 plater_2_out clk plater_2_in vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+vi_plater_2 plater_2_in 0 0.3
+vo_plater_2 plater_2_out 0 0.310
 
 * summing-node reset
 xsumrst_0 sumrst_0_out clk sumrst_0_in vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -219,7 +259,8 @@ vo_dac2_lo_ln dac2_lo_ln 0 0.84
 vo_dac2_lo_lp dac2_lo_lp 0 0.26
 
 * Every switch has 10 mV across it. The need is a tenth of a 240 ns phase over its capacitor
-* (3 kOhm for 8 pF, 48 kOhm for 0.5 pF, 240 kOhm for the 0.1 pF CMFB refresh capacitor), or
+* (3 kOhm for 8 pF, 48 kOhm for 0.5 pF, 240 kOhm for the 0.1 pF CMFB refresh capacitor, 2 MOhm
+* for the 12 fF resonator capacitor), or
 * 5 kOhm for a static switch.
 .control
 * stop late in the second on-phase, after one recharge of the boost capacitors
@@ -252,6 +293,20 @@ end
 let margin = 48.0 / ron_max
 echo "ron_boot2_kohm = $&ron_max"
 echo "margin_boot2 = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+
+let ron_max = 0
+foreach tag bootres_0 bootres_1 bootres_2 bootres_3 bootres_4 bootres_5 bootres_6 bootres_7 bootres_8
+  let ron = 1e-5 / abs(i(vo_$tag)[last])
+  if ron > ron_max
+    let ron_max = ron
+  end
+end
+let margin = 2000.0 / ron_max
+echo "ron_bootres_kohm = $&ron_max"
+echo "margin_bootres = $&margin"
 if margin < margin_min
   let margin_min = margin
 end
@@ -294,6 +349,20 @@ end
 let margin = 48.0 / ron_max
 echo "ron_plate2_kohm = $&ron_max"
 echo "margin_plate2 = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+
+let ron_max = 0
+foreach tag plater_0 plater_1 plater_2
+  let ron = 1e-5 / abs(i(vo_$tag)[last])
+  if ron > ron_max
+    let ron_max = ron
+  end
+end
+let margin = 2000.0 / ron_max
+echo "ron_plater_kohm = $&ron_max"
+echo "margin_plater = $&margin"
 if margin < margin_min
   let margin_min = margin
 end

@@ -6,6 +6,10 @@ from .loop import BOLTZMANN, Loop
 # Each phase lasts half a clock less the widest non-overlap that the clock rows allow.
 NONOVERLAP_MAX = 15e-9
 
+# Cr/Ci1 as drawn (cells/resonator.spice, 12.0 fF over 20 pF). Both are MIM, so the ratio holds
+# over the corners but for Cr's edge term, about 4%.
+RESONATOR = 6e-4
+
 # flicker is read as an integral from 10 Hz to the band edge
 FLICKER_LOW = 10.0
 BAND = 8e3
@@ -65,7 +69,7 @@ def build(blocks, charge, temperature_c, fclk, vref):
     flicker = max(ota1["noise_flicker_v2"], 0.0) / np.log(BAND / FLICKER_LOW)
 
     return Loop(
-        fclk=fclk, vref=vref, a1=a1, a2=a2, cp1=cp1, cp2=0.0,
+        fclk=fclk, vref=vref, a1=a1, a2=a2, resonator=RESONATOR, cp1=cp1, cp2=0.0,
         gain1_out=curve[:, 0], gain1=10 ** (curve[:, 1] / 20), gain2=10 ** (ota2["dc_gain_db"] / 20),
         fc1=crossover, pm1=ota1["pm_p2_deg"], slew1=ota1["slew_v_per_s"],
         fc2=ota2["fc_p2_hz"], pm2=ota2["pm_p2_deg"], slew2=ota2["slew_v_per_s"],
