@@ -24,8 +24,6 @@ AGREEMENT_INPUT = 0.25
 # figure is the signal over the mean noise power of this many draws, each with its own white
 # noise and flicker from the seed [bench seed, draw].
 DRAWS = 8
-# the resonator of doc/resonator.md's best row, as a fraction of Ci1
-RESONATOR = 6e-4
 
 
 def corner():
@@ -128,8 +126,8 @@ def ideal_bench():
     sqnr, _ = measure.sndr(signal, model.fclk, BAND, TONE)
     # the slope is read well above the tone and below the loop's own peaking
     slope = measure.shaping_slope(signal, model.fclk, 20e3, 200e3)
-    # the same ideal loop with the resonator of doc/resonator.md
-    resonated, _, _ = loop.run(replace(model, resonator=RESONATOR), u)
+    # the same ideal loop with the resonator as drawn
+    resonated, _, _ = loop.run(replace(model, resonator=params.RESONATOR), u)
     sqnr_resonator, _ = measure.sndr(measure.bipolar(resonated), model.fclk, BAND, TONE)
     print_figures({"slope_db_per_decade": slope, "sqnr_db": sqnr,
                    "sqnr_resonator_db": sqnr_resonator})

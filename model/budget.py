@@ -7,8 +7,8 @@ SPEC is the spec folder of a sign-off run (build/signoff/sugdsm/spec after `make
 spec folder of a `signoff sim ... model --out DIR`), OUTPUT the markdown file to write and RUN the
 words that name the run in it.
 
-How a term is read. Every budget run is the ideal loop (loop.ideal(), the corner's clock and
-reference) with one term of the corner's model switched on, driven like the SNDR run (-6 dBFS,
+How a term is read. Every budget run is the ideal loop (the corner's clock, reference and
+resonator) with one term of the corner's model switched on, driven like the SNDR run (-6 dBFS,
 1 kHz, 2^18 clocks, 8 kHz band), and its in-band noise power is turned into V^2 at the input.
 The ideal loop's in-band quantization noise is deterministic for a given input and moves by about
 a quarter with the tone's phase (idle patterns), and by about 6% (1e-11 V^2) between runs that
@@ -86,9 +86,14 @@ def figure_name(term):
     return f"budget_{term}_v2"
 
 
+def ideal_of(model):
+    """The ideal loop at the model's clock and reference, with its resonator."""
+    return loop.Loop(fclk=model.fclk, vref=model.vref, resonator=model.resonator)
+
+
 def variants(model, noise):
     """Each term of the corner's model alone on the ideal loop, with its power scale."""
-    ideal = loop.Loop(fclk=model.fclk, vref=model.vref)
+    ideal = ideal_of(model)
     scaled = NOISE_SCALE
     return {
         "ktc": (replace(ideal, white_variance=scaled * noise["ktc"]), scaled),
@@ -127,7 +132,7 @@ def terms(model, noise, seed, runs=RUNS):
     term uses the dither seed [seed, 1000 + r]."""
     u = loop.sine(CLOCKS, LEVEL, TONE, model.fclk, model.vref)
     seeds = [[seed, 1000 + run] for run in range(runs)]
-    ideal = loop.Loop(fclk=model.fclk, vref=model.vref)
+    ideal = ideal_of(model)
     floor = np.array([noise_v2(ideal, u, each) for each in seeds])
     found = {"quantization": floor.mean()}
     for name, (variant, scale) in variants(model, noise).items():

@@ -79,7 +79,7 @@ def test_flicker_draws_spread_and_their_average():
 def test_resonator_raises_the_ideal_sqnr():
     u = loop.sine(2 ** 18, -6, 1e3)
     plain, _ = measure.sndr(measure.bipolar(loop.run(loop.ideal(), u)[0]), FCLK, 8e3, 1e3)
-    model = replace(loop.ideal(), resonator=benches.RESONATOR)
+    model = replace(loop.ideal(), resonator=params.RESONATOR)
     resonated, _ = measure.sndr(measure.bipolar(loop.run(model, u)[0]), FCLK, 8e3, 1e3)
     assert resonated > plain + 2
 
