@@ -11,7 +11,9 @@ model of the loop, fed by block simulations at each corner, gives the SNDR that 
 transient of a whole record could not.
 
 ```
- vinp,vinn ─▶ BOOT ─▶ INT1 ──────────▶ BOOT ─▶ INT2 ─────────▶ COMP ─▶ dout ─▶ SINC3 ─▶ dout[21:0], valid
+                       ┌─── RES: Cr 12f, -6e-4 y2 ◀────┐
+                       ▼                               │
+ vinp,vinn ─▶ BOOT ─▶ INT1 ──────────▶ BOOT ─▶ INT2 ───┴─────▶ COMP ─▶ dout ─▶ SINC3 ─▶ dout[21:0], valid
                Cs1 8p, Ci1 20p,           Cs2 0.5p, Ci2 2p,    StrongARM          (rtl/sinc3.sv)
                OTA1, SC CMFB              OTA2, SC CMFB        + SR latch
                   ▲ DAC1                     ▲ DAC2              │
@@ -21,7 +23,10 @@ transient of a whole record could not.
 
 Both integrators are delaying, sample in p1 and integrate in p2, with coefficients
 Cs1/Ci1 = 0.4 and Cs2/Ci2 = 0.25. Each integrator samples its input and its DAC level on the same
-capacitor, so the loop gain rests on no capacitor ratio. The OTAs are two-stage Miller amplifiers
+capacitor, so the loop gain rests on no capacitor ratio. A resonator (cells/resonator.spice) samples
+INT2's held output in p1 on 12 fF a side, crossed, and gives that charge to INT1 in p2, so INT1
+integrates -6e-4 y2 each clock. This moves the noise-transfer zeros from DC into the band and lowers
+the in-band quantization noise by about 3 dB. The OTAs are two-stage Miller amplifiers
 with a PMOS input pair at vcmx = 0.2 V and outputs at vocm = 0.55 V, the common mode of the input
 and of the reference.
 
@@ -45,23 +50,31 @@ and every figure are in the [datasheet](doc/datasheet.md).
 
 `model/` holds a clock-by-clock model of the loop (numba) that reads like its equations: two
 delaying integrators of 0.4 and 0.25, OTA1's gain against its output level, settling from the
-loop crossing, phase margin and slew rate of each integrating phase, output swing, kT/C of both
-phases from the corner's own Cs1, OTA1's white noise folded over the loop bandwidth and its
-flicker, comparator offset and hysteresis, supply ripple through the measured rejection, and the
-measured charge step of INT1 against input level for each decision. Every one of these comes from
+loop crossing, phase margin and slew rate of each integrating phase, output swing, the resonator,
+kT/C of both phases from the corner's own Cs1, OTA1's sampled white noise and its flicker,
+comparator offset and hysteresis, supply ripple through the measured rejection, and the measured
+charge step of INT1 against input level for each decision. Every one of these comes from
 block runs (`benches/model_*.sp`, `benches/charge_transfer.sp`) that the bench makes at its own
 corner and mismatch seed on the same netlists as the other benches, OTA1 extracted. The noise is an
-estimate from `.noise`, since ngspice has no periodic noise analysis.
+estimate from `.noise`, since ngspice has no periodic noise analysis. OTA1's sampled white noise is
+the variance of the charge that Cs1 carries into Ci1 in p2, integrated over the whole density of
+that network (Cs1, its switches, the DAC resistor and OTA1 in its loop). Parasitic capacitance on
+the held summing node keeps its charge from clock to clock, so it adds only a difference term that
+the loop shapes out of the band and is not weighted. A transistor transient of INT1 with a seeded
+noise source at OTA1's input checks this estimate (`make noise-check`, doc/noise_check.md). The
+flicker is drawn eight times a seed and the SNDR is read from the mean noise of the draws. Each
+model run also prints its error budget, every term switched on alone against the ideal loop, and
+`make budget` collects the worst seed of each corner into doc/budget.md.
 
 | Bench | What it runs |
 |---|---|
 | `model` | block runs, then a 2^18-clock record at -6 dBFS and 1 kHz (SNDR) and one with 20 mV of 1 kHz ripple on vdd (spur); 8 seeds at each corner |
-| `model_ideal` | the ideal loop: noise-shaping slope and SQNR |
+| `model_ideal` | the ideal loop: noise-shaping slope and SQNR, and the SQNR with the resonator |
 | `modulator` | the whole modulator on transistors, then the model on the same corner's block runs for the same input and 256 clocks (`agreement_diff`) |
 | `charge_transfer` | INT1's charge per transfer against input level for both decisions, own row `transfer_linearity` |
 | `sinc3_sim`, `sinc3_flow` | the decimator in Icarus against a numpy reference, with a reset test, and through the stock OpenROAD flow at the slow and fast corners |
 
-`make resonator` sweeps a resonator path on the ideal loop (doc/resonator.md).
+`make resonator` sweeps the resonator's coefficient on the ideal loop (doc/resonator.md).
 
 ## Results
 

@@ -7,7 +7,9 @@ band is 8 kHz (OSR 128). Because the whole signal path is differential, a distur
 both halves alike cancels, which is what lets it sit beside a switching CPU core on the same supply.
 
 ```
- vinp,vinn ─▶ BOOT ─▶ INT1 ──────────▶ BOOT ─▶ INT2 ─────────▶ COMP ─▶ dout ─▶ SINC3 ─▶ dout[21:0], valid
+                       ┌─── RES: Cr 12f, -6e-4 y2 ◀────┐
+                       ▼                               │
+ vinp,vinn ─▶ BOOT ─▶ INT1 ──────────▶ BOOT ─▶ INT2 ───┴─────▶ COMP ─▶ dout ─▶ SINC3 ─▶ dout[21:0], valid
                Cs1 8p, Ci1 20p,           Cs2 0.5p, Ci2 2p,    StrongARM          (logic, 16 kHz)
                OTA1, SC CMFB              OTA2, SC CMFB        + SR latch
                   ▲ DAC1                     ▲ DAC2              │
@@ -18,8 +20,9 @@ both halves alike cancels, which is what lets it sit beside a switching CPU core
 ## Figures
 
 Every figure below comes from {{run}}. The typical value is the tt corner (1.2 V, 27 C); min and
-max run over the corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_hot (1.32 V,
-105 C) and over the mismatch samples where the conditions name them. The source column says what
+max run over the corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C), ff_hot (1.32 V,
+105 C) and ff_low_hot (ff devices, 1.08 V, 105 C) and over the mismatch samples where the conditions
+name them. The source column says what
 was simulated. *extracted OTA1* means OTA1 as drawn, extracted with wiring capacitance, with every
 other block as its schematic with estimated wire loads. *model* is the Python model of the loop run
 on block figures that the same bench simulated at that corner and seed. Rows that miss their limit
@@ -32,11 +35,14 @@ The model's main figures at each corner (worst of the mismatch seeds):
 {{by_corner}}
 
 The model's noise is an estimate. ngspice has no periodic noise analysis, so the model takes
-OTA1's input-referred white noise and its 10 Hz to 8 kHz flicker from a `.noise` run of the held
-integrator, folds the white part over the integrating phase's noise bandwidth (pi/2 times the loop
-crossing), and adds kT/C of both phases from the corner's own Cs1. In the CI runs the flicker of
-OTA1's input pair and loads is the largest term after quantization noise, which is why the SNDR
-row is missed at ff_hot (doc/failures.md has the attempts so far).
+OTA1's sampled white noise from a `.noise` run of the integrating phase: the variance of the charge
+that Cs1 carries into Ci1, integrated over its whole density, which the DAC resistor and OTA1's loop
+roll off near 10 MHz. A transistor transient of INT1 with a seeded noise source at OTA1's input
+measured 1.50e-9 V^2 a sample against the model's 1.43e-9 for the same source at ff_hot
+(doc/noise_check.md). OTA1's flicker is its input-referred 10 Hz to 8 kHz integral, drawn eight
+times a seed, and kT/C of both phases comes from the corner's own Cs1. The error budget at each
+corner's worst seed, every term switched on alone against the ideal loop, is in doc/budget.md.
+OTA1's flicker is the largest term after quantization noise at every corner.
 
 ## Operating conditions
 
@@ -71,7 +77,11 @@ the 0.1% that the first integrator settles to.
 | valid | output | one clock high with each new word, 16 kHz |
 
 The integrators take din from the third rising edge after rst_n rises, and the first three words
-after reset are the filter filling up. Through the kit's stock flow it takes
+after reset are the filter filling up. In the stock flow at 2.048 MHz with a 5% derate, the setup
+slack is {{sinc3_flow.slack_slow_setup_ns}} ns (slow) and {{sinc3_flow.slack_fast_setup_ns}} ns
+(fast), and the hold slack {{sinc3_flow.slack_slow_hold_ns}} ns (slow) and
+{{sinc3_flow.slack_fast_hold_ns}} ns (fast); the slack rows above are the worse of the two, which is
+hold. Through the kit's stock flow it takes
 {{sinc3_flow.cells}} cells and {{sinc3_flow.cell_area_um2}} um^2 of cell area.
 
 ## Area
@@ -112,10 +122,11 @@ extracted, for the 20 mismatch samples of the psrr bench at tt.
 
 ## Stretch rows
 
-The 86 dB SNDR stretch row is not met; see the SNDR rows above. A resonator path (INT2's output fed
-back into INT1) moves the noise-transfer zeros into the band. On the ideal loop it gives 88.4 dB
-of SQNR at g = 6e-4 of Ci1 against 84.4 dB without (`make resonator`, doc/resonator.md). It is not
-built. The supply-ripple spur row is printed above with its figure.
+The 86 dB SNDR stretch row is not met; see the SNDR rows above. The resonator (INT2's output fed
+back into INT1 through 12 fF, -6e-4 of Ci1) is built and moves the noise-transfer zeros into the
+band. On the ideal loop it gives {{model_ideal.sqnr_resonator_db}} dB of SQNR against
+{{model_ideal.sqnr_db}} dB without it. What is left between the SNDR and 86 dB is mostly OTA1's
+flicker (doc/budget.md). The supply-ripple spur row is printed above with its figure.
 
 The plots are drawn by `make plots` (tools/plot_datasheet.py) and this table by `make datasheet`
 (tools/datasheet.py from doc/datasheet.template.md), both from the run named at the top.
