@@ -23,11 +23,23 @@ xmn3b x1n lg vss vss sg13_lv_nmos w={k*10u} l=1.5u ng=2 as={oas(k*10u,2)} ad={0.
 xmn4a x1p lg vss vss sg13_lv_nmos w={k*10u} l=1.5u ng=2 as={oas(k*10u,2)} ad={0.19u*k*10u} ps={ops(k*10u,2)} pd={k*10u+0.76u} $ matched to xmn3a
 xmn4b x1p lg vss vss sg13_lv_nmos w={k*10u} l=1.5u ng=2 as={oas(k*10u,2)} ad={0.19u*k*10u} ps={ops(k*10u,2)} pd={k*10u+0.76u} $ matched to xmn3b
 
-* The cross-coupled pair cancels about 0.7 of the conductance at x1p and x1n (0.55 at ff_hot,
-* 0.83 at ss_cold), because the NMOS loads reach an intrinsic gain of only 25 to 35. Above 1 the
-* first stage latches, so scale it together with the loads when resizing.
-xmx1 x1n x1p vss vss sg13_lv_nmos w={k*2u} l=4u ng=1 as={0.34u*k*2u} ad={0.34u*k*2u} ps={2*(k*2u+0.34u)} pd={2*(k*2u+0.34u)} $ 1 uA, long so it stays wide at k = 0.25
-xmx2 x1p x1n vss vss sg13_lv_nmos w={k*2u} l=4u ng=1 as={0.34u*k*2u} ad={0.34u*k*2u} ps={2*(k*2u+0.34u)} pd={2*(k*2u+0.34u)} $ matched to xmx1
+* cross-coupled pair
+* Each side is a series string of six fingers of the loads' own width and length, a fixed 1/24 of
+* the loads' current at every corner. It cancels 0.70 of the conductance at x1p and x1n at ss_cold
+* and about 0.53 at the hot corners, 0.77 with its current 10% high. Above 1 the first stage
+* latches, so keep the string and the loads of one finger when resizing.
+xmx1f x1n x1p sx1_5 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.34u*k*5u} ps={k*5u+0.38u} pd={2*(k*5u+0.34u)} $ six load fingers in series, about 0.3 uA * k
+xmx1e sx1_5 x1p sx1_4 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.19u*k*5u} ps={k*5u+0.38u} pd={k*5u+0.38u} $ as xmx1f
+xmx1d sx1_4 x1p sx1_3 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.34u*k*5u} ad={0.19u*k*5u} ps={2*(k*5u+0.34u)} pd={k*5u+0.38u} $ as xmx1f
+xmx1c sx1_3 x1p sx1_2 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.34u*k*5u} ps={k*5u+0.38u} pd={2*(k*5u+0.34u)} $ as xmx1f
+xmx1b sx1_2 x1p sx1_1 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.19u*k*5u} ps={k*5u+0.38u} pd={k*5u+0.38u} $ as xmx1f
+xmx1a sx1_1 x1p vss vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.34u*k*5u} ad={0.19u*k*5u} ps={2*(k*5u+0.34u)} pd={k*5u+0.38u} $ as xmx1f
+xmx2f x1p x1n sx2_5 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.34u*k*5u} ps={k*5u+0.38u} pd={2*(k*5u+0.34u)} $ matched to xmx1f
+xmx2e sx2_5 x1n sx2_4 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.19u*k*5u} ps={k*5u+0.38u} pd={k*5u+0.38u} $ matched to xmx1e
+xmx2d sx2_4 x1n sx2_3 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.34u*k*5u} ad={0.19u*k*5u} ps={2*(k*5u+0.34u)} pd={k*5u+0.38u} $ matched to xmx1d
+xmx2c sx2_3 x1n sx2_2 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.34u*k*5u} ps={k*5u+0.38u} pd={2*(k*5u+0.34u)} $ matched to xmx1c
+xmx2b sx2_2 x1n sx2_1 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.19u*k*5u} ps={k*5u+0.38u} pd={k*5u+0.38u} $ matched to xmx1b
+xmx2a sx2_1 x1n vss vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.34u*k*5u} ad={0.19u*k*5u} ps={2*(k*5u+0.34u)} pd={k*5u+0.38u} $ matched to xmx1a
 
 * reset clamp
 * While the integrator is in reset its OTA runs open loop, and the offset times the gain
@@ -42,8 +54,8 @@ xcsn mid x1n cap_cmim w={k*20u} l=10u $ 0.3 pF * k
 xrlg mid lg vss rppd w=0.5u l=0.5u $ 0.4 kOhm, test point of the local loop
 
 * second stage
-xmn6 outp x1n vss vss sg13_lv_nmos w={k*90u} l=1.5u ng=18 as={oas(k*90u,18)} ad={0.19u*k*90u} ps={ops(k*90u,18)} pd={k*90u+6.84u} $ about 140 uA, mirrors the load
-xmn7 outn x1p vss vss sg13_lv_nmos w={k*90u} l=1.5u ng=18 as={oas(k*90u,18)} ad={0.19u*k*90u} ps={ops(k*90u,18)} pd={k*90u+6.84u} $ matched to xmn6
+xmn6 outp x1n vss vss sg13_lv_nmos w={k*100u} l=1.5u ng=20 as={oas(k*100u,20)} ad={0.19u*k*100u} ps={ops(k*100u,20)} pd={k*100u+7.6u} $ about 160 uA * k, mirrors the load
+xmn7 outn x1p vss vss sg13_lv_nmos w={k*100u} l=1.5u ng=20 as={oas(k*100u,20)} ad={0.19u*k*100u} ps={ops(k*100u,20)} pd={k*100u+7.6u} $ matched to xmn6
 xmp8 outp ibias vdd vdd sg13_lv_pmos w={k*360u} l=2u ng=36 as={oas(k*360u,36)} ad={0.19u*k*360u} ps={ops(k*360u,36)} pd={k*360u+13.68u} $ 180 uA, driver plus CMFB share, pulls the output up after a DAC step
 xmp9 outn ibias vdd vdd sg13_lv_pmos w={k*360u} l=2u ng=36 as={oas(k*360u,36)} ad={0.19u*k*360u} ps={ops(k*360u,36)} pd={k*360u+13.68u} $ matched to xmp8
 xrzp x1n nzp vss rppd w=1u l={7.4u/k} $ 2 kOhm / k, zero in the left half plane
@@ -52,8 +64,8 @@ xccp nzp outp cap_cmim w={k*37u} l=40u $ 2.2 pF * k, about 20 MHz loop crossing 
 xccn nzn outn cap_cmim w={k*37u} l=40u $ 2.2 pF * k
 
 * common-mode feedback devices
-xmn6c outp cmg vss vss sg13_lv_nmos w={k*18u} l=1.5u ng=6 as={oas(k*18u,6)} ad={0.19u*k*18u} ps={ops(k*18u,6)} pd={k*18u+2.28u} $ about 38 uA share of the second stage
-xmn7c outn cmg vss vss sg13_lv_nmos w={k*18u} l=1.5u ng=6 as={oas(k*18u,6)} ad={0.19u*k*18u} ps={ops(k*18u,6)} pd={k*18u+2.28u} $ matched to xmn6c
+xmn6c outp cmg vss vss sg13_lv_nmos w={k*10u} l=1.5u ng=2 as={oas(k*10u,2)} ad={0.19u*k*10u} ps={ops(k*10u,2)} pd={k*10u+0.76u} $ 15 to 30 uA * k share of the second stage, the rest gives xmn6 its gm
+xmn7c outn cmg vss vss sg13_lv_nmos w={k*10u} l=1.5u ng=2 as={oas(k*10u,2)} ad={0.19u*k*10u} ps={ops(k*10u,2)} pd={k*10u+0.76u} $ matched to xmn6c
 xrcm cmc cmg vss rppd w=0.5u l=0.5u $ 0.4 kOhm, test point of the CM loop
 
 * sense capacitors

@@ -18,11 +18,27 @@ xmn3b x1n lg vss vss sg13_lv_nmos w=10u l=1.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd
 xmn4a x1p lg vss vss sg13_lv_nmos w=10u l=1.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ matched to xmn3a
 xmn4b x1p lg vss vss sg13_lv_nmos w=10u l=1.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ matched to xmn3b
 
-* The cross-coupled pair cancels about 0.8 of the conductance at x1p and x1n (0.62 at ff_hot,
-* 0.95 at ss_cold), because the NMOS loads reach an intrinsic gain of only 25 to 35. Above 1 the
-* first stage latches, so scale it together with the loads and the input pair when resizing.
-xmx1 x1n x1p vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA, long, the width kept at the ota cell's smallest
-xmx2 x1p x1n vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to xmx1
+* cross-coupled pair
+* Each side is a series string of eight fingers of the loads' own width and length, so its
+* current is a fixed 1/32 of the loads' at every corner. It cancels 0.64 of the conductance at x1p
+* and x1n at ss_cold and about 0.5 at the hot corners, 0.71 with its current 10% high. Above 1 the
+* first stage latches, so keep the string and the loads of one finger when resizing.
+xmx1h x1n x1p sx1_7 vss sg13_lv_nmos w=5u l=1.5u ng=1 as=0.95p ad=1.7p ps=5.38u pd=10.68u $ eight load fingers in series, about 0.9 uA
+xmx1g sx1_7 x1p sx1_6 vss sg13_lv_nmos w=5u l=1.5u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u $ as xmx1h
+xmx1f sx1_6 x1p sx1_5 vss sg13_lv_nmos w=5u l=1.5u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u $ as xmx1h
+xmx1e sx1_5 x1p sx1_4 vss sg13_lv_nmos w=5u l=1.5u ng=1 as=1.7p ad=0.95p ps=10.68u pd=5.38u $ as xmx1h
+xmx1d sx1_4 x1p sx1_3 vss sg13_lv_nmos w=5u l=1.5u ng=1 as=0.95p ad=1.7p ps=5.38u pd=10.68u $ as xmx1h
+xmx1c sx1_3 x1p sx1_2 vss sg13_lv_nmos w=5u l=1.5u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u $ as xmx1h
+xmx1b sx1_2 x1p sx1_1 vss sg13_lv_nmos w=5u l=1.5u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u $ as xmx1h
+xmx1a sx1_1 x1p vss vss sg13_lv_nmos w=5u l=1.5u ng=1 as=1.7p ad=0.95p ps=10.68u pd=5.38u $ as xmx1h
+xmx2h x1p x1n sx2_7 vss sg13_lv_nmos w=5u l=1.5u ng=1 as=0.95p ad=1.7p ps=5.38u pd=10.68u $ matched to xmx1h
+xmx2g sx2_7 x1n sx2_6 vss sg13_lv_nmos w=5u l=1.5u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u $ matched to xmx1g
+xmx2f sx2_6 x1n sx2_5 vss sg13_lv_nmos w=5u l=1.5u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u $ matched to xmx1f
+xmx2e sx2_5 x1n sx2_4 vss sg13_lv_nmos w=5u l=1.5u ng=1 as=1.7p ad=0.95p ps=10.68u pd=5.38u $ matched to xmx1e
+xmx2d sx2_4 x1n sx2_3 vss sg13_lv_nmos w=5u l=1.5u ng=1 as=0.95p ad=1.7p ps=5.38u pd=10.68u $ matched to xmx1d
+xmx2c sx2_3 x1n sx2_2 vss sg13_lv_nmos w=5u l=1.5u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u $ matched to xmx1c
+xmx2b sx2_2 x1n sx2_1 vss sg13_lv_nmos w=5u l=1.5u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u $ matched to xmx1b
+xmx2a sx2_1 x1n vss vss sg13_lv_nmos w=5u l=1.5u ng=1 as=1.7p ad=0.95p ps=10.68u pd=5.38u $ matched to xmx1a
 
 * reset clamp
 * While the integrator is in reset its OTA runs open loop, and the offset times the gain
@@ -37,8 +53,8 @@ xcsn mid x1n cap_cmim w=20u l=10u $ 0.3 pF
 xrlg mid lg vss rppd w=0.5u l=0.5u $ 0.4 kOhm, test point of the local loop
 
 * second stage
-xmn6 outp x1n vss vss sg13_lv_nmos w=90u l=1.5u ng=18 as=18.6p ad=17.1p ps=107.4u pd=96.84u $ about 140 uA, mirrors the load
-xmn7 outn x1p vss vss sg13_lv_nmos w=90u l=1.5u ng=18 as=18.6p ad=17.1p ps=107.4u pd=96.84u $ matched to xmn6
+xmn6 outp x1n vss vss sg13_lv_nmos w=100u l=1.5u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u $ about 160 uA, mirrors the load
+xmn7 outn x1p vss vss sg13_lv_nmos w=100u l=1.5u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u $ matched to xmn6
 xmp8 outp ibias vdd vdd sg13_lv_pmos w=360u l=2u ng=36 as=71.4p ad=68.4p ps=394.3u pd=373.7u $ 180 uA, driver plus CMFB share, pulls the output up after a DAC step
 xmp9 outn ibias vdd vdd sg13_lv_pmos w=360u l=2u ng=36 as=71.4p ad=68.4p ps=394.3u pd=373.7u $ matched to xmp8
 xrzp x1n nzp vss rppd w=1u l=7.4u $ 2 kOhm, zero in the left half plane
@@ -47,8 +63,8 @@ xccp nzp outp cap_cmim w=37u l=40u $ 2.2 pF, about 20 MHz loop crossing at tt
 xccn nzn outn cap_cmim w=37u l=40u $ 2.2 pF
 
 * common-mode feedback devices
-xmn6c outp cmg vss vss sg13_lv_nmos w=18u l=1.5u ng=6 as=4.32p ad=3.42p ps=26.88u pd=20.28u $ about 38 uA share of the second stage
-xmn7c outn cmg vss vss sg13_lv_nmos w=18u l=1.5u ng=6 as=4.32p ad=3.42p ps=26.88u pd=20.28u $ matched to xmn6c
+xmn6c outp cmg vss vss sg13_lv_nmos w=10u l=1.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 15 to 30 uA share of the second stage, the rest gives xmn6 its gm
+xmn7c outn cmg vss vss sg13_lv_nmos w=10u l=1.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ matched to xmn6c
 xrcm cmc cmg vss rppd w=0.5u l=0.5u $ 0.4 kOhm, test point of the CM loop
 
 * common-mode servo
