@@ -2,7 +2,30 @@ sugdsm OTA loop gains: both integrators as built, hold (a) and integrating (b) p
 .include cells/integrator.spice
 .include benches/held_loop.spice
 
-.param vod=0
+.param vod=0 pairx=1e-6
+
+* A string of the cross-coupled pair's own fingers beside each side of it, at m = pairx, makes
+* the pair 10% wider in the extracted netlist too. At m = 0 the kit's MOS leaves its inner nodes
+* singular, so the string stays at 1e-6 while off, which moves no figure by 1e-5 dB.
+.subckt pair_string8 d g vss w=5u f=1e-6
+x8 d g n7 vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps={w+0.38u} pd={w+0.38u}
+x7 n7 g n6 vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps={w+0.38u} pd={w+0.38u}
+x6 n6 g n5 vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps={w+0.38u} pd={w+0.38u}
+x5 n5 g n4 vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps={w+0.38u} pd={w+0.38u}
+x4 n4 g n3 vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps={w+0.38u} pd={w+0.38u}
+x3 n3 g n2 vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps={w+0.38u} pd={w+0.38u}
+x2 n2 g n1 vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps={w+0.38u} pd={w+0.38u}
+x1 n1 g vss vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps={w+0.38u} pd={w+0.38u}
+.ends pair_string8
+
+.subckt pair_string6 d g vss w=1.25u f=1e-6
+x6 d g n5 vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps={w+0.38u} pd={w+0.38u}
+x5 n5 g n4 vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps={w+0.38u} pd={w+0.38u}
+x4 n4 g n3 vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps={w+0.38u} pd={w+0.38u}
+x3 n3 g n2 vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps={w+0.38u} pd={w+0.38u}
+x2 n2 g n1 vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps={w+0.38u} pd={w+0.38u}
+x1 n1 g vss vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps={w+0.38u} pd={w+0.38u}
+.ends pair_string6
 
 * supplies, levels, input at the reference common mode through 1 kOhm
 Vdd vdd 0 {vdd}
@@ -26,6 +49,12 @@ xa vdd vinp vinn refp refn vcmx vocm ia1 ia2 vdd 0 vdd 0 0 vdd 0 vdd vdd 0
 + a_s1p a_s1n a_i1p a_i1n a_y1p a_y1n a_s2p a_s2n a_i2p a_i2n a_y2p a_y2n held_loop vod={vod} sampling=1
 xb vdd vinp vinn refp refn vcmx vocm ib1 ib2 0 vdd 0 vdd vdd 0 vdd 0 vdd 0
 + b_s1p b_s1n b_i1p b_i1n b_y1p b_y1n b_s2p b_s2n b_i2p b_i2n b_y2p b_y2n held_loop vod=0 sampling=0
+
+* pair strings of the holding integrator: OTA1 5 um fingers, OTA2 k = 0.25 of them
+Xw1n xa.xo1.x1n xa.xo1.x1p 0 pair_string8 w=5u f={pairx}
+Xw1p xa.xo1.x1p xa.xo1.x1n 0 pair_string8 w=5u f={pairx}
+Xw2n xa.xo2.x1n xa.xo2.x1p 0 pair_string6 w=1.25u f={pairx}
+Xw2p xa.xo2.x1p xa.xo2.x1n 0 pair_string6 w=1.25u f={pairx}
 
 * differential loops broken between summing nodes and OTA inputs
 Vdpa1 a_i1p a_s1n dc 0 ac 0
@@ -377,5 +406,58 @@ foreach level 0 0.64 -0.64 0.76 -0.76
     echo "gain_076_db = $&gain"
   end
 end
+* Pair cancellation. The first stage's gain goes as 1/(g - n), with n the pair's net negative
+* conductance and g the rest, so the gain ratio R with the pair 10% wider gives c = n/g =
+* (R - 1)/(1.1 R - 1) at the operating point, the figure that a DC break at the pair's gates
+* would give. R below zero means the wider pair latches, and its step is then printed as 100 dB.
+foreach extra 1e-6 0.1
+  alterparam vod = 0
+  alterparam pairx = $extra
+  reset
+  op
+  alter vdpa1 acmag=1
+  alter vdna1 acmag=1
+  alter vdna1 acphase=180
+  ac lin 1 1 1
+  let g1 = real((v(a_y1p)-v(a_y1n))/(v(a_i1p)-v(a_i1n)))
+  set g1 = "$&g1"
+  alter vdpa1 acmag=0
+  alter vdna1 acmag=0
+  alter vdpa2 acmag=1
+  alter vdna2 acmag=1
+  alter vdna2 acphase=180
+  ac lin 1 1 1
+  let g2 = real((v(a_y2p)-v(a_y2n))/(v(a_i2p)-v(a_i2n)))
+  set g2 = "$&g2"
+  if $extra eq 1e-6
+    set drawn1 = $g1
+    set drawn2 = $g2
+  else
+    set wide1 = $g1
+    set wide2 = $g2
+  end
+end
+let r1 = $wide1/$drawn1
+let r2 = $wide2/$drawn2
+let c1 = (r1-1)/(1.1*r1-1)
+let c2 = (r2-1)/(1.1*r2-1)
+let cw1 = 1.1*c1
+let cw2 = 1.1*c2
+let gw1 = db($wide1)
+let s1 = 100
+let s2 = 100
+if r1 gt 0
+  let s1 = db(r1)
+end
+if r2 gt 0
+  let s2 = db(r2)
+end
+echo "cancel1 = $&c1"
+echo "cancel1_wide = $&cw1"
+echo "cancel2 = $&c2"
+echo "cancel2_wide = $&cw2"
+echo "dc_gain_wide_db = $&gw1"
+echo "latch_step1_db = $&s1"
+echo "latch_step2_db = $&s2"
 .endc
 .end
