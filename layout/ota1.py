@@ -13,15 +13,15 @@ MOS = {
     "xmn3b": ("nmos", 10, 1.5, 2),
     "xmn4a": ("nmos", 10, 1.5, 2),
     "xmn4b": ("nmos", 10, 1.5, 2),
-    "xmx1": ("nmos", 2, 4, 1),
-    "xmx2": ("nmos", 2, 4, 1),
+    "xmx1": ("nmos", 40, 1.5, 8),
+    "xmx2": ("nmos", 40, 1.5, 8),
     "xmrs": ("nmos", 3, 0.5, 1),
-    "xmn6": ("nmos", 90, 1.5, 18),
-    "xmn7": ("nmos", 90, 1.5, 18),
+    "xmn6": ("nmos", 100, 1.5, 20),
+    "xmn7": ("nmos", 100, 1.5, 20),
     "xmp8": ("pmos", 360, 2, 36),
     "xmp9": ("pmos", 360, 2, 36),
-    "xmn6c": ("nmos", 18, 1.5, 6),
-    "xmn7c": ("nmos", 18, 1.5, 6),
+    "xmn6c": ("nmos", 10, 1.5, 2),
+    "xmn7c": ("nmos", 10, 1.5, 2),
     "xmst": ("pmos", 0.5, 2, 1),
     "xmsa": ("pmos", 20, 1, 2),
     "xmsb": ("pmos", 20, 1, 2),
@@ -289,15 +289,19 @@ N2 = row([
 ], Y_N2, "top")
 
 # first-stage loads with the cross-coupled pair in the middle
+# Each side of the pair is a series string of eight load fingers, drawn as two kit devices of
+# four fingers whose inner strips stay unconnected: the half at vss (v) and the half at the
+# drain (d), placed v1 v2 d2 d1 so that both strings share one centroid.
 wf1 = MOS["xmn3a"][1] / MOS["xmn3a"][3]
-wfx = MOS["xmx1"][1] / MOS["xmx1"][3]
+x1v, x1d = split("xmx1")
+x2v, x2d = split("xmx2")
 N1 = row([
     ("dl", dummy("nmos", wf1, MOS["xmn3a"][2]), True),
     ("3a", MOS["xmn3a"], False), ("4a", MOS["xmn4a"], False),
-    ("x1", MOS["xmx1"], False), ("x2", MOS["xmx2"], False),
+    ("x1v", x1v, False), ("x2v", x2v, False), ("x2d", x2d, False), ("x1d", x1d, False),
     ("4b", MOS["xmn4b"], False), ("3b", MOS["xmn3b"], False),
     ("dr", dummy("nmos", wf1, MOS["xmn3a"][2]), True),
-], Y_N1, "bottom", lift={"x1": wf1 - wfx, "x2": wf1 - wfx})
+], Y_N1, "bottom")
 
 # input pair
 wfp = MOS["xmp1a"][1] / MOS["xmp1a"][3]
@@ -379,26 +383,36 @@ N2["6a"].gate_stub(N2["6a"].gates[-1], Y_X1N)
 N2["6b"].gate_stub(N2["6b"].gates[0], Y_X1N)
 N2["7a"].gate_stub(N2["7a"].gates[0], Y_X1P)
 N2["7b"].gate_stub(N2["7b"].gates[-1], Y_X1P)
-N1["x1"].gate_stub(N1["x1"].gates[0], Y_X1P)
-N1["x2"].gate_stub(N1["x2"].gates[0], Y_X1N)
+for key, y in (("x1v", Y_X1P), ("x1d", Y_X1P), ("x2v", Y_X1N), ("x2d", Y_X1N)):
+    N1[key].gate_stub(N1[key].gates[0], y)
 hwire("m2", N1["3a"].x1, N1["3b"].x2, Y_LG, 0.4)
 for key in ("3a", "4a", "4b", "3b"):
     N1[key].gate_via(N1[key].gates[0])
 
-# loads: vss, x1p and x1n along the top, where the short cross-coupled pair also reaches
+# loads and pair strings: vss, x1p and x1n along the top, the strings' middles lower down
 Y_VSS1, Y_X1P1, Y_X1N1 = Y_N1 + 3.35, Y_N1 + 4.0, Y_N1 + 4.65
+Y_MID1, Y_MID2 = Y_N1 + 1.0, Y_N1 + 1.8
 left1, right1 = span(N1.values())
 for y in (Y_X1P1, Y_X1N1):
     hwire("m2", left1, right1, y, 0.4)
 hwire("m2", left1 - 0.8, right1 + 0.8, Y_VSS1, 0.4)
-for key in ("3a", "4a", "x1", "x2", "4b", "3b"):
+for key in ("3a", "4a", "4b", "3b"):
     N1[key].tap(N1[key].sources(), Y_VSS1)
+for key in ("x1v", "x2v"):
+    N1[key].tap(N1[key].strips[:1], Y_VSS1)
 for key in ("dl", "dr"):
     N1[key].tap(N1[key].strips, Y_VSS1)
-for key in ("3a", "3b", "x1"):
+for key in ("3a", "3b"):
     N1[key].tap(N1[key].drains(), Y_X1N1)
-for key in ("4a", "4b", "x2"):
+for key in ("4a", "4b"):
     N1[key].tap(N1[key].drains(), Y_X1P1)
+N1["x1d"].tap(N1["x1d"].strips[-1:], Y_X1N1)
+N1["x2d"].tap(N1["x2d"].strips[-1:], Y_X1P1)
+for low, high, y in (("x1v", "x1d", Y_MID1), ("x2v", "x2d", Y_MID2)):
+    ends = [N1[low].strips[-1], N1[high].strips[0]]
+    for key, x in zip((low, high), ends):
+        N1[key].tap([x], y)
+    hwire("m2", min(ends) - 0.2, max(ends) + 0.2, y, 0.4)
 
 # input pair: gates below, x1n, x1p and tail over the fingers
 Y_INP, Y_INN = Y_PAIR - 0.44, Y_PAIR - 1.24
@@ -570,8 +584,9 @@ for sign, resistor, capacitor, y1 in ((-1, "xrzp", "xccp", Y_X1N), (1, "xrzn", "
     w, l = RES[resistor]
     low, high = rppd(w, l, snap(sign * 26.0 - w / 2), Y_ISLAND - 3.0 - l - 0.28)
     x = low[0]
-    vwire("m1", x, y1, low[1], 0.26)
-    via1(x, y1)
+    vwire("m3", x, y1, low[1], 0.4)
+    via(x, y1, "m2", "m3")
+    via(x, low[1], "m1", "m3")
     via(x, high[1], "m1", "m4")
     vwire("m4", x, high[1], Y_ISLAND, 0.4)
     island(x, Y_ISLAND, "m4")
@@ -753,7 +768,7 @@ via(X_CMG, Y_IB[0], "m2", "m3")
 via(X_CMG, Y_CMG, "m2", "m3")
 
 # servo mirror right of xrzn, xmsd stacked over xmsm with the gate bars facing
-X_MIR, Y_MIR = snap(X_SERVO + 4.1), Y_N2 + 10.0
+X_MIR, Y_MIR = snap(max(X_SERVO + 4.1, right1 + 1.5)), Y_N2 + 10.0
 kind, w, l, ng = MOS["xmsm"]
 msm = Mos(kind, w, l, ng, X_MIR, Y_MIR, "top")
 msd = Mos(kind, w, l, ng, X_MIR, snap(msm.gy + 1.44), "bottom")
@@ -767,7 +782,8 @@ via(X_SD, Y_SDIODE, "m2", "m3")
 
 # mirror output up the side to xmsb's drain
 msm.tap(msm.drains(), msm.y + 0.5, 0.4)
-hwire("m2", msm.drains()[0] - 0.2, X_VBS + 0.2, msm.y + 0.5, 0.4)
+ends = sorted([msm.drains()[0], X_VBS])
+hwire("m2", ends[0] - 0.2, ends[1] + 0.2, msm.y + 0.5, 0.4)
 vwire("m3", X_VBS, msm.y + 0.3, Y_VBS + 0.2, 0.4)
 for y in (msm.y + 0.5, Y_VBS):
     via(X_VBS, y, "m2", "m3")
