@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Extracted netlist with each transistor's fingers and each resistor's pieces merged."""
+"""Extracted netlist with each transistor's fingers and each resistor's pieces merged, and the
+input pair's n-well junction added from the drawn layout."""
+import os
 import re
 import sys
 from collections import defaultdict
@@ -37,6 +39,54 @@ def read(path):
     if start is None or end is None or end < start:
         raise ValueError(f"{path}: no .subckt ... .ends")
     return joined[start], joined[start + 1:end], joined[end]
+
+
+# Magic extracts no well junction here, so the input pair's n-well (tied to its source node)
+# gets the kit's n-well to substrate diode from the well's drawn area and perimeter. The well
+# is the one under the inp port label.
+NWELL = (31, 0)
+WELL_DIODE = "ddnwpsub"
+PAIR_GATE = "inp"
+
+
+def drawn_well(gds, label):
+    """Area (um^2) and perimeter (um) of the merged NWell under the named label."""
+    import klayout.db as db
+
+    if not os.path.isfile(gds):
+        raise ValueError(f"{gds}: no layout")
+    layout = db.Layout()
+    layout.read(gds)
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise ValueError(f"{gds}: {len(tops)} top cells")
+    top = tops[0]
+    points = []
+    for index in layout.layer_indexes():
+        texts = top.begin_shapes_rec(index)
+        while not texts.at_end():
+            shape = texts.shape()
+            if shape.is_text() and shape.text_string == label:
+                text = shape.text.transformed(texts.trans())
+                points.append(db.Point(text.x, text.y))
+            texts.next()
+    if not points:
+        raise ValueError(f"{gds}: no {label} label")
+    wells = db.Region(top.begin_shapes_rec(layout.layer(*NWELL))).merged()
+    found = [polygon for polygon in wells.each() if polygon.inside(points[0])]
+    if len(found) != 1:
+        raise ValueError(f"{gds}: {len(found)} n-wells under the {label} label")
+    well = db.Region(found[0])
+    return well.area() * layout.dbu ** 2, well.perimeter() * layout.dbu
+
+
+def well_nets(mos):
+    """The input pair's bulk net and the substrate net, from the devices themselves."""
+    pair = {nodes[3] for _, nodes, model, _ in mos if model == "sg13_lv_pmos" and nodes[1] == PAIR_GATE}
+    substrate = {nodes[3] for _, nodes, model, _ in mos if model == "sg13_lv_nmos"}
+    if len(pair) != 1 or len(substrate) != 1:
+        raise ValueError(f"input pair bulk {sorted(pair)} or NMOS bulk {sorted(substrate)} is not one net")
+    return pair.pop(), substrate.pop()
 
 
 def merge_mos(devices):
@@ -102,8 +152,11 @@ def merge_resistors(resistors, fixed):
     return merged, moved
 
 
-def main(source, target):
+def main(source, target, gds=None):
     subckt, body, ends = read(source)
+    if gds is None:
+        cell = subckt.split()[1]
+        gds = os.path.join(os.path.dirname(os.path.dirname(source)) or ".", "gds", f"{cell}.gds")
     ports = set(subckt.split()[2:])
     mos, resistors, others, capacitors = [], [], [], []
     for line in body:
@@ -156,24 +209,31 @@ def main(source, target):
     nets = {n for pair in pairs for n in pair} | fixed
     parasitics += [" ".join([name, a, b] + rest) for name, a, b, rest in floats if a in nets and b in {"0"} | nets]
 
+    well_net, substrate = well_nets(mos)
+    area, perimeter = drawn_well(gds, PAIR_GATE)
+    junction = f"Xnwell_{well_net} {well_net} {substrate} {WELL_DIODE} ab={area:.6g}p pb={perimeter:.6g}u"
+
     transistors = merge_mos(mos)
     with open(target, "w") as handle:
         handle.write(f"* written by layout/merge_extracted.py from {source}: fingers and rppd pieces merged\n")
         handle.write(f"* wiring capacitance kept: {wiring_out * 1e15:.1f} of {wiring_in * 1e15:.1f} fF\n")
+        handle.write(f"* n-well of the input pair on {well_net}: {area:.1f} um^2 and {perimeter:.1f} um drawn in {gds},\n")
+        handle.write(f"* its junction to {substrate} added as the kit's {WELL_DIODE}\n")
         handle.write(subckt + "\n")
-        for line in transistors + resistor_lines + others + parasitics:
+        for line in transistors + resistor_lines + others + parasitics + [junction]:
             handle.write(line + "\n")
         handle.write(ends + "\n")
     print(f"{len(mos)} fingers into {len(transistors)} transistors, {len(resistors)} rppd pieces into "
-          f"{len(resistor_lines)}, {wiring_out * 1e15:.1f} of {wiring_in * 1e15:.1f} fF kept")
+          f"{len(resistor_lines)}, {wiring_out * 1e15:.1f} of {wiring_in * 1e15:.1f} fF kept, "
+          f"n-well on {well_net} {area:.1f} um^2 {perimeter:.1f} um")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        print("usage: merge_extracted.py EXTRACTED.spice MERGED.spice", file=sys.stderr)
+    if len(sys.argv) not in (3, 4):
+        print("usage: merge_extracted.py EXTRACTED.spice MERGED.spice [LAYOUT.gds]", file=sys.stderr)
         sys.exit(2)
     try:
-        main(sys.argv[1], sys.argv[2])
+        main(*sys.argv[1:])
     except (OSError, ValueError, KeyError, StopIteration) as error:
         print(f"merge_extracted: {error}", file=sys.stderr)
         sys.exit(1)

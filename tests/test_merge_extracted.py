@@ -2,11 +2,14 @@ import os
 import subprocess
 import sys
 
+import klayout.db as db
+
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "layout", "merge_extracted.py")
 
 NETLIST = """* cell, extracted by Magic
-.subckt cell a b g vdd vss
+.subckt cell a b g vdd vss inp tail
 X0 a g b vss sg13_lv_nmos ad=0.5p pd=3u as=0.3p ps=2u w=1u l=0.5u pre_layout=0
+X5 a inp tail tail sg13_lv_pmos ad=0.5p pd=3u as=0.3p ps=2u w=1u l=0.5u pre_layout=0
 X1 b g a vss sg13_lv_nmos ad=0.5p pd=3u as=0.3p ps=2u w=1u l=0.5u pre_layout=0
 X2 a n1 vss rppd l=10u w=0.5u b=0
 X3 n1 n2 vss rppd l=10u w=0.5u b=0
@@ -22,11 +25,29 @@ Rfloat0 island 0 1e15
 """
 
 
-def run(tmp_path, text):
+def well(path, label="inp", at=(5.0, 2.0)):
+    """An n-well of 10 x 20 um with a notch of 2 x 2 um, and the label inside it."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("cell")
+    nwell = layout.layer(31, 0)
+    top.shapes(nwell).insert(db.DBox(0, 0, 10, 20))
+    top.shapes(nwell).insert(db.DBox(10, 0, 12, 2))
+    top.shapes(nwell).insert(db.DBox(30, 0, 40, 40))
+    if label:
+        top.shapes(layout.layer(10, 25)).insert(db.DText(label, *at))
+    layout.write(str(path))
+    return path
+
+
+def run(tmp_path, text, gds="default"):
     source = tmp_path / "in.spice"
     source.write_text(text)
     target = tmp_path / "out.spice"
-    result = subprocess.run([sys.executable, SCRIPT, str(source), str(target)], capture_output=True, text=True)
+    if gds == "default":
+        gds = well(tmp_path / "cell.gds")
+    extra = [str(gds)] if gds else []
+    result = subprocess.run([sys.executable, SCRIPT, str(source), str(target)] + extra, capture_output=True, text=True)
     return result, target
 
 
@@ -41,6 +62,7 @@ def test_fingers_resistors_and_islands(tmp_path):
     mos = [words for words in out if "sg13_lv_nmos" in words]
     assert len(mos) == 1
     params = dict(word.split("=") for word in mos[0] if "=" in word)
+    assert len([words for words in out if "sg13_lv_pmos" in words]) == 1
     assert float(params["w"]) == 2e-6 and params["ng"] == "2"
     # the second finger runs the other way, so its drain area counts as source area
     assert abs(float(params["as"]) - 0.8e-12) < 1e-18 and abs(float(params["ad"]) - 0.8e-12) < 1e-18
@@ -62,4 +84,42 @@ def test_missing_or_garbled_input_fails(tmp_path):
     result, _ = run(tmp_path, "X0 a b c\n")
     assert result.returncode != 0
     result, _ = run(tmp_path, NETLIST.replace("w=1u l=0.5u", "w=1q l=0.5u", 1))
+    assert result.returncode != 0
+
+
+def test_well_junction_from_the_drawn_well(tmp_path):
+    result, target = run(tmp_path, NETLIST)
+    assert result.returncode == 0, result.stderr
+    out = lines(target)
+    junctions = [words for words in out if "ddnwpsub" in words]
+    assert len(junctions) == 1
+    # from the pair's bulk to the NMOS bulk, the well under the label only: 204 um^2, 64 um
+    assert junctions[0][1:3] == ["tail", "vss"]
+    params = dict(word.split("=") for word in junctions[0] if "=" in word)
+    assert abs(float(params["ab"].rstrip("p")) - 204.0) < 1e-6
+    assert abs(float(params["pb"].rstrip("u")) - 64.0) < 1e-6
+    header = target.read_text().split(".subckt")[0]
+    assert "ddnwpsub" in header and "204.0 um^2" in header
+
+
+def test_default_layout_next_to_the_extraction(tmp_path):
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "gds").mkdir()
+    well(tmp_path / "gds" / "cell.gds")
+    source = tmp_path / "extracted" / "cell.spice"
+    source.write_text(NETLIST)
+    target = tmp_path / "extracted" / "merged.spice"
+    result = subprocess.run([sys.executable, SCRIPT, str(source), str(target)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "ddnwpsub ab=204p" in target.read_text()
+
+
+def test_missing_well_or_label_fails(tmp_path):
+    result, _ = run(tmp_path, NETLIST, gds=tmp_path / "none.gds")
+    assert result.returncode != 0
+    result, _ = run(tmp_path, NETLIST, gds=well(tmp_path / "nolabel.gds", label=None))
+    assert result.returncode != 0
+    result, _ = run(tmp_path, NETLIST, gds=well(tmp_path / "outside.gds", at=(20.0, 30.0)))
+    assert result.returncode != 0
+    result, _ = run(tmp_path, NETLIST.replace("X5 a inp tail", "X5 a inn tail"))
     assert result.returncode != 0
