@@ -42,11 +42,66 @@ def read(path):
 
 
 # Magic extracts no well junction here, so the input pair's n-well (tied to its source node)
-# gets the kit's n-well to substrate diode from the well's drawn area and perimeter. The well
-# is the one under the inp port label.
+# gets the capacitance of the kit's n-well to substrate diode for the well's drawn area and
+# perimeter. The well is the one under the inp port label. Sign-off takes only wiring R and C
+# beside the schematic's devices in an extraction, so the junction is written as its capacitance
+# at zero bias, the largest, and not as the kit's diode.
 NWELL = (31, 0)
 WELL_DIODE = "ddnwpsub"
 PAIR_GATE = "inp"
+
+
+def kit_diodes():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", "models", "diodes.lib")
+
+
+def junction_farads(path, area, perimeter):
+    """Zero-bias capacitance of the kit's WELL_DIODE for a well of area (um^2) and perimeter (um):
+    cj times area plus cjsw times pj of each of its diodes, with the kit's own expressions."""
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no kit diode models")
+    with open(path) as handle:
+        lines = []
+        for line in handle:
+            line = line.split("*")[0].rstrip() if line.lstrip().startswith("*") else line.rstrip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            elif line.strip():
+                lines.append(line.strip())
+    start = next((i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", WELL_DIODE]), None)
+    end = next((i for i, line in enumerate(lines) if start is not None and i > start and line.lower().startswith(".ends")), None)
+    if start is None or end is None:
+        raise ValueError(f"{path}: no .subckt {WELL_DIODE}")
+    body = lines[start + 1:end]
+    names = {"mf": 1.0, "abus": area, "pbs": perimeter, "xds": 0.0, "sqrt": lambda x: x ** 0.5}
+
+    def value(text):
+        text = text.strip("'\"")
+        if not re.fullmatch(r"[\w.+\-*/() ]+", text):
+            raise ValueError(f"{path}: cannot read {text}")
+        return float(eval(text, {"__builtins__": {}}, names))
+
+    models = {}
+    for line in body:
+        words = line.split()
+        if words[0].lower() == ".model":
+            models[words[1].lower()] = dict(re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", line[line.index(words[2]) + len(words[2]):]))
+    farads, used = 0.0, 0
+    for line in body:
+        words = line.split()
+        if not words[0].lower().startswith("d"):
+            continue
+        params = dict(re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", " ".join(words[4:])))
+        model = models.get(words[3].lower())
+        if model is None:
+            raise ValueError(f"{path}: {words[0]} uses {words[3]}, which {WELL_DIODE} does not define")
+        cj, cjsw = (value(model[key]) if key in model else 0.0 for key in ("cj", "cjsw"))
+        farads += cj * value(params.get("area", "1")) + cjsw * value(params.get("pj", "0"))
+        used += cj > 0 or cjsw > 0
+    if not used:
+        raise ValueError(f"{path}: {WELL_DIODE} holds no junction capacitance")
+    return farads
 
 
 def drawn_well(gds, label):
@@ -211,21 +266,22 @@ def main(source, target, gds=None):
 
     well_net, substrate = well_nets(mos)
     area, perimeter = drawn_well(gds, PAIR_GATE)
-    junction = f"Xnwell_{well_net} {well_net} {substrate} {WELL_DIODE} ab={area:.6g}p pb={perimeter:.6g}u"
+    farads = junction_farads(kit_diodes(), area, perimeter)
+    junction = f"Cnwell_{well_net} {well_net} {substrate} {farads:.6g}"
 
     transistors = merge_mos(mos)
     with open(target, "w") as handle:
         handle.write(f"* written by layout/merge_extracted.py from {source}: fingers and rppd pieces merged\n")
         handle.write(f"* wiring capacitance kept: {wiring_out * 1e15:.1f} of {wiring_in * 1e15:.1f} fF\n")
         handle.write(f"* n-well of the input pair on {well_net}: {area:.1f} um^2 and {perimeter:.1f} um drawn in {gds},\n")
-        handle.write(f"* its junction to {substrate} added as the kit's {WELL_DIODE}\n")
+        handle.write(f"* its junction to {substrate} added as {farads * 1e15:.1f} fF, the zero-bias capacitance of the kit's {WELL_DIODE}\n")
         handle.write(subckt + "\n")
         for line in transistors + resistor_lines + others + parasitics + [junction]:
             handle.write(line + "\n")
         handle.write(ends + "\n")
     print(f"{len(mos)} fingers into {len(transistors)} transistors, {len(resistors)} rppd pieces into "
           f"{len(resistor_lines)}, {wiring_out * 1e15:.1f} of {wiring_in * 1e15:.1f} fF kept, "
-          f"n-well on {well_net} {area:.1f} um^2 {perimeter:.1f} um")
+          f"n-well on {well_net} {area:.1f} um^2 {perimeter:.1f} um {farads * 1e15:.1f} fF")
 
 
 if __name__ == "__main__":

@@ -40,14 +40,41 @@ def well(path, label="inp", at=(5.0, 2.0)):
     return path
 
 
-def run(tmp_path, text, gds="default"):
+# a kit whose well diode has 2 aF/um^2, 5 aF/um of sidewall and a diode without capacitance
+DIODES = """* diodes
+.subckt ddnwpsub NWell bn
+.params
++mf=1
+dbottom bn NWell dbottom_mod area=mf*abus pj=0
+dside bn NWell dside_mod area=1e-10 pj=mf*pbs
+dleak bn NWell dleak_mod area=mf*abus pj=0
+.model dbottom_mod d tnom=27 level=1
++cj=2e-18
+.model dside_mod d tnom=27 level=1
++cjsw='(5-3*xds)*1e-18'
+*+cjsw=9e-18
+.model dleak_mod d is=1e-20
+.ends ddnwpsub
+"""
+
+
+def kit(tmp_path, text=DIODES):
+    models = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True, exist_ok=True)
+    if text is not None:
+        (models / "diodes.lib").write_text(text)
+    return dict(os.environ, PDK_ROOT=str(tmp_path / "kit"))
+
+
+def run(tmp_path, text, gds="default", env=None):
     source = tmp_path / "in.spice"
     source.write_text(text)
     target = tmp_path / "out.spice"
     if gds == "default":
         gds = well(tmp_path / "cell.gds")
     extra = [str(gds)] if gds else []
-    result = subprocess.run([sys.executable, SCRIPT, str(source), str(target)] + extra, capture_output=True, text=True)
+    result = subprocess.run([sys.executable, SCRIPT, str(source), str(target)] + extra, capture_output=True, text=True,
+                            env=env or kit(tmp_path))
     return result, target
 
 
@@ -91,15 +118,14 @@ def test_well_junction_from_the_drawn_well(tmp_path):
     result, target = run(tmp_path, NETLIST)
     assert result.returncode == 0, result.stderr
     out = lines(target)
-    junctions = [words for words in out if "ddnwpsub" in words]
+    junctions = [words for words in out if words[0].startswith("Cnwell")]
     assert len(junctions) == 1
-    # from the pair's bulk to the NMOS bulk, the well under the label only: 204 um^2, 64 um
+    # from the pair's bulk to the NMOS bulk, the well under the label only (204 um^2, 64 um):
+    # 2 aF/um^2 * 204 + 5 aF/um * 64
     assert junctions[0][1:3] == ["tail", "vss"]
-    params = dict(word.split("=") for word in junctions[0] if "=" in word)
-    assert abs(float(params["ab"].rstrip("p")) - 204.0) < 1e-6
-    assert abs(float(params["pb"].rstrip("u")) - 64.0) < 1e-6
+    assert abs(float(junctions[0][3]) - 728e-18) < 1e-21
     header = target.read_text().split(".subckt")[0]
-    assert "ddnwpsub" in header and "204.0 um^2" in header
+    assert "ddnwpsub" in header and "204.0 um^2" in header and "64.0 um" in header
 
 
 def test_default_layout_next_to_the_extraction(tmp_path):
@@ -109,9 +135,10 @@ def test_default_layout_next_to_the_extraction(tmp_path):
     source = tmp_path / "extracted" / "cell.spice"
     source.write_text(NETLIST)
     target = tmp_path / "extracted" / "merged.spice"
-    result = subprocess.run([sys.executable, SCRIPT, str(source), str(target)], capture_output=True, text=True)
+    result = subprocess.run([sys.executable, SCRIPT, str(source), str(target)], capture_output=True, text=True,
+                            env=kit(tmp_path))
     assert result.returncode == 0, result.stderr
-    assert "ddnwpsub ab=204p" in target.read_text()
+    assert "Cnwell_tail tail vss 7.28e-16" in target.read_text()
 
 
 def test_missing_well_or_label_fails(tmp_path):
@@ -122,4 +149,10 @@ def test_missing_well_or_label_fails(tmp_path):
     result, _ = run(tmp_path, NETLIST, gds=well(tmp_path / "outside.gds", at=(20.0, 30.0)))
     assert result.returncode != 0
     result, _ = run(tmp_path, NETLIST.replace("X5 a inp tail", "X5 a inn tail"))
+    assert result.returncode != 0
+    result, _ = run(tmp_path, NETLIST, env=kit(tmp_path / "nokit", text=None))
+    assert result.returncode != 0
+    result, _ = run(tmp_path, NETLIST, env=kit(tmp_path / "nocap", text=DIODES.replace("cj=2e-18", "is=1e-20").replace("+cjsw='(5-3*xds)*1e-18'", "")))
+    assert result.returncode != 0
+    result, _ = run(tmp_path, NETLIST, env=kit(tmp_path / "garbled", text=DIODES.replace("cj=2e-18", "cj=__import__('os')")))
     assert result.returncode != 0
