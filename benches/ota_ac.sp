@@ -18,14 +18,15 @@ x2 n2 g n1 vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps
 x1 n1 g vss vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps={w+0.38u} pd={w+0.38u}
 .ends pair_string8
 
-.subckt pair_string6 d g vss w=1.25u f=1e-6
-x6 d g n5 vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps={w+0.38u} pd={w+0.38u}
+.subckt pair_string7 d g vss w=1.25u f=1e-6
+x7 d g n6 vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps={w+0.38u} pd={w+0.38u}
+x6 n6 g n5 vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps={w+0.38u} pd={w+0.38u}
 x5 n5 g n4 vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps={w+0.38u} pd={w+0.38u}
 x4 n4 g n3 vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps={w+0.38u} pd={w+0.38u}
 x3 n3 g n2 vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps={w+0.38u} pd={w+0.38u}
 x2 n2 g n1 vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps={w+0.38u} pd={w+0.38u}
 x1 n1 g vss vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps={w+0.38u} pd={w+0.38u}
-.ends pair_string6
+.ends pair_string7
 
 * supplies, levels, input at the reference common mode through 1 kOhm
 Vdd vdd 0 {vdd}
@@ -53,8 +54,8 @@ xb vdd vinp vinn refp refn vcmx vocm ib1 ib2 0 vdd 0 vdd vdd 0 vdd 0 vdd 0
 * pair strings of the holding integrator: OTA1 5 um fingers, OTA2 k = 0.25 of them
 Xw1n xa.xo1.x1n xa.xo1.x1p 0 pair_string8 w=5u f={pairx}
 Xw1p xa.xo1.x1p xa.xo1.x1n 0 pair_string8 w=5u f={pairx}
-Xw2n xa.xo2.x1n xa.xo2.x1p 0 pair_string6 w=1.25u f={pairx}
-Xw2p xa.xo2.x1p xa.xo2.x1n 0 pair_string6 w=1.25u f={pairx}
+Xw2n xa.xo2.x1n xa.xo2.x1p 0 pair_string7 w=1.25u f={pairx}
+Xw2p xa.xo2.x1p xa.xo2.x1n 0 pair_string7 w=1.25u f={pairx}
 
 * differential loops broken between summing nodes and OTA inputs
 Vdpa1 a_i1p a_s1n dc 0 ac 0
@@ -104,6 +105,15 @@ Ilb2 0 xb.xo2.mid dc 0 ac 0
 .nodeset v(b_y2p)=0.55 v(b_y2n)=0.55 v(b_s2p)=0.2 v(b_s2n)=0.2 v(xb.xo2.tail)=0.7
 + v(xb.xo2.x1p)=0.35 v(xb.xo2.x1n)=0.35 v(xb.xo2.mid)=0.35 v(xb.xo2.lg)=0.35
 + v(xb.xo2.cmc)=0.35 v(xb.xo2.cmg)=0.35 v(xb.xo2.vb)=0.35
+* the pair strings' inner nodes sit a few tens of mV above vss
+.nodeset v(xa.xo1.sx1_1)=0.005 v(xa.xo1.sx1_2)=0.01 v(xa.xo1.sx1_3)=0.015 v(xa.xo1.sx1_4)=0.02 v(xa.xo1.sx1_5)=0.025 v(xa.xo1.sx1_6)=0.03 v(xa.xo1.sx1_7)=0.035
++ v(xa.xo1.sx2_1)=0.005 v(xa.xo1.sx2_2)=0.01 v(xa.xo1.sx2_3)=0.015 v(xa.xo1.sx2_4)=0.02 v(xa.xo1.sx2_5)=0.025 v(xa.xo1.sx2_6)=0.03 v(xa.xo1.sx2_7)=0.035
+.nodeset v(xa.xo2.sx1_1)=0.005 v(xa.xo2.sx1_2)=0.01 v(xa.xo2.sx1_3)=0.015 v(xa.xo2.sx1_4)=0.02 v(xa.xo2.sx1_5)=0.025 v(xa.xo2.sx1_6)=0.03
++ v(xa.xo2.sx2_1)=0.005 v(xa.xo2.sx2_2)=0.01 v(xa.xo2.sx2_3)=0.015 v(xa.xo2.sx2_4)=0.02 v(xa.xo2.sx2_5)=0.025 v(xa.xo2.sx2_6)=0.03
+.nodeset v(xb.xo1.sx1_1)=0.005 v(xb.xo1.sx1_2)=0.01 v(xb.xo1.sx1_3)=0.015 v(xb.xo1.sx1_4)=0.02 v(xb.xo1.sx1_5)=0.025 v(xb.xo1.sx1_6)=0.03 v(xb.xo1.sx1_7)=0.035
++ v(xb.xo1.sx2_1)=0.005 v(xb.xo1.sx2_2)=0.01 v(xb.xo1.sx2_3)=0.015 v(xb.xo1.sx2_4)=0.02 v(xb.xo1.sx2_5)=0.025 v(xb.xo1.sx2_6)=0.03 v(xb.xo1.sx2_7)=0.035
+.nodeset v(xb.xo2.sx1_1)=0.005 v(xb.xo2.sx1_2)=0.01 v(xb.xo2.sx1_3)=0.015 v(xb.xo2.sx1_4)=0.02 v(xb.xo2.sx1_5)=0.025 v(xb.xo2.sx1_6)=0.03
++ v(xb.xo2.sx2_1)=0.005 v(xb.xo2.sx2_2)=0.01 v(xb.xo2.sx2_3)=0.015 v(xb.xo2.sx2_4)=0.02 v(xb.xo2.sx2_5)=0.025 v(xb.xo2.sx2_6)=0.03
 * With p1 held high the comparator evaluates two equal inputs: it starts decided
 .nodeset v(xa.xcmp.xa)={vdd} v(xa.xcmp.xb)=0 v(xa.xcmp.ya)=0 v(xa.xcmp.yb)={vdd}
 + v(xa.xcmp.sa)={vdd} v(xa.xcmp.sb)=0 v(xa.xcmp.dip)=0 v(xa.xcmp.din)=0 v(xa.xcmp.tail)=0
@@ -112,6 +122,11 @@ Ilb2 0 xb.xo2.mid dc 0 ac 0
 
 .control
 set noaskquit
+
+* The transient fallback for the operating point is off, so a level that finds no operating point
+* prints no figure. At ss_cold it settled the extracted OTA1 at -0.64 V into a second solution with
+* the input pair off (tail at vdd) and printed 50 dB.
+optran 1 1 1 0 0 0
 op
 let op_outcm_mv = 1000*abs((v(a_y1p)+v(a_y1n))/2 - v(vocm))
 let op_outd_mv = 1000*abs(v(a_y1p) - v(a_y1n))

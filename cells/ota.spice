@@ -14,30 +14,32 @@ xcbv vb vss cap_cmim w=26u l=26u $ 1 pF
 
 * first stage
 xmpt tail ibias vdd vdd sg13_lv_pmos w={k*120u} l=2u ng=12 as={oas(k*120u,12)} ad={0.19u*k*120u} ps={ops(k*120u,12)} pd={k*120u+4.56u} $ 60 uA, long for a high tail impedance
-xmp1a x1n inp tail tail sg13_lv_pmos w={k*30u} l=0.5u ng=6 as={oas(k*30u,6)} ad={0.19u*k*30u} ps={ops(k*30u,6)} pd={k*30u+2.28u} $ 30 uA a side, weak inversion for gm/Id
-xmp1b x1n inp tail tail sg13_lv_pmos w={k*30u} l=0.5u ng=6 as={oas(k*30u,6)} ad={0.19u*k*30u} ps={ops(k*30u,6)} pd={k*30u+2.28u} $ second half of the inp side
-xmp2a x1p inn tail tail sg13_lv_pmos w={k*30u} l=0.5u ng=6 as={oas(k*30u,6)} ad={0.19u*k*30u} ps={ops(k*30u,6)} pd={k*30u+2.28u} $ matched to xmp1a
-xmp2b x1p inn tail tail sg13_lv_pmos w={k*30u} l=0.5u ng=6 as={oas(k*30u,6)} ad={0.19u*k*30u} ps={ops(k*30u,6)} pd={k*30u+2.28u} $ matched to xmp1b
+xmp1a x1n inp tail tail sg13_lv_pmos w={k*60u} l=1u ng=6 as={oas(k*60u,6)} ad={0.19u*k*60u} ps={ops(k*60u,6)} pd={k*60u+2.28u} $ 30 uA * k a side, weak inversion for gm/Id, 1 um for the stage's output resistance
+xmp1b x1n inp tail tail sg13_lv_pmos w={k*60u} l=1u ng=6 as={oas(k*60u,6)} ad={0.19u*k*60u} ps={ops(k*60u,6)} pd={k*60u+2.28u} $ second half of the inp side
+xmp2a x1p inn tail tail sg13_lv_pmos w={k*60u} l=1u ng=6 as={oas(k*60u,6)} ad={0.19u*k*60u} ps={ops(k*60u,6)} pd={k*60u+2.28u} $ matched to xmp1a
+xmp2b x1p inn tail tail sg13_lv_pmos w={k*60u} l=1u ng=6 as={oas(k*60u,6)} ad={0.19u*k*60u} ps={ops(k*60u,6)} pd={k*60u+2.28u} $ matched to xmp1b
 xmn3a x1n lg vss vss sg13_lv_nmos w={k*10u} l=1.5u ng=2 as={oas(k*10u,2)} ad={0.19u*k*10u} ps={ops(k*10u,2)} pd={k*10u+0.76u} $ long for flicker, same L and finger as xmn6
 xmn3b x1n lg vss vss sg13_lv_nmos w={k*10u} l=1.5u ng=2 as={oas(k*10u,2)} ad={0.19u*k*10u} ps={ops(k*10u,2)} pd={k*10u+0.76u} $ second half of the x1n load
 xmn4a x1p lg vss vss sg13_lv_nmos w={k*10u} l=1.5u ng=2 as={oas(k*10u,2)} ad={0.19u*k*10u} ps={ops(k*10u,2)} pd={k*10u+0.76u} $ matched to xmn3a
 xmn4b x1p lg vss vss sg13_lv_nmos w={k*10u} l=1.5u ng=2 as={oas(k*10u,2)} ad={0.19u*k*10u} ps={ops(k*10u,2)} pd={k*10u+0.76u} $ matched to xmn3b
 
 * cross-coupled pair
-* Each side is a series string of six fingers of the loads' own width and length, a fixed 1/24 of
-* the loads' current at every corner. It cancels 0.70 of the conductance at x1p and x1n at ss_cold
-* and about 0.53 at the hot corners, 0.77 with its current 10% high. Above 1 the first stage
-* latches, so keep the string and the loads of one finger when resizing.
-xmx1f x1n x1p sx1_5 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.34u*k*5u} ps={k*5u+0.38u} pd={2*(k*5u+0.34u)} $ six load fingers in series, about 0.3 uA * k
-xmx1e sx1_5 x1p sx1_4 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.19u*k*5u} ps={k*5u+0.38u} pd={k*5u+0.38u} $ as xmx1f
-xmx1d sx1_4 x1p sx1_3 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.34u*k*5u} ad={0.19u*k*5u} ps={2*(k*5u+0.34u)} pd={k*5u+0.38u} $ as xmx1f
-xmx1c sx1_3 x1p sx1_2 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.34u*k*5u} ps={k*5u+0.38u} pd={2*(k*5u+0.34u)} $ as xmx1f
-xmx1b sx1_2 x1p sx1_1 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.19u*k*5u} ps={k*5u+0.38u} pd={k*5u+0.38u} $ as xmx1f
-xmx1a sx1_1 x1p vss vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.34u*k*5u} ad={0.19u*k*5u} ps={2*(k*5u+0.34u)} pd={k*5u+0.38u} $ as xmx1f
-xmx2f x1p x1n sx2_5 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.34u*k*5u} ps={k*5u+0.38u} pd={2*(k*5u+0.34u)} $ matched to xmx1f
-xmx2e sx2_5 x1n sx2_4 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.19u*k*5u} ps={k*5u+0.38u} pd={k*5u+0.38u} $ matched to xmx1e
-xmx2d sx2_4 x1n sx2_3 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.34u*k*5u} ad={0.19u*k*5u} ps={2*(k*5u+0.34u)} pd={k*5u+0.38u} $ matched to xmx1d
-xmx2c sx2_3 x1n sx2_2 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.34u*k*5u} ps={k*5u+0.38u} pd={2*(k*5u+0.34u)} $ matched to xmx1c
+* Each side is a series string of seven fingers of the loads' own width and length, a fixed 1/28
+* of the loads' current at every corner. It cancels 0.70 of the conductance at x1p and x1n at
+* ss_cold and about 0.53 at the hot corners, 0.77 with its current 10% high. Above 1 the first
+* stage latches, so keep the string and the loads of one finger when resizing.
+xmx1g x1n x1p sx1_6 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.34u*k*5u} ps={k*5u+0.38u} pd={2*(k*5u+0.34u)} $ seven load fingers in series, about 0.25 uA * k
+xmx1f sx1_6 x1p sx1_5 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.19u*k*5u} ps={k*5u+0.38u} pd={k*5u+0.38u} $ as xmx1g
+xmx1e sx1_5 x1p sx1_4 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.34u*k*5u} ad={0.19u*k*5u} ps={2*(k*5u+0.34u)} pd={k*5u+0.38u} $ as xmx1g
+xmx1d sx1_4 x1p sx1_3 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.34u*k*5u} ps={k*5u+0.38u} pd={2*(k*5u+0.34u)} $ as xmx1g
+xmx1c sx1_3 x1p sx1_2 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.19u*k*5u} ps={k*5u+0.38u} pd={k*5u+0.38u} $ as xmx1g
+xmx1b sx1_2 x1p sx1_1 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.19u*k*5u} ps={k*5u+0.38u} pd={k*5u+0.38u} $ as xmx1g
+xmx1a sx1_1 x1p vss vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.34u*k*5u} ad={0.19u*k*5u} ps={2*(k*5u+0.34u)} pd={k*5u+0.38u} $ as xmx1g
+xmx2g x1p x1n sx2_6 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.34u*k*5u} ps={k*5u+0.38u} pd={2*(k*5u+0.34u)} $ matched to xmx1g
+xmx2f sx2_6 x1n sx2_5 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.19u*k*5u} ps={k*5u+0.38u} pd={k*5u+0.38u} $ matched to xmx1f
+xmx2e sx2_5 x1n sx2_4 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.34u*k*5u} ad={0.19u*k*5u} ps={2*(k*5u+0.34u)} pd={k*5u+0.38u} $ matched to xmx1e
+xmx2d sx2_4 x1n sx2_3 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.34u*k*5u} ps={k*5u+0.38u} pd={2*(k*5u+0.34u)} $ matched to xmx1d
+xmx2c sx2_3 x1n sx2_2 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.19u*k*5u} ps={k*5u+0.38u} pd={k*5u+0.38u} $ matched to xmx1c
 xmx2b sx2_2 x1n sx2_1 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.19u*k*5u} ps={k*5u+0.38u} pd={k*5u+0.38u} $ matched to xmx1b
 xmx2a sx2_1 x1n vss vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.34u*k*5u} ad={0.19u*k*5u} ps={2*(k*5u+0.34u)} pd={k*5u+0.38u} $ matched to xmx1a
 
