@@ -15,13 +15,13 @@ sugdsm first integrator: charge of one transfer against input level, both decisi
 
 Vdd vdd 0 {vdd}
 
-* external reference, 100 Ohm
+* external reference, 100 Ohm, and the modulator's own decoupling
 Vrefp refp_src 0 {vcm + vref/2}
 Vrefn refn_src 0 {vcm - vref/2}
 Rrefp refp_src refp 100
 Rrefn refn_src refn 100
-XCrp refp 0 cap_cmim w=100u l=100u
-XCrn refn 0 cap_cmim w=100u l=100u
+Xdecp refp 0 refdecap
+Xdecn refn 0 refdecap
 
 * input staircase through 1 kOhm, each step in the middle of a reset p2
 Vinp vinp_src 0 pwl(0 {vcm + u0/2}
@@ -128,10 +128,8 @@ Bcm hcm 0 v={0.5*(v(y1p) + v(y1n)) - v(vocm) + v(xota1.vb)}
 Lcm hcm xota1.cmc 1e9
 .nodeset v(xbias.vng)=0.4 v(xbias.vpg)={vdd-0.58} v(vocm)=0.55 v(vcmx)=0.2
 
-* Gear at reltol 1e-4 with the default truncation tolerance. Trapezoidal, damped or not, and gear
-* with trtol=20 each stopped with 'timestep too small' at refp in some mismatch samples: the MIM
-* capacitors there put a picosecond pole on that node. Against trapezoidal at reltol 1e-5, gear
-* leaves an error of 8 to 13 uV that grows with the input (a gain error), and its inl_ppm lies
+* Gear at reltol 1e-4 with the default truncation tolerance. Against trapezoidal at reltol 1e-5,
+* gear leaves an error of 8 to 13 uV that grows with the input (a gain error), and its inl_ppm lies
 * within 1.1 ppm of damped trapezoidal at 1e-4.
 .options method=gear reltol=1e-4 rshunt=1e10
 .save v(y1p) v(y1n) v(s1p) v(s1n) v(p1) v(p2) v(vinp) v(vinn)
