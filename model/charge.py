@@ -84,23 +84,7 @@ def result(found, source):
     return {"points": found_points, "inl_ppm": worst}
 
 
-# A run that stops at refp is repeated once with damped trapezoidal. Two of the 32 samples of a
-# CI run (ss_hot, seeds 5 and 6) stopped with both methods, and their model runs then fail.
-GEAR = "method=gear"
-TRAPEZOIDAL = "method=trap xmu=0.4"
-
-
 def measure(header, netlist, folder):
     """Run the charge_transfer deck on the corner's header and cells."""
-    body = spice.deck_body(DECK)
-    if GEAR not in body:
-        raise spice.SpiceError(f"{DECK} does not run {GEAR}")
-    try:
-        found = spice.run("charge_transfer", body, header, netlist, folder)
-        return result(found, "charge_transfer")
-    except spice.SpiceError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-    found = spice.run("charge_transfer_trap", body.replace(GEAR, TRAPEZOIDAL), header, netlist,
-                      folder)
-    return result(found, "charge_transfer_trap")
+    found = spice.run("charge_transfer", spice.deck_body(DECK), header, netlist, folder)
+    return result(found, "charge_transfer")

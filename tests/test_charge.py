@@ -183,3 +183,16 @@ def test_measure_runs_the_deck(monkeypatch, tmp_path):
     assert {point["decision"] for point in result["points"]} == {1, -1}
     assert ".include cells/integrator.spice" in seen["body"]
     assert not seen["body"].startswith("sugdsm")
+
+
+def test_measure_fails_when_the_run_stops(monkeypatch, tmp_path):
+    calls = []
+
+    def stopped_run(name, body, header, netlist, folder):
+        calls.append(body)
+        raise spice.SpiceError(f"{name}: doAnalyses: TRAN:  Timestep too small; trouble with node \"refp\"")
+
+    monkeypatch.setattr(spice, "run", stopped_run)
+    with pytest.raises(spice.SpiceError, match="too small"):
+        charge.measure("header.spice", "cells.spice", tmp_path)
+    assert len(calls) == 1
