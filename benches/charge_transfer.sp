@@ -15,13 +15,11 @@ sugdsm first integrator: charge of one transfer against input level, both decisi
 
 Vdd vdd 0 {vdd}
 
-* external reference, 100 Ohm, and the modulator's own decoupling
+* external reference, 100 Ohm
 Vrefp refp_src 0 {vcm + vref/2}
 Vrefn refn_src 0 {vcm - vref/2}
 Rrefp refp_src refp 100
 Rrefn refn_src refn 100
-Xdecp refp 0 refdecap
-Xdecn refn 0 refdecap
 
 * input staircase through 1 kOhm, each step in the middle of a reset p2
 Vinp vinp_src 0 pwl(0 {vcm + u0/2}
@@ -116,6 +114,12 @@ XWrp1 rp1 0 cparasitic c=10f
 XWrp1b rp1b 0 cparasitic c=10f
 XWrp2 rp2 0 cparasitic c=10f
 XWrp2b rp2b 0 cparasitic c=10f
+
+* the modulator's reference decoupling
+* Its instances come last, so that every device above keeps the mismatch draws it had before
+* the decoupling gained its resistors.
+Xdecp refp 0 refdecap
+Xdecn refn 0 refdecap
 
 * start from the operating point
 * The run starts at DC with every phase low and reset asserted. After a supply ramp vcmx and the
