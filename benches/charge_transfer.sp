@@ -20,6 +20,8 @@ Vrefp refp_src 0 {vcm + vref/2}
 Vrefn refn_src 0 {vcm - vref/2}
 Rrefp refp_src refp 100
 Rrefn refn_src refn 100
+XCrp refp 0 cap_cmim w=100u l=100u
+XCrn refn 0 cap_cmim w=100u l=100u
 
 * input staircase through 1 kOhm, each step in the middle of a reset p2
 Vinp vinp_src 0 pwl(0 {vcm + u0/2}
@@ -115,12 +117,6 @@ XWrp1b rp1b 0 cparasitic c=10f
 XWrp2 rp2 0 cparasitic c=10f
 XWrp2b rp2b 0 cparasitic c=10f
 
-* the modulator's reference decoupling
-* Its instances come last, so that every device above keeps the mismatch draws it had before
-* the decoupling gained its resistors.
-Xdecp refp 0 refdecap
-Xdecn refn 0 refdecap
-
 * start from the operating point
 * The run starts at DC with every phase low and reset asserted. After a supply ramp vcmx and the
 * CMFB took 15 us to settle, and their drift read as 30 ppm of nonlinearity at ss_cold. Only
@@ -135,7 +131,11 @@ Lcm hcm xota1.cmc 1e9
 * Gear at reltol 1e-4 with the default truncation tolerance. Against trapezoidal at reltol 1e-5,
 * gear leaves an error of 8 to 13 uV that grows with the input (a gain error), and its inl_ppm lies
 * within 1.1 ppm of damped trapezoidal at 1e-4.
-.options method=gear reltol=1e-4 rshunt=1e10
+* KLU solves the matrix. With the sparse solver some mismatch samples stopped with 'timestep too
+* small' at refp (ss_hot 5 and 6 with gear and damped trapezoidal), and which ones moved with any
+* change on that node: an ideal 15 pF ran, and four MIM pieces behind 1.6 Ohm each stopped ss_cold
+* 2 and 4 instead. KLU runs all of these with either decoupling, in 60% of the CPU time.
+.options method=gear reltol=1e-4 rshunt=1e10 klu
 .save v(y1p) v(y1n) v(s1p) v(s1n) v(p1) v(p2) v(vinp) v(vinn)
 .tran 1n {tstop} 0 10n
 .csparam half={vdd/2}
