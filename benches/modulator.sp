@@ -43,18 +43,21 @@ Cload dout 0 20f
 .save v(xdut.vcmx) v(xdut.vocm) @n.xdut.xbias.xmout1.nsg13_lv_nmos[ids]
 
 * Trapezoidal at reltol 1e-3, against gear at 1e-4 for sign-off, for run time. The clock and
-* logic nodes hold 1 to 10 fF, far under the default chgtol of 10 fC, so chgtol is 0.1 fC; with
-* a looser chgtol the step control steps over whole clock edges and the Newton iterate after them
-* turns to NaN at refp.
-.options method=trap reltol=1e-3 chgtol=1e-16
-* A step of up to 10 ns let the trapezoidal rule ring on rst and p1 at reset release, and the run
-* stopped at refp (tt), so the step is capped at 5 ns.
-.tran 2n {tstop} 0 5n
+* logic nodes hold 1 to 10 fF, far under the default chgtol of 10 fC, so chgtol is 0.1 fC.
+* At 1 fC a 20 us slice took 35% less time but changed four of its fifteen decisions.
+* KLU solves the matrix. With the sparse solver a 10 ns step cap stopped the run at refp (tt), as
+* the sparse solver stopped charge_transfer there.
+.options method=trap reltol=1e-3 chgtol=1e-16 klu
+* Where the time goes (rusage, 20 us slice at tt): about 370 points a clock after release, two
+* thirds of them within 15 ns after the two clock edges, and device evaluation takes 90% of
+* the time. With a 10 ns cap the flat parts of each phase take 45 points instead of 90.
+.tran 2n {tstop} 0 10n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
+rusage all
 let ibias = @n.xdut.xbias.xmout1.nsg13_lv_nmos[ids]
 wrdata modulator.txt v(dout) v(xdut.p1) v(xdut.p2) v(xdut.rsti) i(vdd) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n) v(xdut.vcmx) v(xdut.vocm) ibias
 .endc
