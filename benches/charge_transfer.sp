@@ -131,10 +131,11 @@ Lcm hcm xota1.cmc 1e9
 * Gear at reltol 1e-4 with the default truncation tolerance. Against trapezoidal at reltol 1e-5,
 * gear leaves an error of 8 to 13 uV that grows with the input (a gain error), and its inl_ppm lies
 * within 1.1 ppm of damped trapezoidal at 1e-4.
-* KLU solves the matrix. With the sparse solver some mismatch samples stopped with 'timestep too
-* small' at refp (ss_hot 5 and 6 with gear and damped trapezoidal), and which ones moved with any
-* change on that node: an ideal 15 pF ran, and four MIM pieces behind 1.6 Ohm each stopped ss_cold
-* 2 and 4 instead. KLU runs all of these with either decoupling, in 60% of the CPU time.
+* KLU solves the matrix, in 60% of the sparse solver's CPU time. Some mismatch samples stop with
+* 'timestep too small' at refp, and which ones moves with any change on that node or in the
+* solver: the sparse solver stopped ss_hot 5 and 6 (gear and damped trapezoidal alike), an ideal
+* 15 pF there ran, four MIM pieces behind 1.6 Ohm each stopped ss_cold 2 and 4 instead, and KLU
+* runs all of those but stops tt 2 and ff_low_hot 5.
 .options method=gear reltol=1e-4 rshunt=1e10 klu
 .save v(y1p) v(y1n) v(s1p) v(s1n) v(p1) v(p2) v(vinp) v(vinn)
 .tran 1n {tstop} 0 10n
