@@ -20,8 +20,6 @@ Vrefp refp_src 0 {vcm + vref/2}
 Vrefn refn_src 0 {vcm - vref/2}
 Rrefp refp_src refp 100
 Rrefn refn_src refn 100
-XCrp refp 0 cap_cmim w=100u l=100u
-XCrn refn 0 cap_cmim w=100u l=100u
 
 * input staircase through 1 kOhm, each step in the middle of a reset p2
 Vinp vinp_src 0 pwl(0 {vcm + u0/2}
@@ -117,6 +115,12 @@ XWrp1b rp1b 0 cparasitic c=10f
 XWrp2 rp2 0 cparasitic c=10f
 XWrp2b rp2b 0 cparasitic c=10f
 
+* the modulator's reference decoupling
+* Its instances come last, so that every device above keeps the mismatch draws it had before
+* the decoupling gained its resistors.
+Xdecp refp 0 refdecap
+Xdecn refn 0 refdecap
+
 * start from the operating point
 * The run starts at DC with every phase low and reset asserted. After a supply ramp vcmx and the
 * CMFB took 15 us to settle, and their drift read as 30 ppm of nonlinearity at ss_cold. Only
@@ -131,11 +135,10 @@ Lcm hcm xota1.cmc 1e9
 * Gear at reltol 1e-4 with the default truncation tolerance. Against trapezoidal at reltol 1e-5,
 * gear leaves an error of 8 to 13 uV that grows with the input (a gain error), and its inl_ppm lies
 * within 1.1 ppm of damped trapezoidal at 1e-4.
-* KLU solves the matrix, in 60% of the sparse solver's CPU time. Some mismatch samples stop with
-* 'timestep too small' at refp, and which ones moves with any change on that node or in the
-* solver: the sparse solver stopped ss_hot 5 and 6 (gear and damped trapezoidal alike), an ideal
-* 15 pF there ran, four MIM pieces behind 1.6 Ohm each stopped ss_cold 2 and 4 instead, and KLU
-* runs all of those but stops tt 2 and ff_low_hot 5.
+* KLU solves the matrix, in 60% of the sparse solver's CPU time. With a single MIM plate on refp
+* (only the model's 55 mOhm in front of it) some mismatch samples stopped with 'timestep too
+* small' there, with either solver; the decoupling as routed, behind its strap resistance, and KLU
+* ran each of them.
 .options method=gear reltol=1e-4 rshunt=1e10 klu
 .save v(y1p) v(y1n) v(s1p) v(s1n) v(p1) v(p2) v(vinp) v(vinn)
 .tran 1n {tstop} 0 10n

@@ -120,6 +120,10 @@ Ilb2 0 xb.xo2.mid dc 0 ac 0
 + v(xa.d)=0 v(xa.db)={vdd}
 .nodeset v(ia1)={vdd-0.55} v(ia2)={vdd-0.55} v(ib1)={vdd-0.55} v(ib2)={vdd-0.55}
 
+* KLU in place of the sparse solver. At ss_cold the sparse solver found no operating point for
+* the extracted OTA1 at one sign of the 0.64 V level, whichever nodesets it started from.
+.options klu
+
 .control
 set noaskquit
 

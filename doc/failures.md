@@ -89,6 +89,42 @@ modulator's out_cm step was 14.9 mV at tt and 19.2 mV at ff_hot (was 14.3 and 18
 cmc each held 21 to 29 fC. They are now 0.5/0.5 um, a tenth of the channel charge, and OTA2's sense
 and refresh capacitors are OTA1's size at every k.
 
+**First stage 5% from latching** (design review D7, `ota_ac`). The 2/4 um cross-coupled pair
+cancelled 0.94 of the first stage's output conductance at ss_cold, so a pair current 5% high would
+latch the stage, and neither the corners (pair and loads move together) nor 20 mismatch samples
+showed it. Each side of the pair is now a series string of the loads' own 5/1.5 um fingers (eight
+in OTA1, seven in OTA2), which carries a fixed 1/32 (OTA1) or 1/28 (OTA2) of the load current at
+every corner. Single narrow fingers (0.6 um) were tried first: the narrow-width effect moved their
+VGS 29 mV from the 5 um fingers of xmn6 at ss, and out_cm came out 338 mV off. With the pair 10%
+wider the cancellation is now at most 0.709 (OTA1) and 0.735 (OTA2), at ss_cold.
+
+**Latch read as a small gain step** (`ota_ac`, ss_cold, the old pair 10% wider). The balanced DC
+solution survives a latched first stage with a negative conductance, and the gain in dB read only
+4 dB higher. The bench now forms the signed ratio of the gains with and without a bench-only
+string of the pair's own fingers beside each side (10% of the pair), so a sign flip reads as
+latched. The bench string sits at m = 1e-6 while it is off, because m = 0 made the matrix singular.
+
+**Gain at the swing lost to the latch margin** (`ota_ac`, ss_hot and ff_low_hot). Holding the
+cancellation under 0.8 at ss_cold leaves 0.49 to 0.53 at the hot corners, about 3.8 dB of
+first-stage gain less than before. The second stage's driver took 10 uA more of its branch from
+the CMFB devices (xmn6 90 to 100 um, xmn6c 18 to 10 um), and OTA2's input pair went to 1 um. At
+110 um the driver took the whole CMFB share, out_cm moved 25 mV and the CM loop lost its crossing.
+NMOS at L = 3 um gave 2 dB at ff_low_hot but about 50 deg of margin and no operating point at
+ss_cold, and 2 um gave 0.4 dB. `ota1_gain_swing` reads 57.95 dB at ss_hot and 57.08 dB at
+ff_low_hot and `ota2_dc_gain` 59.78 dB at ff_low_hot (scratch `ota_ac` runs, OTA1 extracted); both
+rows are on the pending list.
+
+**A second operating point at the held swing** (`ota_ac`, ss_cold, OTA1 extracted). With the new
+pair the sparse solver found no operating point at one sign of the 0.64 V held level, and the
+transient fallback settled into a second solution with the input pair off (tail at vdd) that
+printed 50 dB. The fallback is off, so a level without an operating point prints no figure, and
+the bench solves with KLU, which finds both signs of 0.64 V.
+
+**The n-well junction as a diode** (design review D10). Sign-off takes no diode element in an
+extracted netlist, so the merge step writes the input pair's n-well junction as a capacitor of the
+kit's ddnwpsub zero-bias value from the drawn well (578.5 um^2, 117.6 um: 101.6 fF to vss).
+`psrr` at ss_cold sample 19, its worst 1 MHz sample, read 73.63 dB with it and 73.67 dB without.
+
 ## Bias and comparator
 
 **Bias current moved by 50 %/V of supply** (scratch supply sweep). Only 80 mV sits across the
@@ -373,8 +409,39 @@ turned the loop's phase round at the gain's peak (141 Hz, 180 deg), and the cros
 the loop as positive feedback. The reader now takes its reference point from the band above 10 kHz,
 where the feedback factor is read too, and the same samples give 21 MHz and 94 deg.
 
-**Model runs that still fail** (`model`, CI run with the larger pair and the servo: 3 of 32 runs).
-At ss_cold seed 3 the gain block run (`model_gain`) finds no operating point, and at ss_hot seeds 5
-and 6 `charge_transfer` stops at refp both with gear and with damped trapezoidal. The MIM
-capacitors' picosecond pole on refp is the common cause of the charge-transfer stops; these runs
-are not fixed yet and the row `model_sndr` is on the pending list in any case.
+**Sampled white noise ten times too high** (design review D8, `model`). The model multiplied the
+sampled white variance by (1 + Cp/Cs)^2 and took the lowest output density times pi/2 times the
+loop crossing. By charge conservation in the delaying integrator, the parasitic on the held summing
+node keeps its charge from clock to clock and adds only a difference term that the loop shapes out
+of the band, and the DAC's 2.1 kOhm resistor limits the bandwidth of Cs1's charge to about 10 MHz.
+The block run now integrates the density of Cs1's charge over Cs1 to 10 GHz, with only the switched
+right plate's parasitic weighted (41 fF, 0.0057 of Cs1), and fails if the top decade holds more
+than 1% of it. At ff_hot OTA1's part is 1.87e-9 V^2 a sample against 1.66e-8 before. An INT1
+transient with a seeded noise source at OTA1's input measured 1.50e-9 V^2 against the model's
+1.43e-9 for the same source (doc/noise_check.md). Its first runs stopped at refp at the start with
+10 GOhm node shunts, and ran without them.
+
+**SNDR from one flicker draw** (design review D8). One flicker draw a seed spread the SNDR by about
+0.35 dB (one sigma). The model draws the flicker eight times a seed and reads the SNDR from the mean
+noise of the draws, which spreads about 0.1 dB, and prints the smallest and largest draw beside it.
+
+**Model runs that stopped at refp** (design review D11, `charge_transfer` in the `model` bench,
+ss_hot samples 5 and 6). The stops moved with every change on refp or in the solver: an ideal
+15 pF ran those samples, four MIM pieces behind 1.6 Ohm each stopped ss_cold 2 and 4 instead, and
+KLU with the single plate ran ss_hot 5 and 6 but stopped tt 2 and ff_low_hot 5. Each stop fell to
+a 1e-20 s step while refp itself was smooth, on the sub-picosecond node between the MIM model's
+55 mOhm and its plate. The decoupling is now drawn as it would be routed, four 3.75 pF pieces each
+behind its own strap (cells/refdecap.spice), and the bench solves with KLU; that pair ran all six
+samples that had stopped. Its instances come last in the bench, because mismatch is drawn in
+instance order and the straps' resistors would otherwise change every later device's draw. The
+retry with another integration method is gone, so a run that stops fails its rows.
+
+**No operating point at one held level** (`model_gain`, ss_cold sample 3, 0.76 and 0.765 V). The
+neighbouring levels converged with a smooth gain curve (about 84 dB), so it was not a latch, and
+more iterations, gmin steps and pivoting did not help. With KLU all 13 levels solve and the other
+levels read the same gains within 0.01 dB.
+
+**Resonator** (design review R8, D12). The resonator of doc/resonator.md is built with g = 6e-4 of
+Ci1 (12 fF a side, y2 sampled crossed in p1 and given to INT1 in p2). A 24-clock slice of the
+modulator at tt took 4% more time points with it (25,066 against 24,910), and the whole modulator
+at tt gave mean error 0 and agreement 0 with the model carrying the same coefficient.
