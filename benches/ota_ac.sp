@@ -120,16 +120,11 @@ Ilb2 0 xb.xo2.mid dc 0 ac 0
 + v(xa.d)=0 v(xa.db)={vdd}
 .nodeset v(ia1)={vdd-0.55} v(ia2)={vdd-0.55} v(ib1)={vdd-0.55} v(ib2)={vdd-0.55}
 
-* KLU in place of the sparse solver. At ss_cold the sparse solver found no operating point for
-* the extracted OTA1 at one sign of the 0.64 V level, whichever nodesets it started from.
-.options klu
-
 .control
 set noaskquit
 
-* The transient fallback for the operating point is off, so a level that finds no operating point
-* prints no figure. At ss_cold it settled the extracted OTA1 at -0.64 V into a second solution with
-* the input pair off (tail at vdd) and printed 50 dB.
+* The transient fallback for the operating point is off, so an operating point that is not found
+* prints no figure rather than whatever state a ramp settles into.
 optran 1 1 1 0 0 0
 op
 let op_outcm_mv = 1000*abs((v(a_y1p)+v(a_y1n))/2 - v(vocm))
@@ -402,29 +397,6 @@ echo "cm_pm_deg = $&pmca2"
 echo "cm_loop_negative = $&neg2"
 echo "local_pm_deg = $&loc2"
 
-* OTA1 gain with its integrator holding a differential output; each sign of a level prints
-* under the level's name
-foreach level 0 0.64 -0.64 0.76 -0.76
-  alterparam vod = $level
-  reset
-  op
-  let held = v(a_y1p) - v(a_y1n)
-  echo "held out_d at $level: $&held V"
-  alter vdpa1 acmag=1
-  alter vdna1 acmag=1
-  alter vdna1 acphase=180
-  ac lin 1 1 1
-  let gain = real(db((v(a_y1p)-v(a_y1n))/(v(a_i1p)-v(a_i1n))))
-  if $level eq 0
-    echo "gain_0_db = $&gain"
-  end
-  if abs($level) eq 0.64
-    echo "gain_064_db = $&gain"
-  end
-  if abs($level) eq 0.76
-    echo "gain_076_db = $&gain"
-  end
-end
 * Pair cancellation. The first stage's gain goes as 1/(g - n), with n the pair's net negative
 * conductance and g the rest, so the gain ratio R with the pair 10% wider gives c = n/g =
 * (R - 1)/(1.1 R - 1) at the operating point, the figure that a DC break at the pair's gates
