@@ -131,6 +131,9 @@ Xdecn refn 0 refdecap
 Bcm hcm 0 v={0.5*(v(y1p) + v(y1n)) - v(vocm) + v(xota1.vb)}
 Lcm hcm xota1.cmc 1e9
 .nodeset v(xbias.vng)=0.4 v(xbias.vpg)={vdd-0.58} v(vocm)=0.55 v(vcmx)=0.2
+* the pair strings' inner nodes sit a few tens of mV above vss
+.nodeset v(xota1.sx1_1)=0.005 v(xota1.sx1_2)=0.01 v(xota1.sx1_3)=0.015 v(xota1.sx1_4)=0.02 v(xota1.sx1_5)=0.025 v(xota1.sx1_6)=0.03 v(xota1.sx1_7)=0.035
+.nodeset v(xota1.sx2_1)=0.005 v(xota1.sx2_2)=0.01 v(xota1.sx2_3)=0.015 v(xota1.sx2_4)=0.02 v(xota1.sx2_5)=0.025 v(xota1.sx2_6)=0.03 v(xota1.sx2_7)=0.035
 
 * Gear at reltol 1e-4 with the default truncation tolerance. Against trapezoidal at reltol 1e-5,
 * gear leaves an error of 8 to 13 uV that grows with the input (a gain error), and its inl_ppm lies
