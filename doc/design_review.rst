@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit existed, against the requirements alone, by working
 concrete cases through it at the worst corner. A second reading of the plan added the cases S1 to
-S3, A1 reviews the cross-coupled pair that the circuit added to the plan's OTA, and D1 to D6 come
-from a review of the first whole schematic and its benches. Each row names
+S3, A1 reviews the cross-coupled pair that the circuit added to the plan's OTA, D1 to D6 come
+from a review of the first whole schematic and its benches, and D7 to D12 from a review of the
+drawn OTA1, the model and the decimator. Each row names
 the failing case, how much it mattered, the fix that the design carries, and the bench or run that
 shows it.
 
@@ -59,11 +60,12 @@ shows it.
      - Sampled white OTA noise folds over beta times GBW, about 20 times an 8 kHz ``.noise``
        integral, and kT/C grows with the corner's capacitance.
      - model would be optimistic
-     - The model folds each corner's white density over pi/2 times the integrating phase's loop
-       crossing, with the noise gain of the summing node's parasitic, and takes kT/C from each
-       corner's Cs1 and the flicker from the same ``.noise`` run.
+     - The model takes the variance of the charge that Cs1 carries in the integrating phase from
+       a ``.noise`` run of that network integrated to 10 GHz (D8), kT/C from each corner's Cs1,
+       and the flicker from the same run.
      - ``model``: ``sndr_db`` at every corner and seed; unit tests of the R6 known answer
-       (tests/test_model.py).
+       (tests/test_model.py); ``make noise-check``, an INT1 transient with a seeded noise source
+       against the model's variance at ff_hot (doc/noise_check.md).
    * - R7
      - At 60 degrees of phase margin 0.1% takes 8.35 time constants, so the first integrator needs
        14 MHz at ss.
@@ -74,8 +76,9 @@ shows it.
      - The stretch route with a resonator did not close at the plan's figures.
      - stretch only
      - Cs1 is 8 pF, and the model decides the resonator. On the ideal loop the best gain is 6e-4
-       of Ci1 (88.4 dB against 84.4 dB); the resonator is not built.
-     - ``make resonator`` (doc/resonator.md); ``model_sndr_stretch`` printed at every corner.
+       of Ci1 (88.4 dB against 84.4 dB). The resonator is built with that gain (D12).
+     - ``make resonator`` (doc/resonator.md); ``model_ideal`` prints ``sqnr_resonator_db``;
+       ``model_sndr_stretch`` printed at every corner.
    * - R9
      - The start-up rows pass with no start-up circuit, because a fast supply ramp starts the
        beta multiplier by itself.
@@ -172,3 +175,67 @@ shows it.
      - Each reference switch is a transmission gate; the complementary half takes the other enable
        that the DAC's gating already makes.
      - ``switches`` (DAC rows at both codes) and ``settle`` at every corner.
+   * - D7
+     - OTA1's cross-coupled pair (2/4 um) cancelled 0.95 of the first stage's output conductance at
+       ss_cold, so a pair current 5% high would latch the stage. Corners move pair and loads
+       together and 20 mismatch samples spread the cancellation by about 0.012 a sigma, so no row
+       saw it.
+     - can latch in silicon
+     - Each side of the pair is a series string of the loads' own 5/1.5 um fingers (eight in
+       OTA1, seven in OTA2), so the ratio tracks at every corner. The cancellation with the pair
+       10% wider is at most 0.71 (OTA1) and 0.74 (OTA2), at ss_cold. It costs gain at the hot
+       corners, and ``ota1_gain_swing`` and ``ota2_dc_gain`` miss there (signoff/pending).
+     - ``ota_ac`` at every corner: ``cancel1_wide`` and ``cancel2_wide`` (own rows
+       ``pair_cancellation`` and ``pair_cancellation2``, at most 0.8) from the signed gain ratio
+       with a bench string of 10% of the pair beside it, and the gain step (``pair_no_latch``,
+       ``pair_no_latch2``, within 6 dB).
+   * - D8
+     - The model's sampled white noise multiplied by (1 + Cp/Cs)^2, which charge conservation in
+       the delaying integrator does not give, and took the lowest density times pi/2 times the
+       crossing, while the density had not rolled off at 100 MHz. One flicker draw a seed spread
+       the SNDR by 0.2 to 0.35 dB.
+     - the one missed row could not be judged
+     - The white noise is the variance of Cs1's charge over Cs1 in the integrating phase, with the
+       switched right plate's parasitic weighted and the held summing node's not, integrated to
+       10 GHz (the run fails if the top decade holds more than 1%). The flicker is drawn eight
+       times a seed and the SNDR read from their mean noise.
+     - Unit tests of the charge equation and of the integration (tests/test_model.py,
+       tests/test_blocks.py); ``make noise-check``: an INT1 transient at ff_hot with a seeded PWL
+       noise source read 1.50e-9 V^2 against the model's 1.43e-9 (doc/noise_check.md).
+   * - D9
+     - ff devices at 1.08 V and 105 C, inside the stated operating range, were never a corner, and
+       the crossings missed OTA2's gain and OTA1's gain at the swing there.
+     - the stated range was not what was shown
+     - ff_low_hot (ff, 1.08 V, 105 C, bcs passives) is a sign-off corner of every row, the
+       project's own rows that list corners included; the crossings drop it.
+     - Every bench at ff_low_hot in ``make test``; ``make crossings`` on the other three crossings.
+   * - D10
+     - Magic extracts no well junction, so the input pair's n-well on the tail node had no
+       capacitance to the substrate in the extracted netlist.
+     - the named parasitic was missing
+     - The merge step measures the well under the pair from the GDS (578.5 um^2, 117.6 um) and
+       adds its junction to vss as the zero-bias capacitance of the kit's ddnwpsub diode
+       (101.6 fF), since sign-off takes no diode element in an extraction; the merged netlist's
+       header says so.
+     - tests/test_merge_extracted.py; ``psrr`` at ss_cold sample 19, the worst 1 MHz sample, read
+       73.63 dB with the junction and 73.67 dB without.
+   * - D11
+     - Three of the 32 model runs gave no figure: ss_cold seed 3 in ``model_gain`` and ss_hot
+       seeds 5 and 6 in ``charge_transfer``, which stopped at refp.
+     - a missing run hid its figure
+     - ``model_gain`` solves with KLU, which finds the operating point that the sparse solver
+       missed at one held level. The reference decoupling is drawn as routed, four MIM pieces
+       each behind its own strap (cells/refdecap.spice), instead of one plate behind the model's
+       55 mOhm, and ``charge_transfer`` solves with KLU. The retry with another integration method
+       is gone, so a run that stops fails.
+     - ``model`` at every corner: 8 seeds a corner, 40 runs, each must give a figure.
+   * - D12
+     - The route to the SNDR row: at ff_hot flicker, white noise and quantization each took about a
+       third of the noise, and the 86 dB stretch needs less quantization noise than the one-bit
+       loop gives.
+     - decides the missed row and the stretch
+     - With D8 the white noise fell tenfold. The resonator (INT2's output into INT1 through 12 fF,
+       -6e-4 of Ci1) is built on transistors and in the model with the same coefficient. OTA1's
+       flicker is now the largest term; chopping OTA1 is not built yet (signoff/pending).
+     - Every ``model`` run prints its error budget (``budget_*_v2``); ``make budget`` writes
+       doc/budget.md with each corner's worst seed.
