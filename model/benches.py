@@ -8,16 +8,11 @@ from pathlib import Path
 import numpy as np
 
 from . import budget, loop, measure, params, spice
+# The SNDR and ripple runs are the budget's record. The ripple run moves the input to 2.5 kHz, so
+# that the 1 kHz spur stands alone.
+from .budget import BAND, CLOCKS, FCLK, LEVEL, RIPPLE, RIPPLE_TONE, TONE
 
 ROOT = Path(__file__).resolve().parent.parent
-FCLK = 2.048e6
-BAND = 8e3
-CLOCKS = 2 ** 18
-TONE = 1e3
-LEVEL = -6.0
-RIPPLE = 0.02
-# the ripple run moves the input to 2.5 kHz, so that the 1 kHz spur stands alone
-RIPPLE_TONE = 2.5e3
 AGREEMENT_CLOCKS = 256
 AGREEMENT_INPUT = 0.25
 # One flicker draw moves the in-band noise by tens of percent (loop.flicker_noise), so the SNDR

@@ -118,9 +118,13 @@ OTA1 with its CMFB is drawn by `layout/ota1.py` from the kit's PCells and takes 
 (`ota1.area_um2` from `signoff run signoff/ota1.toml`, which also passes the kit's DRC deck, LVS,
 its own DC gain row and our own LU.b and wide-metal spacing checks). The input pair sits in one row
 (dummy, 1a, 2a, 2b, 1b, dummy) in its own n-well, with 60/1 um devices for low flicker noise. The
-loads and the cross-coupled pair share the row below it, the tail is split on both sides of a short
-tail strap, the common-mode servo sits beside the bias devices, and the capacitors sit over the
-devices and resistors.
+loads share the row below it with the cross-coupled pair, whose two sides are series strings of
+eight of the loads' own 5/1.5 um fingers, split among the loads so that both strings share the
+loads' centroid. Because the pair is made of load fingers, the share of the load current that it
+carries (1/32) holds at every corner, and it cancels at most 0.71 of the first stage's output
+conductance even with its current 10% high. The tail is split on both sides of a short tail strap,
+the common-mode servo sits beside the bias devices, and the capacitors sit over the devices and
+resistors.
 
 ![OTA1 layout](doc/ota1_layout.png)
 
@@ -129,6 +133,9 @@ block runs) simulates its layout, extracted
 by Magic with wiring capacitance only. `make layout` draws it and writes that netlist with each
 transistor's fingers and each resistor's pieces merged into one device, which keeps the long
 benches at their schematic's speed; the merge keeps the capacitance between device nets exactly.
+Magic extracts no well junction, so the merge step also adds the input pair's n-well junction to
+vss on the tail node, from the well's drawn area and perimeter and the kit's ddnwpsub parameters
+(101.6 fF at zero bias), and the merged netlist's header says so.
 
 ## Getting started
 
