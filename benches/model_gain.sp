@@ -61,11 +61,6 @@ Vdna2 a_i2n a_s2p dc 0
 + v(xcmrefa.mid4)=0.35 v(xcmrefa.mid5)=0.3 v(xcmrefa.bot1)=0.15 v(xcmrefa.bot2)=0.1
 + v(xcmrefa.bot3)=0.05
 
-* KLU in place of the sparse solver. At ss_cold with mismatch sample 3 the sparse solver's op
-* failed at the held level 0.76 V (and 0.765 V) by every homotopy, while 0.74 and 0.78 V converged
-* with a smooth gain curve. KLU finds the same operating points at the other levels.
-.options klu
-
 .control
 set noaskquit
 optran 1 1 1 0 0 0

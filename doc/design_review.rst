@@ -223,8 +223,8 @@ shows it.
      - Three of the 32 model runs gave no figure: ss_cold seed 3 in ``model_gain`` and ss_hot
        seeds 5 and 6 in ``charge_transfer``, which stopped at refp.
      - a missing run hid its figure
-     - ``model_gain`` solves with KLU, which finds the operating point that the sparse solver
-       missed at one held level. The reference decoupling is drawn as routed, four MIM pieces
+     - The ss_cold seed 3 gain run failed one held level with the old pair and solves every level
+       with the pair strings (D7) and the nodesets on their inner nodes. The reference decoupling is drawn as routed, four MIM pieces
        each behind its own strap (cells/refdecap.spice), instead of one plate behind the model's
        55 mOhm, and ``charge_transfer`` solves with KLU. The retry with another integration method
        is gone, so a run that stops fails.

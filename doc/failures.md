@@ -436,10 +436,12 @@ samples that had stopped. Its instances come last in the bench, because mismatch
 instance order and the straps' resistors would otherwise change every later device's draw. The
 retry with another integration method is gone, so a run that stops fails its rows.
 
-**No operating point at one held level** (`model_gain`, ss_cold sample 3, 0.76 and 0.765 V). The
-neighbouring levels converged with a smooth gain curve (about 84 dB), so it was not a latch, and
-more iterations, gmin steps and pivoting did not help. With KLU all 13 levels solve and the other
-levels read the same gains within 0.01 dB.
+**No operating point at one held level** (`model_gain`, ss_cold sample 3). With the old pair the
+sparse solver failed at 0.76 and 0.765 V while the neighbouring levels converged with a smooth gain
+curve (about 84 dB), so it was not a latch, and KLU solved all 13 levels. With the pair strings
+KLU failed the same sample at -0.76 V in the CI run (no figure), and the sparse solver then solved
+all 13 levels of every sample that the run had written, with the same gains wherever both
+converged. The deck is back on the sparse solver.
 
 **Resonator** (design review R8, D12). The resonator of doc/resonator.md is built with g = 6e-4 of
 Ci1 (12 fF a side, y2 sampled crossed in p1 and given to INT1 in p2). A 24-clock slice of the
