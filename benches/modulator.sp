@@ -45,13 +45,13 @@ Cload dout 0 20f
 * Trapezoidal at reltol 1e-3, against gear at 1e-4 for sign-off, for run time. The clock and
 * logic nodes hold 1 to 10 fF, far under the default chgtol of 10 fC, so chgtol is 0.1 fC.
 * At 1 fC a 20 us slice took 35% less time but changed four of its fifteen decisions.
-* KLU solves the matrix. With the sparse solver a 10 ns step cap stopped the run at refp (tt), as
-* the sparse solver stopped charge_transfer there.
-.options method=trap reltol=1e-3 chgtol=1e-16 klu
+.options method=trap reltol=1e-3 chgtol=1e-16
 * Where the time goes (rusage, 20 us slice at tt): about 370 points a clock after release, two
 * thirds of them within 15 ns after the two clock edges, and device evaluation takes 90% of
-* the time. With a 10 ns cap the flat parts of each phase take 45 points instead of 90.
-.tran 2n {tstop} 0 10n
+* the time. KLU with a 10 ns cap took 7% less time on the slice, but the whole run then stopped
+* at refp at reset release (ff_low_hot) with the pair strings, so the step stays capped at 5 ns
+* on the sparse solver.
+.tran 2n {tstop} 0 5n
 
 .control
 set wr_singlescale

@@ -14,8 +14,8 @@ Vrefp refp_src 0 pwl(0 0 1u 0 2u {vcm + vref/2})
 Vrefn refn_src 0 pwl(0 0 1u 0 2u {vcm - vref/2})
 Rrefp refp_src refp 100
 Rrefn refn_src refn 100
-Xdecp refp 0 refdecap
-Xdecn refn 0 refdecap
+XCrp refp 0 cap_cmim w=100u l=100u
+XCrn refn 0 cap_cmim w=100u l=100u
 
 * input through 1 kOhm; the second run applies the largest stable input, a -3 dBFS peak, against
 * the opposite decision

@@ -19,8 +19,8 @@ Xota2 vdd vss s2n s2p y2p y2n ib2 vocm p1 p1b p2 p2b rsti ota k=0.25
 Xcmp vdd vss y2p y2n p1 rstl dout qb comparator
 
 * reference decoupling against the DAC's charge bursts
-Xdecp refp vss refdecap
-Xdecn refn vss refdecap
+XCrp refp vss cap_cmim w=100u l=100u
+XCrn refn vss cap_cmim w=100u l=100u
 
 * wire loads on nets between blocks
 XW1 vinp vss cparasitic c=20f

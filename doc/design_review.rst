@@ -224,10 +224,11 @@ shows it.
        seeds 5 and 6 in ``charge_transfer``, which stopped at refp.
      - a missing run hid its figure
      - The ss_cold seed 3 gain run failed one held level with the old pair and solves every level
-       with the pair strings (D7) and the nodesets on their inner nodes. The reference decoupling is drawn as routed, four MIM pieces
-       each behind its own strap (cells/refdecap.spice), instead of one plate behind the model's
-       55 mOhm, and ``charge_transfer`` solves with KLU. The retry with another integration method
-       is gone, so a run that stops fails.
+       with the pair strings (D7) and the nodesets on their inner nodes. ``charge_transfer``
+       solves with KLU, which ran every sample that the sparse solver stopped at refp, and the
+       retry with another integration method is gone, so a run that stops fails. The decoupling
+       drawn as routed (pieces behind their straps) stopped the modulator transient and is not in
+       the design (signoff/pending).
      - ``model`` at every corner: 8 seeds a corner, 40 runs, each must give a figure.
    * - D12
      - The route to the SNDR row: at ff_hot flicker, white noise and quantization each took about a

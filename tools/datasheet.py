@@ -62,7 +62,8 @@ ROWS = {
 
 SOURCES = {
     "model": "model", "model_ideal": "model (ideal)",
-    "ota_ac": "extracted OTA1, schematic OTA2", "psrr": "extracted OTA1", "settle": "extracted OTA1",
+    "ota_ac": "extracted OTA1, schematic OTA2", "ota_swing": "extracted OTA1", "psrr": "extracted OTA1",
+    "settle": "extracted OTA1",
     "modulator": "extracted OTA1", "charge_transfer": "extracted OTA1",
     "sinc3_sim": "RTL", "sinc3_flow": "stock flow",
 }

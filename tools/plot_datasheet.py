@@ -6,6 +6,7 @@ against input level use the block figures of the model bench's first tt sample; 
 is every psrr sample at tt."""
 import json
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import matplotlib
@@ -47,7 +48,7 @@ def spectrum_plot(folder, target):
 
 def level_plot(folder, target):
     model = corner_model(folder, 27.0)
-    ideal = loop.ideal()
+    ideal = replace(loop.ideal(), resonator=model.resonator)
     rows = []
     for level in LEVELS:
         u = loop.sine(CLOCKS, level, 1e3)
@@ -58,7 +59,7 @@ def level_plot(folder, target):
     rows = np.array(rows)
     figure, axes = plt.subplots(figsize=(6, 3.4))
     axes.plot(rows[:, 0], rows[:, 1], "o-", markersize=3, label="model, tt block figures")
-    axes.plot(rows[:, 0], rows[:, 2], "--", linewidth=0.8, label="ideal loop")
+    axes.plot(rows[:, 0], rows[:, 2], "--", linewidth=0.8, label="ideal loop, same resonator")
     axes.axhline(80, color="grey", linewidth=0.8)
     axes.set_xlabel("Input (dBFS)")
     axes.set_ylabel("SNDR in 8 kHz (dB)")

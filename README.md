@@ -78,39 +78,41 @@ model run also prints its error budget, every term switched on alone against the
 
 ## Results
 
-Every figure below comes from the CI run of `make test` on this revision (`signoff run` of each
-configuration). OTA1 is simulated from its drawn layout, extracted with wiring capacitance; every
-other block is its schematic. The worst corner is the worst of tt (1.2 V, 27 C), ss_cold (1.08 V,
--40 C), ss_hot (1.08 V, 105 C) and ff_hot (1.32 V, 105 C), and of the mismatch samples where a row
+The figures below come from one clean-clone run of `make test` on this machine (commit 214b970,
+`signoff run` of each configuration), except where a row names another run. OTA1 is simulated from
+its drawn layout, extracted with wiring capacitance; every other block is its schematic. The worst
+corner is the worst of tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C), ff_hot
+(1.32 V, 105 C) and ff_low_hot (ff devices, 1.08 V, 105 C), and of the mismatch samples where a row
 has them. The [datasheet](doc/datasheet.md) has every row with its minimum, typical and maximum.
 
 | Figure | Bench | Source | tt | Worst corner | Limit |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS, 1 kHz, 8 kHz band, worst of 8 seeds | `model` | model | 80.5 dB | 79.7 dB (ff_hot; 29 of 32 runs finished) | at least 80 dB |
-| Spur from 20 mV of 1 kHz supply ripple, worst of 8 seeds | `model` | model | -122 dBFS | -105 dBFS (ff_hot) | at most -80 dBFS (stretch) |
-| Noise-shaping slope and SQNR, ideal loop | `model_ideal` | model | 40.4 dB/decade, 84.4 dB | | 37 to 43 dB/decade |
-| Bitstream mean error, +0.25 FS DC, 256 clocks | `modulator` | extracted | 0 | 0 at every corner | at most 0.01 |
-| Model against transistors, same input and clocks | `modulator` | extracted, model | 0 | 0.0078 (ss_cold, one bit) | at most 0.01 |
-| Power, clock generator included | `modulator` | extracted | 655 uW | | at most 900 uW (tt) |
-| Supply rejection at 10 kHz / 1 MHz, worst of 20 samples | `psrr` | extracted | 93.3 / 75.5 dB | 87.5 dB (ss_hot) / 71.0 dB (ss_cold) | at least 55 / 35 dB |
-| OTA1 DC gain / at 0.64 V differential | `ota_ac` | extracted | 70.0 / 68.9 dB | 63.2 dB (ff_hot) / 60.8 dB (ss_hot) | at least 60 dB |
-| Differential / common-mode phase margin | `ota_ac` | extracted | 79.3 / 98.9 deg | 69.8 deg (ss_cold) / 95.8 deg (ff_hot) | at least 45 deg |
-| Settling error 200 ns into the phase | `settle` | extracted | 0.0067 % | 0.033 % (ss_hot) | at most 0.1 % |
-| INT1 charge step, deviation from a line | `charge_transfer` | extracted | 1.0 ppm | 6.1 ppm (ss_hot) | at most 20 ppm (own row) |
+| SNDR, -6 dBFS, 1 kHz, 8 kHz band, worst of 8 seeds | `model` | model | 83.3 dB | 82.5 dB (ss_hot; 39 of 40 runs gave a figure, and ss_cold seed 3 gave 83.9 dB in a rerun after the fix in doc/failures.md) | at least 80 dB |
+| Spur from 20 mV of 1 kHz supply ripple, worst of 8 seeds | `model` | model | -115 dBFS | -105 dBFS (ff_hot) | at most -80 dBFS (stretch) |
+| Noise-shaping slope and SQNR, ideal loop | `model_ideal` | model | 40.4 dB/decade, 84.4 dB (88.4 dB with the resonator) | | 37 to 43 dB/decade |
+MODULATOR_ROWS
+| Supply rejection at 10 kHz / 1 MHz, worst of 20 samples | `psrr` | extracted | 98.2 / 77.5 dB | 90.5 dB (ff_hot) / 73.6 dB (ss_cold) | at least 55 / 35 dB |
+| OTA1 DC gain | `ota_ac` | extracted | 65.2 dB | 61.3 dB (ff_low_hot) | at least 60 dB |
+| OTA1 gain at 0.64 V differential | `ota_swing` | extracted | 64.0 dB | 57.1 dB (ff_low_hot), 58.0 dB (ss_hot): missed | at least 60 dB (own row) |
+| OTA2 DC gain | `ota_ac` | schematic | 64.5 dB | 59.8 dB (ff_low_hot): missed | at least 60 dB (own row) |
+| Cross-coupled pair's cancellation with its current 10% high, OTA1 / OTA2 | `ota_ac` | extracted / schematic | 0.65 / 0.66 | 0.71 / 0.74 (ss_cold) | at most 0.8 (own row) |
+| Differential / common-mode phase margin | `ota_ac` | extracted | 75.9 / 93.0 deg | 67.5 deg (ff_hot) / 93.0 deg (tt) | at least 45 deg |
+SETTLE_ROWS
 | Decimator: mismatched words, unknown bits after reset | `sinc3_sim` | RTL | 0, 0 | | 0 |
-| Decimator: routing violations, slack slow / fast | `sinc3_flow` | stock flow | 0, 0.29 / 0.12 ns | | 0, at least 0 ns |
+| Decimator: routing violations, hold slack slow / fast | `sinc3_flow` | stock flow | 0, 0.29 / 0.12 ns (setup 230 / 233 ns) | | 0, at least 0 ns |
 
-Rows that are not met yet are listed with their figures in `signoff/pending`, which `make test`
-prints. Own rows are the project's additions to the specification's rows, and their limits are
-ours.
+The model's error budget at each corner's worst seed is in doc/budget.md. OTA1's flicker is the
+largest term after quantization noise at every corner (1.0e-10 to 1.3e-10 V^2 in band, against
+0.8e-10 of quantization with the resonator).
+
+Rows that are not met yet, and parts not built yet, are listed with their figures in
+`signoff/pending`, which `make test` prints. Own rows are the project's additions to the
+specification's rows, and their limits are ours.
 
 ![Both integrator outputs and dout at tt](doc/modulator_tt.png)
 
 The plot shows the first 40 us after reset of the same run at tt (OTA1 extracted), drawn by
 `benches/plot_modulator.py` from the `modulator` record.
-
-Rows that are not met yet, and parts not built yet, are listed with their figures in
-`signoff/pending`, which `make test` prints.
 
 ## OTA1 layout
 

@@ -428,13 +428,20 @@ noise of the draws, which spreads about 0.1 dB, and prints the smallest and larg
 **Model runs that stopped at refp** (design review D11, `charge_transfer` in the `model` bench,
 ss_hot samples 5 and 6). The stops moved with every change on refp or in the solver: an ideal
 15 pF ran those samples, four MIM pieces behind 1.6 Ohm each stopped ss_cold 2 and 4 instead, and
-KLU with the single plate ran ss_hot 5 and 6 but stopped tt 2 and ff_low_hot 5. Each stop fell to
-a 1e-20 s step while refp itself was smooth, on the sub-picosecond node between the MIM model's
-55 mOhm and its plate. The decoupling is now drawn as it would be routed, four 3.75 pF pieces each
-behind its own strap (cells/refdecap.spice), and the bench solves with KLU; that pair ran all six
-samples that had stopped. Its instances come last in the bench, because mismatch is drawn in
-instance order and the straps' resistors would otherwise change every later device's draw. The
-retry with another integration method is gone, so a run that stops fails its rows.
+KLU with the single plate ran ss_hot 5 and 6 but stopped tt 2 and ff_low_hot 5 (old pair). Each
+stop fell to a 1e-20 s step while refp itself was smooth, on the sub-picosecond node between the
+MIM model's 55 mOhm and its plate. With the pair strings, the single plate and KLU ran the
+charge-transfer deck of all 40 samples of the CI run, so the bench solves with KLU. The retry with
+another integration method is gone, so a run that stops fails its rows.
+
+**Reference decoupling as routed stopped the modulator** (`modulator`, CI run of commit 214b970).
+The decoupling was drawn as four 3.75 pF pieces, each behind its own strap, with the kit's rsil
+(1.6 Ohm) standing in for the strap, because sign-off refuses the kit's wire resistor
+(Rparasitic) in a cell. charge_transfer and settle ran with it at every corner, but the modulator
+stopped with 'timestep too small' at refp at 11.7 us (tt), 12.0 us (ff_low_hot), 39 us (ff_hot)
+and 91 us (ss_hot) on KLU with a 10 ns step cap, and at 12.0 us at ff_low_hot on the sparse solver
+with a 5 ns cap. The rsil model's internal nodes carry its vmax warnings at every step there. The
+product is back on the single plate, and the decoupling as routed is on the pending list.
 
 **No operating point at one held level** (`model_gain`, ss_cold sample 3). With the old pair the
 sparse solver failed at 0.76 and 0.765 V while the neighbouring levels converged with a smooth gain
