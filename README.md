@@ -97,11 +97,15 @@ MODULATOR_ROWS
 | OTA2 DC gain | `ota_ac` | schematic | 64.5 dB | 59.8 dB (ff_low_hot): missed | at least 60 dB (own row) |
 | Cross-coupled pair's cancellation with its current 10% high, OTA1 / OTA2 | `ota_ac` | extracted / schematic | 0.65 / 0.66 | 0.71 / 0.74 (ss_cold) | at most 0.8 (own row) |
 | Differential / common-mode phase margin | `ota_ac` | extracted | 75.9 / 93.0 deg | 67.5 deg (ff_hot) / 93.0 deg (tt) | at least 45 deg |
-SETTLE_ROWS
+| Settling error 200 ns into the phase | `settle` | extracted | 0.0078 % | 0.034 % (ss_hot) | at most 0.1 % |
+| INT1 charge step, deviation from a line | `charge_transfer` | extracted | 1.3 ppm | 5.7 ppm (ss_hot) | at most 20 ppm (own row) |
 | Decimator: mismatched words, unknown bits after reset | `sinc3_sim` | RTL | 0, 0 | | 0 |
 | Decimator: routing violations, hold slack slow / fast | `sinc3_flow` | stock flow | 0, 0.29 / 0.12 ns (setup 230 / 233 ns) | | 0, at least 0 ns |
 
-The model's error budget at each corner's worst seed is in doc/budget.md. OTA1's flicker is the
+In that run settle and charge_transfer had the reference decoupling in four pieces behind their
+straps; the design is back on the single plate (doc/failures.md), and settle rerun with it read the
+same figures to three digits at tt, ss_cold and ss_hot. The model's error budget at each corner's
+worst seed is in doc/budget.md. OTA1's flicker is the
 largest term after quantization noise at every corner (1.0e-10 to 1.3e-10 V^2 in band, against
 0.8e-10 of quantization with the resonator).
 

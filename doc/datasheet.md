@@ -42,7 +42,7 @@ are listed with their reasons in `signoff/pending`.
 | Supply rejection, first integrator | 1 MHz, worst of 20 mismatch samples | 73.6 | 85.3 | 104 | dB | at least 35 | extracted OTA1 |
 | OTA1 DC gain | with its CMFB and the integrator's load | 61.3 | 65.2 | 67.5 | dB | at least 60 | extracted OTA1, schematic OTA2 |
 | OTA2 DC gain | with its CMFB, comparator as load | 59.8 | 64.5 | 67.6 | dB | at least 60 | schematic |
-| OTA1 gain at the -6 dBFS swing | 0.64 V differential held | 57.1 | 64 | 65.6 | dB | at least 60 | schematic |
+| OTA1 gain at the -6 dBFS swing | 0.64 V differential held | 57.1 | 64 | 65.6 | dB | at least 60 | extracted OTA1 |
 | Differential loop phase margin | worse of both phases, both OTAs | 67.5 | 81.5 | 83.7 | deg | at least 45 | extracted OTA1, schematic OTA2 |
 | Common-mode loop phase margin | CMFB in hold, both OTAs | 93 | 111 | 115 | deg | at least 45 | extracted OTA1, schematic OTA2 |
 | First-stage local common-mode margin | both phases, both OTAs | 66.3 | 90.1 | 92.9 | deg | at least 45 | extracted OTA1, schematic OTA2 |
