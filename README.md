@@ -79,7 +79,9 @@ model run also prints its error budget, every term switched on alone against the
 ## Results
 
 The figures below come from one clean-clone run of `make test` on this machine (commit 214b970,
-`signoff run` of each configuration), except where a row names another run. OTA1 is simulated from
+`signoff run` of each configuration), except the `modulator` rows. Those come from `signoff sim`
+runs of the committed modulator deck at each corner, because the modulator runs of that CI run
+stopped at refp with the deck's earlier solver settings (doc/failures.md). OTA1 is simulated from
 its drawn layout, extracted with wiring capacitance; every other block is its schematic. The worst
 corner is the worst of tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C), ff_hot
 (1.32 V, 105 C) and ff_low_hot (ff devices, 1.08 V, 105 C), and of the mismatch samples where a row
@@ -90,7 +92,10 @@ has them. The [datasheet](doc/datasheet.md) has every row with its minimum, typi
 | SNDR, -6 dBFS, 1 kHz, 8 kHz band, worst of 8 seeds | `model` | model | 83.3 dB | 82.5 dB (ss_hot; 39 of 40 runs gave a figure, and ss_cold seed 3 gave 83.9 dB in a rerun after the fix in doc/failures.md) | at least 80 dB |
 | Spur from 20 mV of 1 kHz supply ripple, worst of 8 seeds | `model` | model | -115 dBFS | -105 dBFS (ff_hot) | at most -80 dBFS (stretch) |
 | Noise-shaping slope and SQNR, ideal loop | `model_ideal` | model | 40.4 dB/decade, 84.4 dB (88.4 dB with the resonator) | | 37 to 43 dB/decade |
-MODULATOR_ROWS
+| Bitstream mean error, +0.25 FS DC, 256 clocks | `modulator` | extracted | 0 | 0.0078 (ff_low_hot); no figure at ss_cold and ss_hot, where the transient stops at refp | at most 0.01 |
+| Model against transistors, same input and clocks | `modulator` | extracted, model | not computed (that run reached its 60-minute time-out in the block runs after the transient) | 0.0078 (ff_low_hot, one bit); no figure at ss_cold and ss_hot | at most 0.01 |
+| Power, clock generator included | `modulator` | extracted | 656 uW | | at most 900 uW (tt) |
+| INT1 output common-mode step between the phases | `modulator` | extracted | 18.9 mV | 24.3 mV (ff_hot): missed | at most 20 mV (own row) |
 | Supply rejection at 10 kHz / 1 MHz, worst of 20 samples | `psrr` | extracted | 98.2 / 77.5 dB | 90.5 dB (ff_hot) / 73.6 dB (ss_cold) | at least 55 / 35 dB |
 | OTA1 DC gain | `ota_ac` | extracted | 65.2 dB | 61.3 dB (ff_low_hot) | at least 60 dB |
 | OTA1 gain at 0.64 V differential | `ota_swing` | extracted | 64.0 dB | 57.1 dB (ff_low_hot), 58.0 dB (ss_hot): missed | at least 60 dB (own row) |
@@ -115,8 +120,8 @@ specification's rows, and their limits are ours.
 
 ![Both integrator outputs and dout at tt](doc/modulator_tt.png)
 
-The plot shows the first 40 us after reset of the same run at tt (OTA1 extracted), drawn by
-`benches/plot_modulator.py` from the `modulator` record.
+The plot shows the first 40 us after reset of the `modulator` run at tt of the committed deck
+(OTA1 extracted), drawn by `benches/plot_modulator.py` from its record.
 
 ## OTA1 layout
 
@@ -155,7 +160,7 @@ make test    # unit tests, then signoff run on every configuration, then signoff
 
 Both need KLayout and the Magic and netgen that `signoff` uses, since OTA1 is drawn and extracted
 first, and Icarus Verilog and OpenROAD-flow-scripts (`$FLOW_HOME`) for the decimator. `make sim`
-takes about 16 CPU-minutes, since the whole modulator is simulated on transistors before the model
+takes about 35 to 40 CPU-minutes, since the whole modulator is simulated on transistors before the model
 runs on the same corner's block figures. Most of the time goes into the clock edges, where every
 switch and both OTAs move at once, so the modulator runs trapezoidal at reltol 1e-3 (with a charge
 tolerance that watches the fF clock nodes), which gives the same bitstream mean and reset figures

@@ -450,6 +450,17 @@ KLU failed the same sample at -0.76 V in the CI run (no figure), and the sparse 
 all 13 levels of every sample that the run had written, with the same gains wherever both
 converged. The deck is back on the sparse solver.
 
+**Modulator transient stops at refp again** (`modulator`, design with the pair strings and the
+resonator). The deck that ran every corner before (trapezoidal, reltol 1e-3, sparse solver, 5 ns
+step cap, the single decoupling plate) now stops with 'timestep too small' at refp at ss_hot
+(31.7 us) and ss_cold (54.7 us), while tt, ff_hot and ff_low_hot run through. KLU with a 10 ns cap
+stopped at ff_low_hot at reset release (12.0 us), and with the decoupling in four pieces behind
+rsil straps it stopped at four corners. A run also costs about twice its former CPU time (33 to 40
+CPU-minutes on a loaded machine against 15 to 20). A 24-clock slice at tt with and without the
+resonator differed by 4% in time points, so the pair strings' inner nodes are the next suspect.
+The out_cm step of INT1 between the phases reads 24.3 mV at ff_hot (19.2 mV before). These rows are
+on the pending list; the cause is not found yet.
+
 **Resonator** (design review R8, D12). The resonator of doc/resonator.md is built with g = 6e-4 of
 Ci1 (12 fF a side, y2 sampled crossed in p1 and given to INT1 in p2). A 24-clock slice of the
 modulator at tt took 4% more time points with it (25,066 against 24,910), and the whole modulator
