@@ -108,8 +108,8 @@ has them. The [datasheet](doc/datasheet.md) has every row with its minimum, typi
 | Decimator: routing violations, hold slack slow / fast | `sinc3_flow` | stock flow | 0, 0.29 / 0.12 ns (setup 230 / 233 ns) | | 0, at least 0 ns |
 
 In that run settle and charge_transfer had the reference decoupling in four pieces behind their
-straps; the design is back on the single plate (doc/failures.md), and settle rerun with it read the
-same figures to three digits at tt, ss_cold and ss_hot. The model's error budget at each corner's
+straps; the design is back on the single plate (doc/failures.md), and both reran with it at every
+corner (settle within 0.0004 % of the figures above, charge_transfer 1.4 to 5.7 ppm). The model's error budget at each corner's
 worst seed is in doc/budget.md. OTA1's flicker is the
 largest term after quantization noise at every corner (1.0e-10 to 1.3e-10 V^2 in band, against
 0.8e-10 of quantization with the resonator).
