@@ -79,13 +79,12 @@ def build(blocks, charge, temperature_c, fclk, vref):
 
     step_up, step_down = fit_steps(charge["points"], a1, cp1, vref)
 
-    crossover = ota1["fc_p2_hz"]
     noise = noise_parts(blocks, temperature_c)
 
     return Loop(
         fclk=fclk, vref=vref, a1=a1, a2=a2, resonator=RESONATOR, cp1=cp1, cp2=0.0,
         gain1_out=curve[:, 0], gain1=10 ** (curve[:, 1] / 20), gain2=10 ** (ota2["dc_gain_db"] / 20),
-        fc1=crossover, pm1=ota1["pm_p2_deg"], slew1=ota1["slew_v_per_s"],
+        fc1=ota1["fc_p2_hz"], pm1=ota1["pm_p2_deg"], slew1=ota1["slew_v_per_s"],
         fc2=ota2["fc_p2_hz"], pm2=ota2["pm_p2_deg"], slew2=ota2["slew_v_per_s"],
         settle_time=0.5 / fclk - NONOVERLAP_MAX,
         # OTA2's output stage is OTA1's at a quarter of the width and current
