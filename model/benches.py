@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import budget, loop, measure, params, spice
+from . import blocks, budget, loop, measure, params, spice
 # The SNDR and ripple runs are the budget's record. The ripple run moves the input to 2.5 kHz, so
 # that the 1 kHz spur stands alone.
 from .budget import BAND, CLOCKS, FCLK, LEVEL, RIPPLE, RIPPLE_TONE, TONE
@@ -32,7 +32,7 @@ def corner():
 
 def block_figures(folder):
     """Both block runs of this corner and seed, kept in the run folder for the plots."""
-    from . import blocks, charge
+    from . import charge
     header, netlist, _ = spice.environment()
     found = blocks.measure(header, netlist, folder / "blocks")
     transfer = charge.measure(header, netlist, folder / "charge")
@@ -83,7 +83,15 @@ def draws(model, u, seed, count=DRAWS):
 def model_bench():
     _, _, folder = spice.environment()
     vdd, temp, vref, fclk, seed = corner()
-    found, transfer = block_figures(folder)
+    try:
+        found, transfer = block_figures(folder)
+    except blocks.OperatingPointError as error:
+        # the loop is not run on an operating point that is off, but the figures of the held
+        # loops are printed, so that their rows fail on them and the others have no figure
+        print(f"model: {error}; the loop is not run", file=sys.stderr)
+        print_figures({"op_offset_mv": error.ota1["op_offset_v"] * 1e3,
+                       "fc1_mhz": error.ota1["fc_p2_hz"] / 1e6})
+        return
     model = params.build(found, transfer, temp, fclk, vref)
 
     u = loop.sine(CLOCKS, LEVEL, TONE, fclk, vref)
@@ -109,6 +117,7 @@ def model_bench():
         "y2_peak_v": np.max(np.abs(y2)),
         "settle_time_ns": settle_time(model) * 1e9,
         "fc1_mhz": model.fc1 / 1e6,
+        "op_offset_mv": found["ota1"]["op_offset_v"] * 1e3,
         **terms,
     })
 

@@ -327,18 +327,28 @@ def run_info():
             "temp": float(temp) if temp else None}
 
 
-def check_operating_point(found, source):
+class OperatingPointError(SpiceError):
+    """The held loops sit away from their common-mode levels. The loop figures measured there are
+    kept, so that the model bench can still print them and its rows fail on figures."""
+
+    def __init__(self, message, ota1):
+        super().__init__(message)
+        self.ota1 = ota1
+
+
+def operating_offset(found, source):
+    """The largest common-mode offset of the held loops' outputs and summing nodes, and its name."""
     keys = ["op_outcm_a", "op_sumcm_a", "op_outcm_b", "op_sumcm_b"]
-    for key, value in zip(keys, spice.need(found, keys, source)):
-        if abs(value) > OPERATING_LIMIT:
-            raise SpiceError(f"{source}: {key} = {value:.4f} V, the operating point is off")
+    values = dict(zip(keys, spice.need(found, keys, source)))
+    key = max(values, key=lambda name: abs(values[name]))
+    return abs(values[key]), key
 
 
 def loop_run(header, netlist, folder):
     """Capacitors, loop gains and supply transfer of both integrators held in p1 and p2."""
     found = spice.run("model_loop", deck("model_loop"), header, netlist, folder)
     source = f"model_loop ({folder / 'model_loop.log'})"
-    check_operating_point(found, source)
+    offset, offset_key = operating_offset(found, source)
 
     # capacitors of the integrating network, each the mean of both sides
     sides = ["cs1p", "cs1n", "ci1p", "ci1n", "cs2p", "cs2n", "ci2p", "ci2n"]
@@ -367,8 +377,12 @@ def loop_run(header, netlist, folder):
 
     ota1 = {"fc_p1_hz": loops["a1"][0], "pm_p1_deg": loops["a1"][1],
             "fc_p2_hz": loops["b1"][0], "pm_p2_deg": loops["b1"][1],
-            "dc_loop_p2_db": open_b1 + 20 * math.log10(beta), "beta_p2": beta}
+            "dc_loop_p2_db": open_b1 + 20 * math.log10(beta), "beta_p2": beta,
+            "op_offset_v": offset}
     ota2 = {"dc_gain_db": open_a2, "fc_p2_hz": loops["b2"][0], "pm_p2_deg": loops["b2"][1]}
+    if offset > OPERATING_LIMIT:
+        raise OperatingPointError(f"{source}: {offset_key} is {offset:.4f} V off, the operating "
+                                  f"point is off", ota1)
     return caps, ota1, ota2, supply
 
 
