@@ -342,6 +342,17 @@ Newton and five at ss_cold by gmin stepping, and the worst figures of the sample
 before are unchanged to within 0.001 dB and 6 uV (scratch runs of `psrr` with 20 samples at each
 corner, before and after).
 
+**Two planted faults ended in errors** (CI run of the design with the pair strings). Sign-off
+counts a fault as caught only where a row that passes without it fails on a figure. With the bias
+resistor four times too long, the model's held loop sat 68.8 mV off its common-mode level, and the
+model stopped before it printed anything, so model_crossover had no figure. The model now prints the
+held loops' crossing and the offset (own row model_operating_point, at most 50 mV) before it stops,
+and the fault reads 4.31 MHz against 14 and 68.8 mV against 50 (scratch run of `model` at tt with
+the patch). With the second OTA's CMFB reversed, ota_ac found no operating point at ss_cold, by
+Newton, gmin or source stepping, while the four other corners printed the wrong loop sign. A
+transient operating point as a fallback stopped on a later operating point of the same deck with a
+timestep too small, so the deck stays without it and the fault is on the pending list.
+
 ## Model and its block runs
 
 **Model SNDR 78 to 79 dB at the hot corners** (`model`, 8 mismatch seeds a corner, scratch run
