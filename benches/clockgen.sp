@@ -17,9 +17,10 @@ vrst rst_src 0 pulse({vdd} 0 {3.2/fclk} 1n 1n {6/fclk} {100/fclk})
 xrst_n rst rst_src vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrst_p rst rst_src vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-xdut vdd vss clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib rstl rp1 rp1b rp2 rp2b clockgen
+xdut vdd vss clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib rstl rp1 rp1b rp2 rp2b ch chb clockgen
 
-* loads, 0.4 pF of switch gates on each phase and 50 fF on each reset line
+* loads, 0.4 pF of switch gates on each phase, 50 fF on each reset line and 0.4 pF of OTA1's
+* chopper gates on ch and chb
 xl1 p1 vss cap_cmim w=16.3u l=16.3u
 xl2 p1b vss cap_cmim w=16.3u l=16.3u
 xl3 p1d vss cap_cmim w=16.3u l=16.3u
@@ -35,10 +36,14 @@ xl12 rp1 vss cap_cmim w=5.8u l=5.8u
 xl13 rp1b vss cap_cmim w=5.8u l=5.8u
 xl14 rp2 vss cap_cmim w=5.8u l=5.8u
 xl15 rp2b vss cap_cmim w=5.8u l=5.8u
+xl16 ch vss cap_cmim w=16.3u l=16.3u
+xl17 chb vss cap_cmim w=16.3u l=16.3u
 
 .control
 * every node of the clock generator
-set nodes = ( p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib rstl rp1 rp1b rp2 rp2b )
+set nodes = ( p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib rstl rp1 rp1b rp2 rp2b ch chb )
+set nodes = ( $nodes xdut.cq xdut.cqb xdut.cn xdut.cbn )
+set nodes = ( $nodes xdut.xdffc.m xdut.xdffc.mb xdut.xdffc.mf xdut.xdffc.s xdut.xdffc.sf )
 set nodes = ( $nodes xdut.ckn xdut.ck xdut.f1n xdut.f1 xdut.f2n xdut.f2 xdut.a1 xdut.a2 )
 set nodes = ( $nodes xdut.rstn xdut.rstd xdut.rs1 xdut.rs1b xdut.rl xdut.rlb )
 set nodes = ( $nodes xdut.n1 xdut.n1b xdut.n1t xdut.n2 xdut.n2b xdut.n2t )
@@ -83,7 +88,7 @@ set overshoot = "$&overshoot_mv"
 
 * edges on a uniform grid
 * A window's ends fall inside long steps, where the trapezoids of integ would count half a step.
-linearize clk p1 p1d p2 p2d rsti rstl rp1 rp2
+linearize clk p1 p1d p2 p2d rsti rstl rp1 rp2 ch chb
 let last = length(time) - 1
 
 * Edge times come from the time a signal spends above vdd/2 inside a window that holds one edge.
@@ -178,11 +183,47 @@ if integ((v(rp2) gt half) * outside)[last] > 0
   let ok = 0
 end
 
+* chopper clock: ch and chb each cross vdd/2 once between p1's fall and p2's rise, in two
+* cycles running, and in opposite directions in the two cycles
+let chop_ok = 1
+let chop_margin = 1
+foreach node ch chb
+  let rose = 0
+  foreach start 6.75 7.75
+    let t_a = $start * period
+    let t_b = ($start + 0.5) * period
+    let window = (time gt t_a) * (time lt t_b)
+    let high = integ((v($node) gt half) * window)[last]
+    let p1_fall = t_a + integ((v(p1) gt half) * window)[last]
+    let p2_rise = t_b - integ((v(p2) gt half) * window)[last]
+    let before = integ((v($node) gt half) * (time gt t_a - 2n) * (time lt t_a))[last]
+    if before > 1n
+      let edge = t_a + high
+    else
+      let edge = t_b - high
+      let rose = rose + 1
+    end
+    let early = edge - p1_fall
+    let late = p2_rise - edge
+    if early < chop_margin
+      let chop_margin = early
+    end
+    if late < chop_margin
+      let chop_margin = late
+    end
+  end
+  if rose ne 1
+    let chop_ok = 0
+  end
+end
+let chop_margin_ns = 1e9 * chop_margin * chop_ok
+
 echo "nonoverlap_min_ns = $&nonoverlap_min_ns"
 echo "nonoverlap_max_ns = $&nonoverlap_max_ns"
 echo "lag_min_ns = $&lag_min_ns"
 echo "rst_ok = $&ok"
 echo "overshoot_mv = $overshoot"
+echo "chop_margin_ns = $&chop_margin_ns"
 .endc
 
 .end

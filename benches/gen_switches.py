@@ -56,6 +56,8 @@ need05 = 48.0
 need01 = 240.0
 needres = 2000.0
 needstatic = 5.0
+needchopin = 0.3   # thermal noise under a third of OTA1's input pair
+needchopout = 2.0  # first-stage output pole ten times the loop crossing
 boot("boot1", "INT1 input bootstrap", probe(0.25, 0.85, 7), "", need8)
 boot("boot2", "INT2 input bootstrap", probe(0.17, 0.93, 9), "w=2u cw=10u", need05)
 boot("bootres", "resonator bootstraps, y2 and the left-plate short", probe(0.17, 0.93, 9), "w=2u cw=10u", needres)
@@ -69,6 +71,10 @@ mos("plater", "resonator plate switches", "nmos", [0.1, 0.2, 0.3], "w=0.5u l=0.1
 mos("sumrst", "summing-node reset", "nmos", [0.1, 0.2, 0.3], sumrst, needstatic, "clk")
 clamp = "w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u"
 mos("clamp", "first-stage reset clamp", "nmos", probe(0.2, 0.5, 4), clamp, needstatic, "clk")
+chopin = "w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u"
+mos("chopin", "OTA1 input chopper at the summing nodes", "nmos", [0.1, 0.2, 0.3], chopin, needchopin, "clk")
+chopout = "w=12u l=1u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u"
+mos("chopout", "OTA1 output chopper at the first-stage outputs", "nmos", probe(0.2, 0.5, 4), chopout, needchopout, "clk")
 refresh = "w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"
 mos("cmlevel", "CMFB refresh to vb and cmc", "nmos", probe(0.25, 0.5, 6), refresh, need01, "clk")
 mos("cmvocm", "CMFB refresh to vocm", "nmos", [0.55], refresh, need01, "clk")
@@ -93,8 +99,9 @@ for name in ("dacp1", "dacn1", "dacp2", "dacn2"):
 
 w("* Every switch has 10 mV across it. The need is a tenth of a 240 ns phase over its capacitor")
 w("* (3 kOhm for 8 pF, 48 kOhm for 0.5 pF, 240 kOhm for the 0.1 pF CMFB refresh capacitor, 2 MOhm")
-w("* for the 12 fF resonator capacitor), or")
-w("* 5 kOhm for a static switch.")
+w("* for the 12 fF resonator capacitor), 5 kOhm for a static switch, 0.3 kOhm for OTA1's input")
+w("* chopper, whose thermal noise adds to the pair's, and 2 kOhm for its output chopper, which")
+w("* sets a pole with the first-stage output's capacitance.")
 w(".control")
 w("* stop late in the second on-phase, after one recharge of the boost capacitors")
 w("let t_stop = 3.5 * phase - 10e-9")

@@ -10,7 +10,7 @@
 * first integrator and OTA1
 Xint1 vdd 0 vinp vinn refp refn vcmx vocm y1p y1n s1p s1n p1 p1b p1d p1db p2 p2b p2d p2db
 + q qb 0 vdd 0 vdd 0 vdd integrator cs=8p ci=20p
-Xo1 vdd 0 i1p i1n y1p y1n ib1 vocm p1 p1b p2 p2b 0 ota1
+Xo1 vdd 0 i1p i1n y1p y1n ib1 vocm p1 p1b p2 p2b 0 vdd 0 ota1
 
 * second integrator, OTA2 and the comparator
 Xint2 vdd 0 y1p y1n refp refn vcmx vocm y2p y2n s2p s2n p1 p1b p1d p1db p2 p2b p2d p2db

@@ -27,7 +27,7 @@ Xcmref refp refn 0 vcmx vocm cmref
 * both integrators in p2 with decision 1, wired as in the AC benches' held loop
 Xint1 vdd 0 vinp vinn dacp dacn vcmx vocm y1p y1n s1p s1n 0 vdd 0 vdd vdd 0 vdd 0
 + vdd 0 0 vdd 0 vdd 0 vdd integrator cs=8p ci=20p
-Xo1 vdd 0 s1n s1p y1p y1n ib1 vocm 0 vdd vdd 0 0 ota1
+Xo1 vdd 0 s1n s1p y1p y1n ib1 vocm 0 vdd vdd 0 0 vdd 0 ota1
 Xint2 vdd 0 y1p y1n dacp dacn vcmx vocm y2p y2n s2p s2n 0 vdd 0 vdd vdd 0 vdd 0
 + vdd 0 0 vdd 0 vdd 0 vdd integrator cs=0.5p ci=2p wsw=2u ngsw=2 wbs=2u cbs=10u wdp=4u wdn=2u
 Xo2 vdd 0 s2n s2p y2p y2n ib2 vocm 0 vdd vdd 0 0 ota k=0.25

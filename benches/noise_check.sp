@@ -73,7 +73,7 @@ Xint1 vdd 0 vinp vinn refp refn vcmx vocm y1p y1n s1p s1n p1 p1b p1d p1db p2 p2b
 + q qb rsti rstib rp1 rp1b rp2 rp2b integrator cs=8p ci=20p
 
 * the noise source in series with OTA1's + input, where the .noise run puts its input
-Xota1 vdd 0 i1p s1p y1p y1n ib1 vocm p1 p1b p2 p2b rsti ota1
+Xota1 vdd 0 i1p s1p y1p y1n ib1 vocm p1 p1b p2 p2b rsti vdd 0 ota1
 .include noise_source.spice
 
 * next stage's input as load, as in charge_transfer

@@ -8,7 +8,7 @@ Vhi hi 0 {vdd}
 Vlo lo 0 0
 Ibias ibias 0 10u
 
-xdut vdd 0 inp inn outp outn ibias vocm hi lo lo hi lo ota1
+xdut vdd 0 inp inn outp outn ibias vocm hi lo lo hi lo hi lo ota1
 
 * 8 pF input and 20 pF feedback capacitors, differential drive
 Vsp sigp 0 dc 0 ac 0.5

@@ -38,10 +38,10 @@ Vqb qb 0 pwl(0 0 1u {vdd})
 
 Xbias vdd 0 ib1 ib2 bias
 Xcmref refp refn 0 vcmx vocm cmref
-Xclk vdd 0 clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib rstl rp1 rp1b rp2 rp2b clockgen
+Xclk vdd 0 clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib rstl rp1 rp1b rp2 rp2b ch chb clockgen
 Xint1 vdd 0 vinp vinn refp refn vcmx vocm y1p y1n s1p s1n p1 p1b p1d p1db p2 p2b p2d p2db
 + q qb rsti rstib rp1 rp1b rp2 rp2b integrator cs=8p ci=20p
-Xota1 vdd 0 s1n s1p y1p y1n ib1 vocm p1 p1b p2 p2b rsti ota1
+Xota1 vdd 0 s1n s1p y1p y1n ib1 vocm p1 p1b p2 p2b rsti ch chb ota1
 
 * next stage as load
 Xint2 vdd 0 y1p y1n refp refn vcmx vocm y2p y2n s2p s2n p1 p1b p1d p1db p2 p2b p2d p2db

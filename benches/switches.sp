@@ -181,6 +181,31 @@ xclamp_3 clamp_3_out clk clamp_3_in vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p a
 vi_clamp_3 clamp_3_in 0 0.5
 vo_clamp_3 clamp_3_out 0 0.510
 
+* OTA1 input chopper at the summing nodes
+xchopin_0 chopin_0_out clk chopin_0_in vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+vi_chopin_0 chopin_0_in 0 0.1
+vo_chopin_0 chopin_0_out 0 0.110
+xchopin_1 chopin_1_out clk chopin_1_in vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+vi_chopin_1 chopin_1_in 0 0.2
+vo_chopin_1 chopin_1_out 0 0.210
+xchopin_2 chopin_2_out clk chopin_2_in vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+vi_chopin_2 chopin_2_in 0 0.3
+vo_chopin_2 chopin_2_out 0 0.310
+
+* OTA1 output chopper at the first-stage outputs
+xchopout_0 chopout_0_out clk chopout_0_in vss sg13_lv_nmos w=12u l=1u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+vi_chopout_0 chopout_0_in 0 0.2
+vo_chopout_0 chopout_0_out 0 0.210
+xchopout_1 chopout_1_out clk chopout_1_in vss sg13_lv_nmos w=12u l=1u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+vi_chopout_1 chopout_1_in 0 0.3
+vo_chopout_1 chopout_1_out 0 0.310
+xchopout_2 chopout_2_out clk chopout_2_in vss sg13_lv_nmos w=12u l=1u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+vi_chopout_2 chopout_2_in 0 0.4
+vo_chopout_2 chopout_2_out 0 0.410
+xchopout_3 chopout_3_out clk chopout_3_in vss sg13_lv_nmos w=12u l=1u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+vi_chopout_3 chopout_3_in 0 0.5
+vo_chopout_3 chopout_3_out 0 0.510
+
 * CMFB refresh to vb and cmc
 xcmlevel_0 cmlevel_0_out clk cmlevel_0_in vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 vi_cmlevel_0 cmlevel_0_in 0 0.25
@@ -260,8 +285,9 @@ vo_dac2_lo_lp dac2_lo_lp 0 0.26
 
 * Every switch has 10 mV across it. The need is a tenth of a 240 ns phase over its capacitor
 * (3 kOhm for 8 pF, 48 kOhm for 0.5 pF, 240 kOhm for the 0.1 pF CMFB refresh capacitor, 2 MOhm
-* for the 12 fF resonator capacitor), or
-* 5 kOhm for a static switch.
+* for the 12 fF resonator capacitor), 5 kOhm for a static switch, 0.3 kOhm for OTA1's input
+* chopper, whose thermal noise adds to the pair's, and 2 kOhm for its output chopper, which
+* sets a pole with the first-stage output's capacitance.
 .control
 * stop late in the second on-phase, after one recharge of the boost capacitors
 let t_stop = 3.5 * phase - 10e-9
@@ -391,6 +417,34 @@ end
 let margin = 5.0 / ron_max
 echo "ron_clamp_kohm = $&ron_max"
 echo "margin_clamp = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+
+let ron_max = 0
+foreach tag chopin_0 chopin_1 chopin_2
+  let ron = 1e-5 / abs(i(vo_$tag)[last])
+  if ron > ron_max
+    let ron_max = ron
+  end
+end
+let margin = 0.3 / ron_max
+echo "ron_chopin_kohm = $&ron_max"
+echo "margin_chopin = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+
+let ron_max = 0
+foreach tag chopout_0 chopout_1 chopout_2 chopout_3
+  let ron = 1e-5 / abs(i(vo_$tag)[last])
+  if ron > ron_max
+    let ron_max = ron
+  end
+end
+let margin = 2.0 / ron_max
+echo "ron_chopout_kohm = $&ron_max"
+echo "margin_chopout = $&margin"
 if margin < margin_min
   let margin_min = margin
 end

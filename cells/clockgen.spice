@@ -110,7 +110,7 @@ xwdm dm vss cparasitic c=2f
 xwdt dt vss cparasitic c=2f
 .ends clockgen_phase
 
-.subckt clockgen vdd vss clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib rstl rp1 rp1b rp2 rp2b
+.subckt clockgen vdd vss clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib rstl rp1 rp1b rp2 rp2b ch chb
 
 * clock input
 xckn vdd vss clk ckn clockgen_inv
@@ -149,7 +149,23 @@ xtg2 vdd vss n2 n2t clockgen_tg
 xbuf2 vdd vss n2t rp2 clockgen_inv wn=1u wp=2u
 xbuf2b vdd vss n2b rp2b clockgen_inv wn=1u wp=2u
 
+* chopper clock at fs/2
+* The flip-flop toggles when p1 falls, so ch and chb swap once the sampling right plates have
+* opened and well before p2 rises. Toggled by p1d, the swap ended only 0.3 ns before p2 at
+* ff_hot. It is not reset, because either state is right.
+xdffc vdd vss cqb p1b p1 cq cqb clockgen_dff
+xbufc1 vdd vss cq cn clockgen_inv wn=1u wp=2u
+xbufc2 vdd vss cn ch clockgen_drv $ four chopper gates, about 0.4 pF with the wire
+xbufcb1 vdd vss cqb cbn clockgen_inv wn=1u wp=2u
+xbufcb2 vdd vss cbn chb clockgen_drv
+
 * wiring
+xwcq cq vss cparasitic c=2f
+xwcqb cqb vss cparasitic c=2f
+xwcn cn vss cparasitic c=2f
+xwcbn cbn vss cparasitic c=2f
+xwch ch vss cparasitic c=10f
+xwchb chb vss cparasitic c=10f
 xwckn ckn vss cparasitic c=2f
 xwck ck vss cparasitic c=2f
 xwf1n f1n vss cparasitic c=2f

@@ -1,7 +1,8 @@
 * OTA1: two-stage fully differential Miller OTA with switched-capacitor CMFB, the first
 * integrator's amplifier; the ota cell at k = 1 in drawn sizes with a larger input pair and a
-* common-mode servo in place of its level diode, wire loads come from extraction
-.subckt ota1 vdd vss inp inn outp outn ibias vocm p1 p1b p2 p2b rst
+* common-mode servo in place of its level diode, chopped at fs/2 around its first stage, wire loads
+* come from extraction
+.subckt ota1 vdd vss inp inn outp outn ibias vocm p1 p1b p2 p2b rst ch chb
 
 * bias
 xmpb ibias ibias vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ diode for 10 uA, 10 um fingers as the whole PMOS family
@@ -9,14 +10,32 @@ xcbp ibias vdd cap_cmim w=26u l=26u $ 1 pF, PMOS gates follow vdd
 
 * first stage
 xmpt tail ibias vdd vdd sg13_lv_pmos w=120u l=2u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u $ 60 uA, long for a high tail impedance
-xmp1a x1n inp tail tail sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ 30 uA a side in weak inversion, 60 um^2 of gate to hold down the in-band flicker
-xmp1b x1n inp tail tail sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ second half of the inp side
-xmp2a x1p inn tail tail sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ matched to xmp1a
-xmp2b x1p inn tail tail sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ matched to xmp1b
+xmp1a x1n gp tail tail sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ 30 uA a side in weak inversion; the chopper takes the flicker, but at 30 um the gain at 0.64 V fell 1.4 dB at ss_hot
+xmp1b x1n gp tail tail sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ second half of the gp side
+xmp2a x1p gn tail tail sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ matched to xmp1a
+xmp2b x1p gn tail tail sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ matched to xmp1b
 xmn3a x1n lg vss vss sg13_lv_nmos w=10u l=1.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ long for flicker, same L and finger as xmn6
 xmn3b x1n lg vss vss sg13_lv_nmos w=10u l=1.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ second half of the x1n load
 xmn4a x1p lg vss vss sg13_lv_nmos w=10u l=1.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ matched to xmn3a
 xmn4b x1p lg vss vss sg13_lv_nmos w=10u l=1.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ matched to xmn3b
+
+* input chopper
+* ch and chb swap at p1's fall, in the gap before p2, so a whole integrating phase and the next
+* sampling phase see one state. Only this chopper's channel charge lands on the summing nodes, so
+* it is kept small and symmetric: the two devices of a node take and give back about the same charge.
+xcia gp ch inp vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ 0.24 kOhm at ss_cold, its thermal noise under a third of the pair's
+xcib gn ch inn vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ matched to xcia
+xcic gn chb inp vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ crossed, matched to xcia
+xcid gp chb inn vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ crossed, matched to xcia
+
+* output chopper
+* The first-stage outputs sit at the loads' VGS (0.2 to 0.5 V over corners), where short NMOS
+* barely conduct at ss_cold, so these are 1 um long for the lower threshold. Their charge stays
+* inside the OTA and settles out within the gap.
+xcoa x2n ch x1n vss sg13_lv_nmos w=12u l=1u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ under 2 kOhm, x1's pole stays well above the loop crossing
+xcob x2p ch x1p vss sg13_lv_nmos w=12u l=1u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ matched to xcoa
+xcoc x2p chb x1n vss sg13_lv_nmos w=12u l=1u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ crossed, matched to xcoa
+xcod x2n chb x1p vss sg13_lv_nmos w=12u l=1u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ crossed, matched to xcoa
 
 * cross-coupled pair
 * Each side is a series string of eight fingers of the loads' own width and length, so its
@@ -53,12 +72,12 @@ xcsn mid x1n cap_cmim w=20u l=10u $ 0.3 pF
 xrlg mid lg vss rppd w=0.5u l=0.5u $ 0.4 kOhm, test point of the local loop
 
 * second stage
-xmn6 outp x1n vss vss sg13_lv_nmos w=100u l=1.5u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u $ about 160 uA, mirrors the load
-xmn7 outn x1p vss vss sg13_lv_nmos w=100u l=1.5u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u $ matched to xmn6
+xmn6 outp x2n vss vss sg13_lv_nmos w=100u l=1.5u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u $ about 160 uA, mirrors the load
+xmn7 outn x2p vss vss sg13_lv_nmos w=100u l=1.5u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u $ matched to xmn6
 xmp8 outp ibias vdd vdd sg13_lv_pmos w=360u l=2u ng=36 as=71.4p ad=68.4p ps=394.3u pd=373.7u $ 180 uA, driver plus CMFB share, pulls the output up after a DAC step
 xmp9 outn ibias vdd vdd sg13_lv_pmos w=360u l=2u ng=36 as=71.4p ad=68.4p ps=394.3u pd=373.7u $ matched to xmp8
-xrzp x1n nzp vss rppd w=1u l=7.4u $ 2 kOhm, zero in the left half plane
-xrzn x1p nzn vss rppd w=1u l=7.4u $ 2 kOhm
+xrzp x2n nzp vss rppd w=1u l=7.4u $ 2 kOhm, zero in the left half plane
+xrzn x2p nzn vss rppd w=1u l=7.4u $ 2 kOhm
 xccp nzp outp cap_cmim w=37u l=40u $ 2.2 pF, about 20 MHz loop crossing at tt
 xccn nzn outn cap_cmim w=37u l=40u $ 2.2 pF
 

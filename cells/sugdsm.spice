@@ -6,12 +6,12 @@
 * bias and levels
 Xbias vdd vss ib1 ib2 bias
 Xcmref refp refn vss vcmx vocm cmref
-Xclk vdd vss clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib rstl rp1 rp1b rp2 rp2b clockgen
+Xclk vdd vss clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib rstl rp1 rp1b rp2 rp2b ch chb clockgen
 
 * loop: a1 = Cs1/Ci1 = 0.4, a2 = Cs2/Ci2 = 0.25, resonator g = Cr/Ci1 = 6e-4
 Xint1 vdd vss vinp vinn refp refn vcmx vocm y1p y1n s1p s1n p1 p1b p1d p1db p2 p2b p2d p2db
 + dout qb rsti rstib rp1 rp1b rp2 rp2b integrator cs=8p ci=20p
-Xota1 vdd vss s1n s1p y1p y1n ib1 vocm p1 p1b p2 p2b rsti ota1
+Xota1 vdd vss s1n s1p y1p y1n ib1 vocm p1 p1b p2 p2b rsti ch chb ota1
 Xres vdd vss y2p y2n s1p s1n vcmx p1 p1d p1db p2 p2d p2db resonator
 Xint2 vdd vss y1p y1n refp refn vcmx vocm y2p y2n s2p s2n p1 p1b p1d p1db p2 p2b p2d p2db
 + dout qb rsti rstib rp1 rp1b rp2 rp2b integrator cs=0.5p ci=2p wsw=2u ngsw=2 wbs=2u cbs=10u wdp=4u wdn=2u

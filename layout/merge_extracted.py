@@ -43,12 +43,12 @@ def read(path):
 
 # Magic extracts no well junction here, so the input pair's n-well (tied to its source node)
 # gets the capacitance of the kit's n-well to substrate diode for the well's drawn area and
-# perimeter. The well is the one under the inp port label. Sign-off takes only wiring R and C
-# beside the schematic's devices in an extraction, so the junction is written as its capacitance
-# at zero bias, the largest, and not as the kit's diode.
+# perimeter. The well is the one under the label of the pair's gate line gp. Sign-off takes
+# only wiring R and C beside the schematic's devices in an extraction, so the junction is
+# written as its capacitance at zero bias, the largest, and not as the kit's diode.
 NWELL = (31, 0)
 WELL_DIODE = "ddnwpsub"
-PAIR_GATE = "inp"
+PAIR_GATE = "gp"
 
 
 def kit_diodes():

@@ -16,6 +16,14 @@ MOS = {
     "xmx1": ("nmos", 40, 1.5, 8),
     "xmx2": ("nmos", 40, 1.5, 8),
     "xmrs": ("nmos", 3, 0.5, 1),
+    "xcia": ("nmos", 12, 0.13, 4),
+    "xcib": ("nmos", 12, 0.13, 4),
+    "xcic": ("nmos", 12, 0.13, 4),
+    "xcid": ("nmos", 12, 0.13, 4),
+    "xcoa": ("nmos", 12, 1, 4),
+    "xcob": ("nmos", 12, 1, 4),
+    "xcoc": ("nmos", 12, 1, 4),
+    "xcod": ("nmos", 12, 1, 4),
     "xmn6": ("nmos", 100, 1.5, 20),
     "xmn7": ("nmos", 100, 1.5, 20),
     "xmp8": ("pmos", 360, 2, 36),
@@ -141,10 +149,12 @@ class Mos:
         fingers = [x + 0.34 + k * pitch for k in range(ng)]
         self.gates = [f + l / 2 for f in fingers]
         self.gy = y - 0.44 if gate == "bottom" else y + self.wf + 0.44
-        rect("poly", fingers[0], self.gy - 0.26, fingers[-1] + l, self.gy + 0.26)
+        # a short finger is narrower than its gate contact, so the bar reaches past the end ones
+        ext = 0.1 if l < 0.3 else 0.0
+        rect("poly", fingers[0] - ext, self.gy - 0.26, fingers[-1] + l + ext, self.gy + 0.26)
         for g in self.gates:
             rect("cont", g - 0.08, self.gy - 0.08, g + 0.08, self.gy + 0.08)
-        rect("m1", fingers[0], self.gy - 0.11, fingers[-1] + l, self.gy + 0.11)
+        rect("m1", fingers[0] - ext, self.gy - 0.11, fingers[-1] + l + ext, self.gy + 0.11)
         if dummy:
             # gate, source and drain on one net, so LVS drops the device
             edge = y + 0.3 if gate == "bottom" else y + self.wf - 0.3
@@ -269,8 +279,10 @@ def span(devices, margin=0.3):
 
 
 Y_N2 = 0.0
-Y_N1 = Y_N2 + 8.38
-Y_PAIR = Y_N1 + 7.0
+Y_N1 = Y_N2 + 9.98
+Y_CO = Y_N1 + 5.8
+Y_CI = Y_N1 + 13.6
+Y_PAIR = Y_N1 + 18.4
 Y_P3 = Y_PAIR + 14.3
 Y_P2 = Y_P3 + 14.2
 Y_P1 = Y_P2 + 11.5
@@ -375,14 +387,15 @@ hwire("m2", N2["6c"].gates[0] - 0.2, N2["7c"].gates[-1] + 0.2, Y_CMG, 0.4)
 N2["6c"].gate_via(N2["6c"].gates[0])
 N2["7c"].gate_via(N2["7c"].gates[-1])
 
-# channel between the stages: x1n, x1p and the load gates
-Y_X1N, Y_X1P, Y_LG = Y_N2 + 6.34, Y_N2 + 7.14, Y_N1 - 0.44
-hwire("m2", left, right, Y_X1N, 0.4)
-hwire("m2", left, right, Y_X1P, 0.4)
-N2["6a"].gate_stub(N2["6a"].gates[-1], Y_X1N)
-N2["6b"].gate_stub(N2["6b"].gates[0], Y_X1N)
-N2["7a"].gate_stub(N2["7a"].gates[0], Y_X1P)
-N2["7b"].gate_stub(N2["7b"].gates[-1], Y_X1P)
+# channel between the stages: x2n and x2p to the second stage, x1n, x1p and the load gates
+Y_X2N, Y_X2P = Y_N2 + 6.34, Y_N2 + 7.14
+Y_X1N, Y_X1P, Y_LG = Y_N2 + 7.94, Y_N2 + 8.74, Y_N1 - 0.44
+for y in (Y_X2N, Y_X2P, Y_X1N, Y_X1P):
+    hwire("m2", left, right, y, 0.4)
+N2["6a"].gate_stub(N2["6a"].gates[-1], Y_X2N)
+N2["6b"].gate_stub(N2["6b"].gates[0], Y_X2N)
+N2["7a"].gate_stub(N2["7a"].gates[0], Y_X2P)
+N2["7b"].gate_stub(N2["7b"].gates[-1], Y_X2P)
 for key, y in (("x1v", Y_X1P), ("x1d", Y_X1P), ("x2v", Y_X1N), ("x2d", Y_X1N)):
     N1[key].gate_stub(N1[key].gates[0], y)
 hwire("m2", N1["3a"].x1, N1["3b"].x2, Y_LG, 0.4)
@@ -415,17 +428,17 @@ for low, high, y in (("x1v", "x1d", Y_MID1), ("x2v", "x2d", Y_MID2)):
     hwire("m2", min(ends) - 0.2, max(ends) + 0.2, y, 0.4)
 
 # input pair: gates below, x1n, x1p and tail over the fingers
-Y_INP, Y_INN = Y_PAIR - 0.44, Y_PAIR - 1.24
+Y_GP, Y_GN = Y_PAIR - 0.44, Y_PAIR - 1.24
 Y_X1NP, Y_X1PP, Y_TAILP = Y_PAIR + 1.0, Y_PAIR + 2.0, Y_PAIR + 8.7
 leftp, rightp = span(PAIR.values())
-hwire("m2", PAIR["1a"].gates[0] - 0.2, PAIR["1b"].gates[-1] + 0.2, Y_INP, 0.4)
-hwire("m2", PAIR["1a"].gates[0] - 0.2, PAIR["1b"].gates[-1] + 0.2, Y_INN, 0.4)
+hwire("m2", PAIR["1a"].gates[0] - 0.2, PAIR["1b"].gates[-1] + 0.2, Y_GP, 0.4)
+hwire("m2", PAIR["1a"].gates[0] - 0.2, PAIR["1b"].gates[-1] + 0.2, Y_GN, 0.4)
 for key in ("1a", "1b"):
     for g in PAIR[key].gates:
         PAIR[key].gate_via(g)
 for key in ("2a", "2b"):
     for g in PAIR[key].gates[1::2]:
-        PAIR[key].gate_stub(g, Y_INN)
+        PAIR[key].gate_stub(g, Y_GN)
 hwire("m2", leftp, rightp, Y_X1NP, 0.5)
 hwire("m2", leftp, rightp, Y_X1PP, 0.5)
 for key in ("1a", "2a", "2b", "1b"):
@@ -437,8 +450,60 @@ for key in ("1a", "1b"):
 for key in ("2a", "2b"):
     PAIR[key].tap(PAIR[key].drains(), Y_X1PP, 0.5)
 
-# x1n and x1p from the pair through the loads to the second-stage gates
-for x, levels in ((-3.0, (Y_X1NP, Y_X1N1, Y_X1N)), (3.0, (Y_X1PP, Y_X1P1, Y_X1P))):
+# choppers between the loads and the pair, each row ABBA: the ch devices outside, the chb inside
+# The input chopper's sources take inp and inn, its drains the pair's gates; the output
+# chopper's sources take x1n and x1p, its drains the second-stage gates. The rows' gate lines
+# face each other and join on M3 at the ends.
+wfc = MOS["xcia"][1] / MOS["xcia"][3]
+CO = row([("a", MOS["xcoa"], False), ("c", MOS["xcoc"], False),
+          ("d", MOS["xcod"], False), ("b", MOS["xcob"], False)], Y_CO, "top")
+CI = row([("a", MOS["xcia"], False), ("c", MOS["xcic"], False),
+          ("d", MOS["xcid"], False), ("b", MOS["xcib"], False)], Y_CI, "bottom")
+Y_CO_X1N, Y_CO_X1P, Y_CO_X2N, Y_CO_X2P = (Y_CO + 0.45 + 0.6 * k for k in range(4))
+Y_CI_INP, Y_CI_INN, Y_CI_GP, Y_CI_GN = (Y_CI + 0.45 + 0.6 * k for k in range(4))
+Y_CH_O, Y_CHB_O = Y_CO + wfc + 1.2, Y_CO + wfc + 1.9
+Y_CH_I, Y_CHB_I = Y_CI - 1.8, Y_CI - 1.1
+X_CHOP = 16.0
+for y in (Y_CO_X1N, Y_CO_X1P, Y_CO_X2N, Y_CO_X2P, Y_CI_INP, Y_CI_INN, Y_CI_GP, Y_CI_GN):
+    hwire("m2", -13.0 if y in (Y_CI_GP, Y_CI_GN) else span(CO.values())[0],
+          13.0 if y in (Y_CI_GP, Y_CI_GN) else span(CO.values())[1], y, 0.36)
+for y in (Y_CH_O, Y_CHB_O, Y_CH_I, Y_CHB_I):
+    hwire("m2", -X_CHOP - 0.2, X_CHOP + 0.2, y, 0.4)
+for rows, tracks in ((CO, {"a": (Y_CO_X1N, Y_CO_X2N, Y_CH_O), "b": (Y_CO_X1P, Y_CO_X2P, Y_CH_O),
+                           "c": (Y_CO_X1N, Y_CO_X2P, Y_CHB_O), "d": (Y_CO_X1P, Y_CO_X2N, Y_CHB_O)}),
+                     (CI, {"a": (Y_CI_INP, Y_CI_GP, Y_CH_I), "b": (Y_CI_INN, Y_CI_GN, Y_CH_I),
+                           "c": (Y_CI_INP, Y_CI_GN, Y_CHB_I), "d": (Y_CI_INN, Y_CI_GP, Y_CHB_I)})):
+    for key, (source, drain, gate) in tracks.items():
+        device = rows[key]
+        device.tap(device.sources(), source, 0.36)
+        device.tap(device.drains(), drain, 0.36)
+        device.gate_stub(device.gates[0], gate)
+for x, low, high in ((-X_CHOP, Y_CH_O, Y_CH_I), (X_CHOP, Y_CHB_O, Y_CHB_I)):
+    vwire("m3", x, low - 0.2, high + 0.2, 0.4)
+    via(x, low, "m2", "m3")
+    via(x, high, "m2", "m3")
+
+# the pair's gates from the input chopper, and the second-stage gates from the output chopper
+for x, low, high in ((-12.0, Y_CI_GP, Y_GP), (12.0, Y_CI_GN, Y_GN)):
+    vwire("m3", x, low - 0.2, high + 0.2, 0.4)
+    via(x, low, "m2", "m3")
+    via(x, high, "m2", "m3")
+for x, low, high in ((-5.0, Y_X2N, Y_CO_X2N), (5.0, Y_X2P, Y_CO_X2P)):
+    vwire("m3", x, low - 0.2, high + 0.2, 0.4)
+    via(x, low, "m2", "m3")
+    via(x, high, "m2", "m3")
+
+# substrate ties beside the chopper rows, to vss on the loads' track
+X_TIEC = 17.5
+for sign in (-1, 1):
+    box = tap("ptap1", sign * X_TIEC - 0.5, Y_CO, Y_CI + wfc - Y_CO, True)
+    tie(*box)
+    vwire("m3", sign * X_TIEC, Y_N1 + 3.15, Y_CO + 0.6, 0.4)
+    via(sign * X_TIEC, Y_N1 + 3.35, "m2", "m3")
+    via(sign * X_TIEC, Y_CO + 0.4, "m2", "m3")
+
+# x1n and x1p from the pair through the output chopper and the loads to the channel
+for x, levels in ((-3.0, (Y_X1NP, Y_CO_X1N, Y_X1N1, Y_X1N)), (3.0, (Y_X1PP, Y_CO_X1P, Y_X1P1, Y_X1P))):
     vwire("m3", x, min(levels) - 0.2, max(levels) + 0.2, 0.4)
     for y in levels:
         via(x, y, "m2", "m3")
@@ -580,7 +645,7 @@ for x, y in ((X_OUT, Y_OP2), (-X_OUT, Y_ON2)):
 # nulling resistors beside the pair, Miller capacitors over the vdd well
 Y_CC = Y_T2 + 0.9 - CAP["xccp"][1]
 Y_ISLAND = Y_CC - 1.8
-for sign, resistor, capacitor, y1 in ((-1, "xrzp", "xccp", Y_X1N), (1, "xrzn", "xccn", Y_X1P)):
+for sign, resistor, capacitor, y1 in ((-1, "xrzp", "xccp", Y_X2N), (1, "xrzn", "xccn", Y_X2P)):
     w, l = RES[resistor]
     low, high = rppd(w, l, snap(sign * 26.0 - w / 2), Y_ISLAND - 3.0 - l - 0.28)
     x = low[0]
@@ -801,8 +866,11 @@ via(X_VSSM, Y_VSS2, "m2", "m3")
 hwire("m2", X_OUT - 0.3, X_OUT + 1.2, Y_N3 - 0.3, 0.4)
 label("m2", 0.0, Y_T2 + 0.5, "vdd")
 label("m2", 0.0, Y_S0 + 0.5, "vss")
-label("m2", PAIR["1a"].gates[0], Y_INP, "inp")
-label("m2", PAIR["1a"].gates[0], Y_INN, "inn")
+label("m2", CO["a"].x1, Y_CI_INP, "inp")
+label("m2", CO["a"].x1, Y_CI_INN, "inn")
+label("m2", PAIR["1a"].gates[0], Y_GP, "gp")
+label("m3", -X_CHOP, (Y_CH_O + Y_CH_I) / 2, "ch")
+label("m3", X_CHOP, (Y_CHB_O + Y_CHB_I) / 2, "chb")
 label("m3", X_OUT, Y_VSS2 + 4.0, "outp")
 label("m3", -X_OUT, Y_VSS2 + 4.0, "outn")
 label("m3", X_IB, Y_VDD3 + 2.0, "ibias")

@@ -32,6 +32,12 @@ TOP_DECADE_SHARE = 0.01
 # the input-referred white floor is read at and below this frequency, where OTA1 still has gain
 FLOOR_TOP = 1e6
 
+# OTA1's first stage, between its input and output choppers: the flicker of a device on any of
+# these nodes is turned over every clock. Node names are the schematic's, which the extraction
+# keeps.
+FIRST_STAGE = {"gp", "gn", "tail", "x1p", "x1n", "lg", "mid"}
+FIRST_STAGE_PREFIXES = ("sx1_", "sx2_")
+
 
 def deck(name):
     return spice.deck_body(BENCHES / f"{name}.sp")
@@ -258,12 +264,42 @@ def read_raw(path):
     return names, data
 
 
-def device_noise(names, data, device, referred=True):
+def first_stage_devices(netlist, cell="ota1"):
+    """Instance names (lower case) of the cell's devices with a terminal on a first-stage node."""
+    lines = []
+    for line in Path(netlist).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    inside, found, seen = False, set(), False
+    for line in lines:
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            inside, seen = True, True
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x"):
+            names = [word for word in words[1:] if "=" not in word][:-1]
+            if any(node in FIRST_STAGE or node.startswith(FIRST_STAGE_PREFIXES) for node in names):
+                found.add(head)
+    if not seen:
+        raise SpiceError(f"{netlist}: no subcircuit {cell}")
+    if not found:
+        raise SpiceError(f"{netlist}: {cell} has no device on its first-stage nodes")
+    return found
+
+
+def device_noise(names, data, device, referred=True, only=None):
     """Noise densities of one instance's devices: frequency, white and flicker, referred to the
     noise input (or, with referred false, at the noise output).
 
     A device's own vector (onoise_ELEMENT) is the sum of its components (onoise_ELEMENT_KIND),
-    and elements are named as flattened, so device 'xb.xo1.' takes every n.xb.xo1.* and r.xb.xo1.*."""
+    and elements are named as flattened, so device 'xb.xo1.' takes every n.xb.xo1.* and r.xb.xo1.*.
+    With only, a test of the instance name inside device, only the devices that pass it count."""
     columns = {name: index for index, name in enumerate(names)}
     for name in ("frequency", "inoise_spectrum", "onoise_spectrum"):
         if name not in columns:
@@ -292,6 +328,8 @@ def device_noise(names, data, device, referred=True):
             continue
         if not element(name).startswith(device):
             continue
+        if only is not None and not only(element(name)[len(device):].partition(".")[0]):
+            continue
         total = owner(name)
         if total is None:
             devices += squared[:, index]
@@ -308,7 +346,8 @@ def device_noise(names, data, device, referred=True):
         if names[index] not in owners:
             white += squared[:, index]
     if not np.any(devices > 0):
-        raise SpiceError(f"noise: no device of {device} in the raw file")
+        raise SpiceError(f"noise: no device of {device} in the raw file"
+                         + (" among the chosen ones" if only is not None else ""))
     if not np.allclose(white + flicker, devices, rtol=1e-3, atol=0):
         raise SpiceError(f"noise: components of {device} do not add up to their devices")
     freq = data[:, columns["frequency"]]
@@ -401,7 +440,8 @@ def noise_run(header, netlist, folder):
     The per-sample white variance is the whole white density of the charge, integrated until it
     has rolled off. The flicker is OTA1's input-referred flicker in band (10 Hz to 8 kHz), referred
     through this same charge (its gain from OTA1's input is 0.998 in band), and the white floor is
-    OTA1's input-referred white density below 1 MHz, for the record."""
+    OTA1's input-referred white density below 1 MHz, for the record. The flicker is split by
+    device: the first stage's, between the choppers, and the rest."""
     found = spice.run("model_noise", deck("model_noise"), header, netlist, folder, options="sparse")
     source = f"model_noise ({folder / 'model_noise.log'})"
     count = count_of(found, "noise_count", source)
@@ -415,15 +455,30 @@ def noise_run(header, netlist, folder):
         raise SpiceError(f"{source}: {len(data)} points in the raw file, {count} printed")
     freq, white_in, flicker_in = device_noise(names, data, "xb.xo1.")
     _, white, _ = device_noise(names, data, "xb.xo1.", referred=False)
+    first = first_stage_devices(netlist)
+    _, _, chopped_in = device_noise(names, data, "xb.xo1.", only=lambda name: name in first)
+    _, _, kept_in = device_noise(names, data, "xb.xo1.", only=lambda name: name not in first)
     low = freq <= FLOOR_TOP
     try:
         floor, power, corner = noise_split(freq[low], white_in[low], flicker_in[low])
+        chopped = band_integral(freq, chopped_in, *BAND)
+        kept = band_integral(freq, kept_in, *BAND)
         variance, share = sampled_variance(freq, white)
     except ValueError as error:
         raise SpiceError(f"{source}: {error}") from None
-    return {"noise_white_v2_hz": floor, "noise_flicker_v2": power, "noise_corner_hz": corner,
+    return {"noise_white_v2_hz": floor, "noise_flicker_v2": kept,
+            "noise_flicker_chopped_v2": chopped, "noise_corner_hz": corner,
             "noise_sampled_v2": variance, "noise_top_share": share,
             "cs1_right_plate_f": (plate_p + plate_n) / 2}
+
+
+def chop_run(header, netlist, folder):
+    """INT1 holding while OTA1's chopper swaps: y1 and its summing node late in each state."""
+    found = spice.run("model_chop", deck("model_chop"), header, netlist, folder)
+    source = f"model_chop ({folder / 'model_chop.log'})"
+    count = count_of(found, "chop_count", source, least=5)
+    return {"chop_y1": series(found, "chop_y", count, source).tolist(),
+            "chop_summing": series(found, "chop_e", count, source).tolist()}
 
 
 def slew_run(header, netlist, folder):
@@ -459,6 +514,7 @@ def measure(header, netlist, folder):
     caps, ota1, ota2, supply = loop_run(header, netlist, folder)
     ota1.update(gain_run(header, netlist, folder))
     ota1.update(noise_run(header, netlist, folder))
+    ota1.update(chop_run(header, netlist, folder))
     ota1["slew_v_per_s"], ota2["slew_v_per_s"] = slew_run(header, netlist, folder)
     comparator = comparator_run(header, netlist, folder)
 
@@ -487,6 +543,7 @@ def main():
                         ("ota1_white_nv_rthz", math.sqrt(ota1["noise_white_v2_hz"]) * 1e9),
                         ("ota1_sampled_uv", math.sqrt(ota1["noise_sampled_v2"]) * 1e6),
                         ("ota1_flicker_uv", math.sqrt(ota1["noise_flicker_v2"]) * 1e6),
+                        ("ota1_chopped_flicker_uv", math.sqrt(ota1["noise_flicker_chopped_v2"]) * 1e6),
                         ("ota2_fc_p2_mhz", ota2["fc_p2_hz"] / 1e6),
                         ("comparator_offset_mv", result["comparator"]["offset_v"] * 1e3),
                         ("psrr_1k_db", result["supply"]["psrr_1k_db"])):

@@ -17,12 +17,13 @@ sample (8e-17 V^2 in band, six decades under the floor), the quantization floor 
 RUNS dithered ideal runs, and each term is the mean of RUNS runs with the same dither seeds less
 that floor. Small terms are separated from the floor in two ways:
 
-- noise terms (kT/C, OTA1 white, OTA1 flicker) are switched on at NOISE_SCALE times their variance
+- noise terms (kT/C, OTA1 white, OTA1 flicker, chopped or not) are switched on at NOISE_SCALE times their variance
   and the excess is divided by NOISE_SCALE. The loop passes small input-referred noise linearly
   (32 runs of OTA1's ff_hot white read 1.84 +- 0.28, 1.03 +- 0.04 and 1.000 +- 0.012 of its
   expected in-band power at 1, 10 and 100 times), so this reads the same power with a hundredth
   of the floor's spread under it;
-- the other terms (distortion and finite gain, settling and slew, comparator) cannot be scaled.
+- the other terms (distortion and finite gain, settling and slew, comparator, the chopper's offset
+  and charge at fs/2) cannot be scaled.
   Their standard error is budget_resolution_v2, the spread of a difference of two means of RUNS
   floor runs (128 runs: 5.9% a run, 8-run means spread 2.8e-12 V^2 as expected). But the floor
   itself moves with the loop's coefficients: at ff_hot seed 5, Cs/Ci of the corner (0.06% off
@@ -68,7 +69,8 @@ TERMS = [
     ("quantization", "Quantization (ideal loop)"),
     ("ktc", "kT/C, both phases, Cs1"),
     ("ota1_white", "OTA1 white, sampled through Cs1's charge"),
-    ("ota1_flicker", "OTA1 flicker, 10 Hz to 8 kHz"),
+    ("ota1_flicker", "OTA1 flicker, chopped at fs/2, in 10 Hz to 8 kHz"),
+    ("chopper", "OTA1 chopper: offset and swap charge at fs/2"),
     ("gain", "Distortion and finite gain (charge transfer, A(out_d), OTA2, parasitics, swing)"),
     ("settling", "Settling and slew (both integrators)"),
     ("comparator", "Comparator offset and hysteresis"),
@@ -98,7 +100,11 @@ def variants(model, noise):
     return {
         "ktc": (replace(ideal, white_variance=scaled * noise["ktc"]), scaled),
         "ota1_white": (replace(ideal, white_variance=scaled * noise["ota1_white"]), scaled),
-        "ota1_flicker": (replace(ideal, flicker_k=scaled * noise["flicker_k"]), scaled),
+        "ota1_flicker": (replace(ideal, flicker_k=scaled * noise["flicker_k"],
+                                 chopped_flicker_k=scaled * noise["chopped_flicker_k"]), scaled),
+        "chopper": (replace(ideal, chop_offset=model.chop_offset, chop_residual=model.chop_residual,
+                            chop_kick=model.chop_kick,
+                            chop_kick_alternate=model.chop_kick_alternate), 1.0),
         "gain": (replace(ideal, a1=model.a1, a2=model.a2, cp1=model.cp1, cp2=model.cp2,
                          gain1_out=model.gain1_out, gain1=model.gain1, gain2=model.gain2,
                          step_up=model.step_up, step_down=model.step_down,

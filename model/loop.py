@@ -46,9 +46,19 @@ class Loop:
     step_up: np.ndarray = field(default_factory=lambda: np.zeros(0))
     step_down: np.ndarray = field(default_factory=lambda: np.zeros(0))
 
-    # input-referred noise: per-sample white variance and flicker density K/f (V^2)
+    # input-referred noise: per-sample white variance and flicker density K/f (V^2); the
+    # chopped flicker is the first stage's, which OTA1's chopper turns over every clock
     white_variance: float = 0.0
     flicker_k: float = 0.0
+    chopped_flicker_k: float = 0.0
+
+    # OTA1's chopper: the summing node's offset that turns over with it, the part that stays
+    # (V), and INT1's step at each swap from the charge it puts on the summing node, as a
+    # steady and an alternating part (V of y1)
+    chop_offset: float = 0.0
+    chop_residual: float = 0.0
+    chop_kick: float = 0.0
+    chop_kick_alternate: float = 0.0
 
     # complex transfer from vdd to INT1's input, as it reaches the modulator input
     supply_gain: complex = 0j
@@ -156,7 +166,7 @@ def solve_output(rhs, weight, grid, table):
 
 
 @njit(cache=False)
-def clock_loop(u, summing, vref, a1, a2, resonator, cp1, cp2, grid1, table1, gain2, step_up,
+def clock_loop(u, summing, kick, vref, a1, a2, resonator, cp1, cp2, grid1, table1, gain2, step_up,
                step_down, fc1, pm1, slew1, fc2, pm2, slew2, settle_time, swing1, swing2,
                offset, hysteresis):
     clocks = len(u)
@@ -183,7 +193,7 @@ def clock_loop(u, summing, vref, a1, a2, resonator, cp1, cp2, grid1, table1, gai
         # a1 e, and the parasitic held on the node adds (1 + cp1) times its change from the last
         # clock, which is shaped out of the band.
         e = summing[n]
-        charge += a1 * e + (1.0 + cp1) * (e - held)
+        charge += a1 * e + (1.0 + cp1) * (e - held) + kick[n]
         held = e
         x1, _ = lookup(grid1, table1, y1)
         rhs = y1 + (1.0 + cp1) * x1 + charge
@@ -228,7 +238,11 @@ def run(loop, u, seed=1, ripple=0.0, ripple_hz=1e3, summing=None):
     seed is anything numpy's default_rng takes (a number, or a list such as [seed, draw]). The
     white noise (kT/C and OTA1's sampled white noise, one Gaussian draw a clock) and the flicker
     come from that one generator. summing, if given, is a disturbance of INT1's summing node at
-    the end of each integrating phase (V, one a clock), entering by charge conservation."""
+    the end of each integrating phase (V, one a clock), entering by charge conservation.
+
+    OTA1's chopper swaps in the gap before every integrating phase, so its first stage's offset
+    and flicker reach the summing node as c[n] = (-1)^n times themselves, and each swap leaves
+    its charge on Ci1 as a step of y1."""
     u = np.asarray(u, float)
     clocks = len(u)
     if summing is None:
@@ -246,9 +260,14 @@ def run(loop, u, seed=1, ripple=0.0, ripple_hz=1e3, summing=None):
         gain = complex(loop.supply_gain)
         disturbance += ripple * (gain.real * np.cos(phase) - gain.imag * np.sin(phase))
 
+    chop = np.where(np.arange(clocks) % 2 == 0, 1.0, -1.0)
+    chopped = loop.chop_offset + flicker_noise(clocks, loop.chopped_flicker_k, loop.fclk, rng)
+    summing = summing + chop * chopped + loop.chop_residual
+    kick = loop.chop_kick + loop.chop_kick_alternate * chop
+
     grid1, table1 = virtual_ground_table(loop.gain1_out, loop.gain1)
     step_up, step_down = loop.steps()
-    return clock_loop(u + disturbance, summing, loop.vref, loop.a1, loop.a2, loop.resonator,
+    return clock_loop(u + disturbance, summing, kick, loop.vref, loop.a1, loop.a2, loop.resonator,
                       loop.cp1, loop.cp2,
                       grid1, table1, float(loop.gain2), step_up, step_down,
                       float(loop.fc1), float(loop.pm1), float(loop.slew1),

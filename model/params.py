@@ -32,14 +32,38 @@ def noise_parts(blocks, temperature_c):
     shaped out of the band, and weights nothing in band. kT/C takes both phases on the corner's
     own Cs1; the switches' and the DAC resistor's thermal noise is in it, so the block run counts
     OTA1's devices alone. The flicker is OTA1's input-referred flicker in 10 Hz to 8 kHz spread as
-    K/f."""
+    K/f, in two parts: the first stage's, between the choppers, which the chopper turns over every
+    clock, and the rest (second stage, CMFB and servo), which stays in band."""
     capacitance, ota1 = blocks["capacitance"], blocks["ota1"]
     sampled = ota1["noise_sampled_v2"]
     if not (np.isfinite(sampled) and sampled > 0):
         raise ValueError(f"OTA1's sampled white variance {sampled} is not positive")
     return {"ktc": ktc_variance(capacitance["cs1"], temperature_c),
             "ota1_white": sampled,
-            "flicker_k": max(ota1["noise_flicker_v2"], 0.0) / np.log(BAND / FLICKER_LOW)}
+            "flicker_k": max(ota1["noise_flicker_v2"], 0.0) / np.log(BAND / FLICKER_LOW),
+            "chopped_flicker_k": max(ota1["noise_flicker_chopped_v2"], 0.0) / np.log(BAND / FLICKER_LOW)}
+
+
+def chopper_steps(y1, summing, cp1):
+    """OTA1's chopper from INT1 holding while it swaps: y1 and the summing node e late in each
+    chopper state (V, differential, e with the sign of the input). Returns the offset that turns
+    over, the offset that stays, and y1's step at each swap from the charge that the swap puts on
+    the summing node, as a steady and an alternating part.
+
+    Charge is conserved on the held summing node, so y1 follows e by (1 + cp1) times its change,
+    and whatever else y1 steps by at a swap is charge from the swap (the switches' channel charge,
+    the pair's gate capacitance moved across, leakage over the state). States alternate, so the
+    alternating parts carry (-1)^k from the first state."""
+    y1, summing = np.asarray(y1, float), np.asarray(summing, float)
+    if y1.ndim != 1 or y1.shape != summing.shape or len(y1) < 5 or len(y1) % 2 == 0:
+        raise ValueError("chopper: need an odd number of five or more levels of y1 and e")
+    if not (np.all(np.isfinite(y1)) and np.all(np.isfinite(summing))):
+        raise ValueError("chopper: levels that are not finite")
+    sign = np.where(np.arange(len(y1)) % 2 == 0, 1.0, -1.0)
+    offset = np.mean(summing[:-1] * sign[:-1])
+    residual = np.mean(summing[:-1])
+    kicks = np.diff(y1) - (1.0 + cp1) * np.diff(summing)
+    return offset, residual, np.mean(kicks), np.mean(kicks * sign[1:])
 
 
 def fit_steps(points, a1, cp1, vref):
@@ -80,6 +104,8 @@ def build(blocks, charge, temperature_c, fclk, vref):
     step_up, step_down = fit_steps(charge["points"], a1, cp1, vref)
 
     noise = noise_parts(blocks, temperature_c)
+    chop_offset, chop_residual, chop_kick, chop_kick_alternate = chopper_steps(
+        ota1["chop_y1"], ota1["chop_summing"], cp1)
 
     return Loop(
         fclk=fclk, vref=vref, a1=a1, a2=a2, resonator=RESONATOR, cp1=cp1, cp2=0.0,
@@ -92,6 +118,9 @@ def build(blocks, charge, temperature_c, fclk, vref):
         offset=comparator["offset_v"], hysteresis=comparator["hysteresis_v"],
         step_up=step_up, step_down=step_down,
         white_variance=noise["ktc"] + noise["ota1_white"], flicker_k=noise["flicker_k"],
+        chopped_flicker_k=noise["chopped_flicker_k"],
+        chop_offset=chop_offset, chop_residual=chop_residual, chop_kick=chop_kick,
+        chop_kick_alternate=chop_kick_alternate,
         # The held output's transfer, as the rejection rows measure it, taken as input-referred.
         # In the block runs it read 0.9 to 40 times the summing node's own transfer (ss_cold and
         # ff_hot mismatch samples), so it is the more cautious of the two.

@@ -325,21 +325,25 @@ def test_device_noise_at_the_output():
 
 def noise_deck_output(tmp_path, monkeypatch, weight=0.0057):
     """A model_noise run faked from its printed figures and a raw file: OTA1's white noise in
-    Cs1's charge rolls off at 10 MHz (the DAC resistor on Cs1), its flicker is 6e-11/f, the gain
-    from OTA1's input to the charge is 1 in band, and a switch's noise must not count."""
+    Cs1's charge rolls off at 10 MHz (the DAC resistor on Cs1), its input pair's flicker is
+    6e-11/f and its second stage's a hundredth of that, the gain from OTA1's input to the charge
+    is 1 in band, and a switch's noise must not count."""
     sweep = 10 * 10 ** (np.arange(181) / 20)
     gain = 1 / (1 + (sweep / 1e7) ** 2)
     white = WHITE * gain
     flicker = FLICKER_K / sweep * gain
+    second = flicker / 100
     switch = 1e-15 * np.ones(len(sweep))
-    output = white + flicker + switch
+    output = white + flicker + second + switch
     names = ["frequency", "inoise_spectrum",
              "onoise_n.xb.xo1.x0.nsg13_lv_pmos", "onoise_n.xb.xo1.x0.nsg13_lv_pmos_flicker",
-             "onoise_n.xb.xo1.x0.nsg13_lv_pmos_idid", "onoise_n.xb.xint1.xm2p.nsg13_lv_nmos",
-             "onoise_spectrum"]
+             "onoise_n.xb.xo1.x0.nsg13_lv_pmos_idid",
+             "onoise_n.xb.xo1.x10.nsg13_lv_nmos", "onoise_n.xb.xo1.x10.nsg13_lv_nmos_flicker",
+             "onoise_n.xb.xint1.xm2p.nsg13_lv_nmos", "onoise_spectrum"]
     columns = [sweep, np.sqrt(output / gain), np.sqrt(white + flicker), np.sqrt(flicker),
-               np.sqrt(white), np.sqrt(switch), np.sqrt(output)]
+               np.sqrt(white), np.sqrt(second), np.sqrt(second), np.sqrt(switch), np.sqrt(output)]
     write_raw(tmp_path / "model_noise.raw", names, np.column_stack(columns))
+    (tmp_path / "cells").write_text(CELLS)
     printed = {"noise_count": float(len(sweep)), "right_plate_p_f": 4.1e-14,
                "right_plate_n_f": 4.1e-14, "right_plate_p_w": weight, "right_plate_n_w": weight}
     monkeypatch.setattr(blocks.spice, "run", lambda *args, **kwargs: dict(printed))
@@ -351,8 +355,38 @@ def test_noise_run_integrates_the_charge_of_cs1(tmp_path, monkeypatch):
     assert found["noise_sampled_v2"] == pytest.approx(WHITE * math.pi / 2 * 1e7, rel=1e-3)
     assert found["noise_top_share"] < 0.01
     assert found["noise_white_v2_hz"] == pytest.approx(WHITE, rel=0.03)
-    assert found["noise_flicker_v2"] == pytest.approx(FLICKER_K * math.log(800), rel=1e-3)
+    assert found["noise_flicker_chopped_v2"] == pytest.approx(FLICKER_K * math.log(800), rel=1e-3)
+    assert found["noise_flicker_v2"] == pytest.approx(FLICKER_K / 100 * math.log(800), rel=1e-3)
     assert found["cs1_right_plate_f"] == pytest.approx(4.1e-14)
+
+
+# an extracted OTA1 as Magic names it: x0 is the pair on gp, x10 the second stage on x2p
+CELLS = """* cells
+.subckt ota ina inb
+X0 ina gp tail tail sg13_lv_pmos w=1u l=1u
+.ends
+.subckt ota1 vdd vss inp inn outp outn
+X0 tail gp x1n
++ tail sg13_lv_pmos w=30u l=1u
+X10 outn x2p vss vss sg13_lv_nmos w=100u l=1.5u
+X16 x1p mid vss rppd w=0.5u l=1900u
+X37 cmc outp cap_cmim l=10u w=16.8u
+.ends ota1
+"""
+
+
+def test_first_stage_devices_by_their_nodes(tmp_path):
+    (tmp_path / "cells").write_text(CELLS)
+    assert blocks.first_stage_devices(tmp_path / "cells") == {"x0", "x16"}
+
+
+def test_first_stage_devices_refuses_a_missing_cell(tmp_path):
+    (tmp_path / "cells").write_text(CELLS.replace("ota1", "ota9"))
+    with pytest.raises(SpiceError, match="no subcircuit"):
+        blocks.first_stage_devices(tmp_path / "cells")
+    (tmp_path / "cells").write_text(".subckt ota1 a b\nX1 a b b b sg13_lv_nmos w=1u l=1u\n.ends\n")
+    with pytest.raises(SpiceError, match="first-stage"):
+        blocks.first_stage_devices(tmp_path / "cells")
 
 
 def test_noise_run_refuses_a_weight_that_is_no_parasitic(tmp_path, monkeypatch):

@@ -12,7 +12,8 @@ IN_BAND = 2 * 8e3 / FCLK * 1020 / 1024
 
 
 def test_terms_of_a_known_model():
-    noise = {"ktc": 2.9e-9, "ota1_white": 1.9e-9, "flicker_k": 2.16e-11}
+    # the chopped flicker, as large as the flicker that stays, is turned over to fs/2
+    noise = {"ktc": 2.9e-9, "ota1_white": 1.9e-9, "flicker_k": 2.16e-11, "chopped_flicker_k": 2.16e-11}
     model = replace(loop.ideal(), supply_gain=1e-3 + 0j)
     found = budget.terms(model, noise, seed=3)
     assert 1.4e-10 < found["budget_quantization_v2"] < 1.8e-10
@@ -22,13 +23,14 @@ def test_terms_of_a_known_model():
     flicker = 2.16e-11 * np.log(8e3 / (5 * FCLK / 2 ** 18))
     assert found["budget_ota1_flicker_v2"] == pytest.approx(flicker, rel=0.15)
     # an ideal model's other terms are the ideal loop itself
-    for name in ("gain", "settling", "comparator"):
+    for name in ("gain", "settling", "comparator", "chopper"):
         assert found[f"budget_{name}_v2"] == 0.0
     # 20 mV through 1e-3 is a 20 uV peak spur
     assert found["budget_ripple_v2"] == pytest.approx((0.02 * 1e-3) ** 2 / 2, rel=0.1)
     assert 0 < found["budget_resolution_v2"] < 2e-11
     parts = [found[f"budget_{name}_v2"] for name in
-             ("quantization", "ktc", "ota1_white", "ota1_flicker", "gain", "settling", "comparator")]
+             ("quantization", "ktc", "ota1_white", "ota1_flicker", "chopper", "gain", "settling",
+              "comparator")]
     assert found["budget_sum_v2"] == pytest.approx(sum(parts))
 
 

@@ -7,9 +7,9 @@ import klayout.db as db
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "layout", "merge_extracted.py")
 
 NETLIST = """* cell, extracted by Magic
-.subckt cell a b g vdd vss inp tail
+.subckt cell a b g vdd vss gp tail
 X0 a g b vss sg13_lv_nmos ad=0.5p pd=3u as=0.3p ps=2u w=1u l=0.5u pre_layout=0
-X5 a inp tail tail sg13_lv_pmos ad=0.5p pd=3u as=0.3p ps=2u w=1u l=0.5u pre_layout=0
+X5 a gp tail tail sg13_lv_pmos ad=0.5p pd=3u as=0.3p ps=2u w=1u l=0.5u pre_layout=0
 X1 b g a vss sg13_lv_nmos ad=0.5p pd=3u as=0.3p ps=2u w=1u l=0.5u pre_layout=0
 X2 a n1 vss rppd l=10u w=0.5u b=0
 X3 n1 n2 vss rppd l=10u w=0.5u b=0
@@ -25,7 +25,7 @@ Rfloat0 island 0 1e15
 """
 
 
-def well(path, label="inp", at=(5.0, 2.0)):
+def well(path, label="gp", at=(5.0, 2.0)):
     """An n-well of 10 x 20 um with a notch of 2 x 2 um, and the label inside it."""
     layout = db.Layout()
     layout.dbu = 0.001
@@ -148,7 +148,7 @@ def test_missing_well_or_label_fails(tmp_path):
     assert result.returncode != 0
     result, _ = run(tmp_path, NETLIST, gds=well(tmp_path / "outside.gds", at=(20.0, 30.0)))
     assert result.returncode != 0
-    result, _ = run(tmp_path, NETLIST.replace("X5 a inp tail", "X5 a inn tail"))
+    result, _ = run(tmp_path, NETLIST.replace("X5 a gp tail", "X5 a gn tail"))
     assert result.returncode != 0
     result, _ = run(tmp_path, NETLIST, env=kit(tmp_path / "nokit", text=None))
     assert result.returncode != 0

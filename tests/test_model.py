@@ -198,3 +198,48 @@ def test_fit_steps_refuses_bad_points(damage):
         del points[2]["sum_p2"]
     with pytest.raises((ValueError, KeyError)):
         params.fit_steps(points, 0.4, 0.0, 0.6)
+
+
+def test_chopper_steps_known_answer():
+    # 1.5 mV that turns over, 10 uV that stays, and a swap that adds 2 uV plus or minus 5 uV
+    sign = (-1.0) ** np.arange(9)
+    summing = -10e-6 + 1.5e-3 * sign
+    kicks = 2e-6 + 5e-6 * sign[1:]
+    y1 = np.concatenate([[0.0], np.cumsum(1.01 * np.diff(summing) + kicks)])
+    offset, residual, kick, alternate = params.chopper_steps(y1, summing, 0.01)
+    assert offset == pytest.approx(1.5e-3)
+    assert residual == pytest.approx(-10e-6)
+    assert kick == pytest.approx(2e-6)
+    assert alternate == pytest.approx(5e-6)
+    # started one state later, both alternating parts turn over together
+    offset, residual, kick, alternate = params.chopper_steps(y1[1:8], summing[1:8], 0.01)
+    assert offset == pytest.approx(-1.5e-3)
+    assert alternate == pytest.approx(-5e-6)
+    assert kick == pytest.approx(2e-6)
+
+
+@pytest.mark.parametrize("damage", ["short", "even", "nan"])
+def test_chopper_steps_refuses_bad_levels(damage):
+    y1, summing = np.zeros(9), np.zeros(9)
+    if damage == "short":
+        y1, summing = y1[:3], summing[:3]
+    elif damage == "even":
+        y1, summing = y1[:8], summing[:8]
+    else:
+        y1[4] = np.nan
+    with pytest.raises(ValueError):
+        params.chopper_steps(y1, summing, 0.01)
+
+
+def test_chopped_flicker_leaves_the_band():
+    # the same flicker, chopped and not: chopping moves it to fs/2, out of the 8 kHz band
+    u = loop.sine(2 ** 16, -6.0, 1e3)
+    k = 1e-9
+    noise = {}
+    for name, change in (("plain", {"flicker_k": k}), ("chopped", {"chopped_flicker_k": k})):
+        bits, _, _ = loop.run(replace(loop.ideal(), **change), u, seed=4)
+        noise[name] = measure.in_band(measure.bipolar(bits), 2.048e6, 8e3, 1e3)[1]
+    bits, _, _ = loop.run(loop.ideal(), u, seed=4)
+    floor = measure.in_band(measure.bipolar(bits), 2.048e6, 8e3, 1e3)[1]
+    assert noise["plain"] > 3 * floor
+    assert noise["chopped"] < 1.3 * floor
