@@ -87,6 +87,7 @@ Xbias vdd 0 ib1 ib2 bias
 Xcmref refp refn 0 vcmx vocm cmref
 Xint1 vdd 0 vinp vinn refp refn vcmx vocm y1p y1n s1p s1n p1 p1b p1d p1db p2 p2b p2d p2db
 + q qb rsti rstib rp1 rp1b rp2 rp2b integrator cs=8p ci=20p
+* OTA1's chopper is held straight here, and the model takes the chopper from its own block run.
 Xota1 vdd 0 s1n s1p y1p y1n ib1 vocm p1 p1b p2 p2b rsti vdd 0 ota1
 
 * next stage's input as load

@@ -7,7 +7,7 @@
 .subckt held_loop vdd vinp vinn refp refn vcmx vocm ib1 ib2 p1 p1b p1d p1db p2 p2b p2d p2db q qb
 + s1p s1n i1p i1n y1p y1n s2p s2n i2p i2n y2p y2n vod=0 sampling=1
 
-* first integrator and OTA1
+* first integrator and OTA1, its chopper held straight (ch high)
 Xint1 vdd 0 vinp vinn refp refn vcmx vocm y1p y1n s1p s1n p1 p1b p1d p1db p2 p2b p2d p2db
 + q qb 0 vdd 0 vdd 0 vdd integrator cs=8p ci=20p
 Xo1 vdd 0 i1p i1n y1p y1n ib1 vocm p1 p1b p2 p2b 0 vdd 0 ota1

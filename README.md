@@ -30,6 +30,16 @@ the in-band quantization noise by about 3 dB. The OTAs are two-stage Miller ampl
 with a PMOS input pair at vcmx = 0.2 V and outputs at vocm = 0.55 V, the common mode of the input
 and of the reference.
 
+OTA1 is chopped at fs/2 to take its flicker noise out of the band. An input chopper sits between
+the summing nodes and the pair's gates, and an output chopper between the first stage's outputs
+and the second stage's gates, so the pair, its loads, the cross-coupled pair and the tail are all
+inside it. The clock generator divides p1 by two (ch, chb), and both choppers swap about 0.3 to
+1 ns after p1 falls, in the gap before p2. A whole integrating phase and the sampling phase after
+it then see one chopper state, and OTA1's offset and first-stage flicker reach INT1 as an
+alternating error at 1.024 MHz, where the loop's signal band is far away. The Miller capacitors
+close around the second stage alone, since a Miller path through the chopper would change sign
+with it.
+
 ## Ports
 
 | Port | Direction | Level |
@@ -53,7 +63,10 @@ delaying integrators of 0.4 and 0.25, OTA1's gain against its output level, sett
 loop crossing, phase margin and slew rate of each integrating phase, output swing, the resonator,
 kT/C of both phases from the corner's own Cs1, OTA1's sampled white noise and its flicker,
 comparator offset and hysteresis, supply ripple through the measured rejection, and the measured
-charge step of INT1 against input level for each decision. Every one of these comes from
+charge step of INT1 against input level for each decision. OTA1's chopper enters as what it
+leaves: the first stage's flicker and offset turned over every clock at the summing node, and the
+step of y1 that each swap leaves on Ci1 (its channel charge and the pair's gate charge moved
+across), from a short transient of INT1 holding while the chopper swaps (`benches/model_chop.sp`). Every one of these comes from
 block runs (`benches/model_*.sp`, `benches/charge_transfer.sp`) that the bench makes at its own
 corner and mismatch seed on the same netlists as the other benches, OTA1 extracted. The noise is an
 estimate from `.noise`, since ngspice has no periodic noise analysis. OTA1's sampled white noise is
@@ -125,10 +138,13 @@ The plot shows the first 40 us after reset of the `modulator` run at tt of the c
 
 ## OTA1 layout
 
-OTA1 with its CMFB is drawn by `layout/ota1.py` from the kit's PCells and takes 11,274 um^2
+OTA1 with its CMFB is drawn by `layout/ota1.py` from the kit's PCells and takes 12,647 um^2
 (`ota1.area_um2` from `signoff run signoff/ota1.toml`, which also passes the kit's DRC deck, LVS,
 its own DC gain row and our own LU.b and wide-metal spacing checks). The input pair sits in one row
-(dummy, 1a, 2a, 2b, 1b, dummy) in its own n-well, with 60/1 um devices for low flicker noise. The
+(dummy, 1a, 2a, 2b, 1b, dummy) in its own n-well, with 60/1 um devices, whose gm/Id the gain at
+the swing needs. The two choppers sit in two rows between the pair and its loads, each in the
+order a, c, d, b, so that the devices that conduct on ch and those that conduct on chb share one
+centroid, with their ch and chb lines facing each other and substrate ties at both ends. The
 loads share the row below it with the cross-coupled pair, whose two sides are series strings of
 eight of the loads' own 5/1.5 um fingers, split among the loads so that both strings share the
 loads' centroid. Because the pair is made of load fingers, the share of the load current that it

@@ -40,9 +40,10 @@ that Cs1 carries into Ci1, integrated over its whole density, which the DAC resi
 roll off near 10 MHz. A transistor transient of INT1 with a seeded noise source at OTA1's input
 measured 1.50e-9 V^2 a sample against the model's 1.43e-9 for the same source at ff_hot
 (doc/noise_check.md). OTA1's flicker is its input-referred 10 Hz to 8 kHz integral, drawn eight
-times a seed, and kT/C of both phases comes from the corner's own Cs1. The error budget at each
-corner's worst seed, every term switched on alone against the ideal loop, is in doc/budget.md.
-OTA1's flicker is the largest term after quantization noise at every corner.
+times a seed. OTA1 is chopped at fs/2, so the first stage's part of it reaches the loop turned over
+every clock, together with the offset and the charge that each swap leaves. kT/C of both phases
+comes from the corner's own Cs1. The error budget at each corner's worst seed, every term switched
+on alone against the ideal loop, is in doc/budget.md.
 
 ## Operating conditions
 
@@ -125,8 +126,8 @@ extracted, for the 20 mismatch samples of the psrr bench at tt.
 The 86 dB SNDR stretch row is not met; see the SNDR rows above. The resonator (INT2's output fed
 back into INT1 through 12 fF, -6e-4 of Ci1) is built and moves the noise-transfer zeros into the
 band. On the ideal loop it gives {{model_ideal.sqnr_resonator_db}} dB of SQNR against
-{{model_ideal.sqnr_db}} dB without it. What is left between the SNDR and 86 dB is mostly OTA1's
-flicker (doc/budget.md). The supply-ripple spur row is printed above with its figure.
+{{model_ideal.sqnr_db}} dB without it. What is left between the SNDR and 86 dB is itemized in
+doc/budget.md. The supply-ripple spur row is printed above with its figure.
 
 The plots are drawn by `make plots` (tools/plot_datasheet.py) and this table by `make datasheet`
 (tools/datasheet.py from doc/datasheet.template.md), both from the run named at the top.
