@@ -44,6 +44,7 @@ Bc1 xo1.cmc 0 i={(v(xo1.cmc) - 0.5*(v(y1p) + v(y1n)) + v(vocm) - v(xo1.vb))*hold
 .nodeset v(xbias.vng)=0.4 v(xbias.vpg)={vdd-0.58} v(ib1)={vdd-0.55} v(ib2)={vdd-0.55}
 .nodeset v(y1p)=0.55 v(y1n)=0.55 v(s1p)=0.2 v(s1n)=0.2 v(xo1.tail)=0.7
 + v(xo1.x1p)=0.35 v(xo1.x1n)=0.35 v(xo1.mid)=0.35 v(xo1.lg)=0.35
++ v(xo1.x2p)=0.35 v(xo1.x2n)=0.35 v(xo1.gp)=0.2 v(xo1.gn)=0.2
 + v(xo1.cmc)=0.35 v(xo1.cmg)=0.35 v(xo1.vb)=0.35
 .nodeset v(xo1.sx1_1)=0.005 v(xo1.sx1_2)=0.01 v(xo1.sx1_3)=0.015 v(xo1.sx1_4)=0.02 v(xo1.sx1_5)=0.025 v(xo1.sx1_6)=0.03 v(xo1.sx1_7)=0.035
 .nodeset v(xo1.sx2_1)=0.005 v(xo1.sx2_2)=0.01 v(xo1.sx2_3)=0.015 v(xo1.sx2_4)=0.02 v(xo1.sx2_5)=0.025 v(xo1.sx2_6)=0.03 v(xo1.sx2_7)=0.035

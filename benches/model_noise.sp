@@ -39,6 +39,7 @@ Ewn wn qn xb.xint1.sn_r 0 0
 * start near the solution
 .nodeset v(b_y1p)=0.55 v(b_y1n)=0.55 v(b_s1p)=0.2 v(b_s1n)=0.2 v(xb.xo1.tail)=0.7
 + v(xb.xo1.x1p)=0.35 v(xb.xo1.x1n)=0.35 v(xb.xo1.mid)=0.35 v(xb.xo1.lg)=0.35
++ v(xb.xo1.x2p)=0.35 v(xb.xo1.x2n)=0.35 v(xb.xo1.gp)=0.2 v(xb.xo1.gn)=0.2
 + v(xb.xo1.cmc)=0.35 v(xb.xo1.cmg)=0.35 v(xb.xo1.vb)=0.35
 .nodeset v(b_y2p)=0.55 v(b_y2n)=0.55 v(b_s2p)=0.2 v(b_s2n)=0.2 v(xb.xo2.tail)=0.7
 + v(xb.xo2.x1p)=0.35 v(xb.xo2.x1n)=0.35 v(xb.xo2.mid)=0.35 v(xb.xo2.lg)=0.35

@@ -49,6 +49,7 @@ Bc2 xo2.cmc 0 i={(v(xo2.cmc) - 0.5*(v(y2p) + v(y2n)) + v(vocm) - v(xo2.vb))*hold
 .nodeset v(xbias.vng)=0.4 v(xbias.vpg)={vdd-0.58} v(ib1)={vdd-0.55} v(ib2)={vdd-0.55}
 .nodeset v(y1p)=0.55 v(y1n)=0.55 v(s1p)=0.2 v(s1n)=0.2 v(xo1.tail)=0.7
 + v(xo1.x1p)=0.35 v(xo1.x1n)=0.35 v(xo1.mid)=0.35 v(xo1.lg)=0.35
++ v(xo1.x2p)=0.35 v(xo1.x2n)=0.35 v(xo1.gp)=0.2 v(xo1.gn)=0.2
 + v(xo1.cmc)=0.35 v(xo1.cmg)=0.35 v(xo1.vb)=0.35
 .nodeset v(y2p)=0.55 v(y2n)=0.55 v(s2p)=0.2 v(s2n)=0.2 v(xo2.tail)=0.7
 + v(xo2.x1p)=0.35 v(xo2.x1n)=0.35 v(xo2.mid)=0.35 v(xo2.lg)=0.35

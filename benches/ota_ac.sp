@@ -93,6 +93,7 @@ Ilb2 0 xb.xo2.mid dc 0 ac 0
 * start near the solution, the cross-coupled first stages need it at ss_cold
 .nodeset v(a_y1p)={0.55+vod/2} v(a_y1n)={0.55-vod/2} v(a_s1p)=0.2 v(a_s1n)=0.2 v(xa.xo1.tail)=0.7
 + v(xa.xo1.x1p)=0.35 v(xa.xo1.x1n)=0.35 v(xa.xo1.mid)=0.35 v(xa.xo1.lg)=0.35
++ v(xa.xo1.x2p)=0.35 v(xa.xo1.x2n)=0.35 v(xa.xo1.gp)=0.2 v(xa.xo1.gn)=0.2
 + v(xa.xo1.cmc)=0.35 v(xa.xo1.cmg)=0.35 v(xa.xo1.vb)=0.35
 + v(xa.xo1.stail)=0.7 v(xa.xo1.sdiode)=0.3
 .nodeset v(a_y2p)=0.55 v(a_y2n)=0.55 v(a_s2p)=0.2 v(a_s2n)=0.2 v(xa.xo2.tail)=0.7
@@ -100,6 +101,7 @@ Ilb2 0 xb.xo2.mid dc 0 ac 0
 + v(xa.xo2.cmc)=0.35 v(xa.xo2.cmg)=0.35 v(xa.xo2.vb)=0.35
 .nodeset v(b_y1p)=0.55 v(b_y1n)=0.55 v(b_s1p)=0.2 v(b_s1n)=0.2 v(xb.xo1.tail)=0.7
 + v(xb.xo1.x1p)=0.35 v(xb.xo1.x1n)=0.35 v(xb.xo1.mid)=0.35 v(xb.xo1.lg)=0.35
++ v(xb.xo1.x2p)=0.35 v(xb.xo1.x2n)=0.35 v(xb.xo1.gp)=0.2 v(xb.xo1.gn)=0.2
 + v(xb.xo1.cmc)=0.35 v(xb.xo1.cmg)=0.35 v(xb.xo1.vb)=0.35
 + v(xb.xo1.stail)=0.7 v(xb.xo1.sdiode)=0.3
 .nodeset v(b_y2p)=0.55 v(b_y2n)=0.55 v(b_s2p)=0.2 v(b_s2n)=0.2 v(xb.xo2.tail)=0.7

@@ -25,6 +25,7 @@ xa vdd vinp vinn refp refn vcmx vocm ib1 ib2 vdd 0 vdd 0 0 vdd 0 vdd vdd 0
 
 .nodeset v(y1p)=0.55 v(y1n)=0.55 v(s1p)=0.2 v(s1n)=0.2 v(xa.xo1.tail)=0.7
 + v(xa.xo1.x1p)=0.35 v(xa.xo1.x1n)=0.35 v(xa.xo1.mid)=0.35 v(xa.xo1.lg)=0.35
++ v(xa.xo1.x2p)=0.35 v(xa.xo1.x2n)=0.35 v(xa.xo1.gp)=0.2 v(xa.xo1.gn)=0.2
 + v(xa.xo1.cmc)=0.35 v(xa.xo1.cmg)=0.35 v(xa.xo1.vb)=0.35
 + v(xa.xo1.stail)=0.7 v(xa.xo1.sdiode)=0.3
 .nodeset v(y2p)=0.55 v(y2n)=0.55 v(s2p)=0.2 v(s2n)=0.2 v(xa.xo2.tail)=0.7

@@ -374,8 +374,20 @@ def check_operating_point(found, source):
 
 
 def loop_run(header, netlist, folder):
-    """Capacitors, loop gains and supply transfer of both integrators held in p1 and p2."""
-    found = spice.run("model_loop", deck("model_loop"), header, netlist, folder)
+    """Capacitors, loop gains and supply transfer of both integrators held in p1 and p2.
+
+    The sparse solver found no operating point for one mismatch sample of the chopped OTA1 (tt
+    sample 10007 of seed 1), where KLU found it with both outputs within 1.2 mV of vocm, so a
+    failed operating point is solved again with KLU. The log of the first attempt is kept, and
+    the operating point is checked as before."""
+    try:
+        found = spice.run("model_loop", deck("model_loop"), header, netlist, folder)
+    except SpiceError as error:
+        if "operating point" not in str(error):
+            raise
+        log = folder / "model_loop.log"
+        log.rename(folder / "model_loop_sparse.log")
+        found = spice.run("model_loop", deck("model_loop"), header, netlist, folder, options="klu")
     source = f"model_loop ({folder / 'model_loop.log'})"
     check_operating_point(found, source)
 
