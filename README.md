@@ -123,9 +123,28 @@ has them. The [datasheet](doc/datasheet.md) has every row with its minimum, typi
 In that run settle and charge_transfer had the reference decoupling in four pieces behind their
 straps; the design is back on the single plate (doc/failures.md), and both reran with it at every
 corner (settle within 0.0004 % of the figures above, charge_transfer 1.4 to 5.7 ppm). The model's error budget at each corner's
-worst seed is in doc/budget.md. OTA1's flicker is the
+worst seed is in doc/budget.md. In that run, before OTA1 was chopped, OTA1's flicker was the
 largest term after quantization noise at every corner (1.0e-10 to 1.3e-10 V^2 in band, against
 0.8e-10 of quantization with the resonator).
+
+The chopped OTA1 has not been through a clean-clone run yet. Scratch runs of `model` with seed 1
+(eight mismatch samples and the nominal run a corner, OTA1 extracted) read:
+
+| Corner | SNDR, worst of 8 samples | OTA1 flicker in band | Before the chopper (tt, same seed) |
+|---|---|---|---|
+| tt | 86.25 dB | 0.7 to 2.2e-13 V^2 | 83.40 dB, 9.0 to 10.6e-11 V^2 |
+| ss_hot | 85.82 dB | 1.5 to 3.7e-13 V^2 | |
+| ff_hot | 85.64 dB | 0.7 to 2.9e-13 V^2 | |
+| ff_low_hot | 85.39 dB | 1.3 to 2.3e-13 V^2 | |
+
+The chopper's own term (its offset and swap charge at fs/2) is not separated from the
+quantization floor in any of them. The supply-ripple spur got worse with the chopper: -65 dBFS
+at ff_hot and -75.5 dBFS at ff_low_hot (the stretch row's -80 dBFS is missed there), because the
+gates of the conducting input-chopper switches sit on vdd and put a supply-dependent current into
+the held summing nodes, which the model's held-output supply transfer weighs heavily. The same
+current lowers the rejection row: `psrr` (20 samples, scratch runs) reads 59.9 dB at 10 kHz at
+ff_hot, 70.6 dB at ff_low_hot, 80.6 dB at tt and 85.2 dB at ss_hot, against at least 90.5 dB
+before the chopper. It still meets 55 dB, but the margin is thin at ff_hot. This is not fixed yet.
 
 Rows that are not met yet, and parts not built yet, are listed with their figures in
 `signoff/pending`, which `make test` prints. Own rows are the project's additions to the
