@@ -150,9 +150,10 @@ xbuf2 vdd vss n2t rp2 clockgen_inv wn=1u wp=2u
 xbuf2b vdd vss n2b rp2b clockgen_inv wn=1u wp=2u
 
 * chopper clock at fs/2
-* The flip-flop toggles when p1 falls, so ch and chb swap once the sampling right plates have
-* opened and well before p2 rises. Toggled by p1d, the swap ended only 0.3 ns before p2 at
-* ff_hot. It is not reset, because either state is right.
+* The flip-flop toggles when p1 falls, so ch and chb swap 0.3 to 0.8 ns later, once the sampling
+* right plates are off, and OTA1 has the rest of the gap to settle before p2. Toggled by p1d, it
+* would have only the 1.2 ns between p1d and p2 at ff_hot. It is not reset, because either state
+* is right.
 xdffc vdd vss cqb p1b p1 cq cqb clockgen_dff
 xbufc1 vdd vss cq cn clockgen_inv wn=1u wp=2u
 xbufc2 vdd vss cn ch clockgen_drv $ four chopper gates, about 0.4 pF with the wire
