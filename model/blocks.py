@@ -373,21 +373,25 @@ def check_operating_point(found, source):
             raise SpiceError(f"{source}: {key} = {value:.4f} V, the operating point is off")
 
 
-def loop_run(header, netlist, folder):
-    """Capacitors, loop gains and supply transfer of both integrators held in p1 and p2.
+def run_held(name, header, netlist, folder):
+    """A held deck on the sparse solver, and on KLU if the sparse solver finds no operating point.
 
-    The sparse solver found no operating point for one mismatch sample of the chopped OTA1 (tt
-    sample 10007 of seed 1), where KLU found it with both outputs within 1.2 mV of vocm, so a
-    failed operating point is solved again with KLU. The log of the first attempt is kept, and
-    the operating point is checked as before."""
+    Each solver has failed where the other found the operating point: KLU at one held level of an
+    ss_cold sample with the unchopped OTA1, the sparse solver in model_loop at tt sample 10007 and
+    in model_gain at ss_cold sample 10008 (-0.76 V) of seed 1 with the chopped one, where KLU gave
+    outputs within 1.2 mV of vocm and a gain curve even about 0. The first attempt's log is kept."""
     try:
-        found = spice.run("model_loop", deck("model_loop"), header, netlist, folder)
+        return spice.run(name, deck(name), header, netlist, folder)
     except SpiceError as error:
         if "operating point" not in str(error):
             raise
-        log = folder / "model_loop.log"
-        log.rename(folder / "model_loop_sparse.log")
-        found = spice.run("model_loop", deck("model_loop"), header, netlist, folder, options="klu")
+        (folder / f"{name}.log").rename(folder / f"{name}_sparse.log")
+        return spice.run(name, deck(name), header, netlist, folder, options="klu")
+
+
+def loop_run(header, netlist, folder):
+    """Capacitors, loop gains and supply transfer of both integrators held in p1 and p2."""
+    found = run_held("model_loop", header, netlist, folder)
     source = f"model_loop ({folder / 'model_loop.log'})"
     check_operating_point(found, source)
 
@@ -425,7 +429,7 @@ def loop_run(header, netlist, folder):
 
 def gain_run(header, netlist, folder):
     """OTA1's incremental gain against the output level its integrator holds."""
-    found = spice.run("model_gain", deck("model_gain"), header, netlist, folder)
+    found = run_held("model_gain", header, netlist, folder)
     source = f"model_gain ({folder / 'model_gain.log'})"
     count = count_of(found, "curve_count", source)
     out_d = series(found, "curve_out", count, source)

@@ -406,3 +406,26 @@ def test_printed_list_must_be_whole():
         blocks.count_of({"loop_count": 2.5}, "loop_count", "deck")
     with pytest.raises(SpiceError, match="did not print"):
         blocks.count_of({}, "loop_count", "deck")
+
+
+def test_held_deck_falls_back_to_klu_only_for_an_operating_point(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(name, body, header, netlist, folder, options=None):
+        calls.append(options)
+        (folder / f"{name}.log").write_text("log")
+        if options is None:
+            raise SpiceError(f"{name}: Error: The operating point could not be simulated successfully.")
+        return {"done": 1.0}
+
+    monkeypatch.setattr(blocks.spice, "run", fake)
+    assert blocks.run_held("model_gain", "h", "n", tmp_path) == {"done": 1.0}
+    assert calls == [None, "klu"]
+    assert (tmp_path / "model_gain_sparse.log").exists()
+
+    def broken(name, body, header, netlist, folder, options=None):
+        raise SpiceError(f"{name}: timestep too small")
+
+    monkeypatch.setattr(blocks.spice, "run", broken)
+    with pytest.raises(SpiceError, match="timestep"):
+        blocks.run_held("model_gain", "h", "n", tmp_path)
