@@ -133,12 +133,14 @@ The chopped OTA1 has not been through a clean-clone run yet. Scratch runs of `mo
 | Corner | SNDR, worst of 8 samples | OTA1 flicker in band | Before the chopper (tt, same seed) |
 |---|---|---|---|
 | tt | 86.25 dB | 0.7 to 2.2e-13 V^2 | 83.40 dB, 9.0 to 10.6e-11 V^2 |
+| ss_cold | 86.53 dB | 0.9 to 1.9e-13 V^2 | |
 | ss_hot | 85.82 dB | 1.5 to 3.7e-13 V^2 | |
 | ff_hot | 85.64 dB | 0.7 to 2.9e-13 V^2 | |
 | ff_low_hot | 85.39 dB | 1.3 to 2.3e-13 V^2 | |
 
-The chopper's own term (its offset and swap charge at fs/2) is not separated from the
-quantization floor in any of them. The supply-ripple spur got worse with the chopper: -65 dBFS
+Two samples (tt 10007 and ss_cold 10008) found no operating point in a held deck on the sparse
+solver and were rerun after the held decks gained their KLU retry. The chopper's own term (its
+offset and swap charge at fs/2) is not separated from the quantization floor in any of them. The supply-ripple spur got worse with the chopper: -65 dBFS
 at ff_hot and -75.5 dBFS at ff_low_hot (the stretch row's -80 dBFS is missed there), because the
 gates of the conducting input-chopper switches sit on vdd and put a supply-dependent current into
 the held summing nodes, which the model's held-output supply transfer weighs heavily. The same
