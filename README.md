@@ -30,6 +30,16 @@ the in-band quantization noise by about 3 dB. The OTAs are two-stage Miller ampl
 with a PMOS input pair at vcmx = 0.2 V and outputs at vocm = 0.55 V, the common mode of the input
 and of the reference.
 
+OTA1 is chopped at fs/2 to take its flicker noise out of the band. An input chopper sits between
+the summing nodes and the pair's gates, and an output chopper between the first stage's outputs
+and the second stage's gates, so the pair, its loads, the cross-coupled pair and the tail are all
+inside it. The clock generator divides p1 by two (ch, chb), and both choppers swap about 0.3 to
+1 ns after p1 falls, in the gap before p2. A whole integrating phase and the sampling phase after
+it then see one chopper state, and OTA1's offset and first-stage flicker reach INT1 as an
+alternating error at 1.024 MHz, where the loop's signal band is far away. The Miller capacitors
+close around the second stage alone, since a Miller path through the chopper would change sign
+with it.
+
 ## Ports
 
 | Port | Direction | Level |
@@ -53,7 +63,10 @@ delaying integrators of 0.4 and 0.25, OTA1's gain against its output level, sett
 loop crossing, phase margin and slew rate of each integrating phase, output swing, the resonator,
 kT/C of both phases from the corner's own Cs1, OTA1's sampled white noise and its flicker,
 comparator offset and hysteresis, supply ripple through the measured rejection, and the measured
-charge step of INT1 against input level for each decision. Every one of these comes from
+charge step of INT1 against input level for each decision. OTA1's chopper enters as what it
+leaves: the first stage's flicker and offset turned over every clock at the summing node, and the
+step of y1 that each swap leaves on Ci1 (its channel charge and the pair's gate charge moved
+across), from a short transient of INT1 holding while the chopper swaps (`benches/model_chop.sp`). Every one of these comes from
 block runs (`benches/model_*.sp`, `benches/charge_transfer.sp`) that the bench makes at its own
 corner and mismatch seed on the same netlists as the other benches, OTA1 extracted. The noise is an
 estimate from `.noise`, since ngspice has no periodic noise analysis. OTA1's sampled white noise is
@@ -110,9 +123,30 @@ has them. The [datasheet](doc/datasheet.md) has every row with its minimum, typi
 In that run settle and charge_transfer had the reference decoupling in four pieces behind their
 straps; the design is back on the single plate (doc/failures.md), and both reran with it at every
 corner (settle within 0.0004 % of the figures above, charge_transfer 1.4 to 5.7 ppm). The model's error budget at each corner's
-worst seed is in doc/budget.md. OTA1's flicker is the
+worst seed is in doc/budget.md. In that run, before OTA1 was chopped, OTA1's flicker was the
 largest term after quantization noise at every corner (1.0e-10 to 1.3e-10 V^2 in band, against
 0.8e-10 of quantization with the resonator).
+
+The chopped OTA1 has not been through a clean-clone run yet. Scratch runs of `model` with seed 1
+(eight mismatch samples and the nominal run a corner, OTA1 extracted) read:
+
+| Corner | SNDR, worst of 8 samples | OTA1 flicker in band | Before the chopper (tt, same seed) |
+|---|---|---|---|
+| tt | 86.25 dB | 0.7 to 2.2e-13 V^2 | 83.40 dB, 9.0 to 10.6e-11 V^2 |
+| ss_cold | 86.53 dB | 0.9 to 1.9e-13 V^2 | |
+| ss_hot | 85.82 dB | 1.5 to 3.7e-13 V^2 | |
+| ff_hot | 85.64 dB | 0.7 to 2.9e-13 V^2 | |
+| ff_low_hot | 85.39 dB | 1.3 to 2.3e-13 V^2 | |
+
+Two samples (tt 10007 and ss_cold 10008) found no operating point in a held deck on the sparse
+solver and were rerun after the held decks gained their KLU retry. The chopper's own term (its
+offset and swap charge at fs/2) is not separated from the quantization floor in any of them. The supply-ripple spur got worse with the chopper: -65 dBFS
+at ff_hot and -75.5 dBFS at ff_low_hot (the stretch row's -80 dBFS is missed there), because the
+gates of the conducting input-chopper switches sit on vdd and put a supply-dependent current into
+the held summing nodes, which the model's held-output supply transfer weighs heavily. The same
+current lowers the rejection row: `psrr` (20 samples, scratch runs) reads 59.9 dB at 10 kHz at
+ff_hot, 70.6 dB at ff_low_hot, 80.6 dB at tt and 85.2 dB at ss_hot, against at least 90.5 dB
+before the chopper. It still meets 55 dB, but the margin is thin at ff_hot. This is not fixed yet.
 
 Rows that are not met yet, and parts not built yet, are listed with their figures in
 `signoff/pending`, which `make test` prints. Own rows are the project's additions to the
@@ -125,10 +159,13 @@ The plot shows the first 40 us after reset of the `modulator` run at tt of the c
 
 ## OTA1 layout
 
-OTA1 with its CMFB is drawn by `layout/ota1.py` from the kit's PCells and takes 11,274 um^2
+OTA1 with its CMFB is drawn by `layout/ota1.py` from the kit's PCells and takes 12,647 um^2
 (`ota1.area_um2` from `signoff run signoff/ota1.toml`, which also passes the kit's DRC deck, LVS,
 its own DC gain row and our own LU.b and wide-metal spacing checks). The input pair sits in one row
-(dummy, 1a, 2a, 2b, 1b, dummy) in its own n-well, with 60/1 um devices for low flicker noise. The
+(dummy, 1a, 2a, 2b, 1b, dummy) in its own n-well, with 60/1 um devices, whose gm/Id the gain at
+the swing needs. The two choppers sit in two rows between the pair and its loads, each in the
+order a, c, d, b, so that the devices that conduct on ch and those that conduct on chb share one
+centroid, with their ch and chb lines facing each other and substrate ties at both ends. The
 loads share the row below it with the cross-coupled pair, whose two sides are series strings of
 eight of the loads' own 5/1.5 um fingers, split among the loads so that both strings share the
 loads' centroid. Because the pair is made of load fingers, the share of the load current that it
