@@ -125,6 +125,35 @@ extracted netlist, so the merge step writes the input pair's n-well junction as 
 kit's ddnwpsub zero-bias value from the drawn well (578.5 um^2, 117.6 um: 101.6 fF to vss).
 `psrr` at ss_cold sample 19, its worst 1 MHz sample, read 73.63 dB with it and 73.67 dB without.
 
+**OTA1's flicker chopped rather than double-sampled** (design review D12, `model`). The corrected
+budget had OTA1's flicker at 0.8 to 1.3e-10 V^2 in band against the 1e-11 budget line, and its
+sampled white noise at about 1.4e-11 V^2. Correlated double sampling would remove the flicker too,
+but it samples the white noise twice, roughly doubling that term, and puts another capacitor on each
+summing node, which lowers beta in p2. This comparison is an estimate from the budget figures and was
+not simulated. Chopping at fs/2 keeps the white noise, apart from the input switches' own noise. With
+the chopper, scratch runs of `model` (seed 1, eight samples and the nominal a corner, OTA1 extracted)
+read the in-band flicker at 0.7 to 3.7e-13 V^2 at every corner and the worst SNDR at 85.39 to 86.53
+dB (83.40 dB at tt before). The pair stays at 60/1 um, because at 30/1 um the gain at 0.64 V fell
+1.35 dB at ss_hot.
+
+**Input chopper above its resistance need** (`switches`, ss_cold). 8/0.13 um switches read 0.317
+kOhm at 0.3 V against the 0.3 kOhm that the noise allows. 10 um in two fingers read 0.243 kOhm, but
+the four 2.5 um fingers that the layout rows need raised it to 0.278 kOhm. 12 um in four fingers
+reads 0.224 kOhm (margin 1.34).
+
+**Gate contacts outside 0.13 um fingers** (DRC of `signoff/ota1.toml`: Cnt.g, Cnt.h, M1.c, M1.c1).
+The layout script drew the gate bar only as wide as the fingers, and a 0.16 um contact on a 0.13 um
+finger stuck out at both ends. Bars of devices shorter than 0.3 um now extend 0.1 um past the end
+fingers.
+
+**Supply rejection lost through the input chopper's gates** (`psrr`, `model` ripple spur). The
+conducting input switches have their gates on vdd, and their gate current into the held summing
+nodes follows the supply. At ff_low_hot sample 10003 `model_loop` read 46.0 dB of held-output
+rejection at 1 kHz with ch on vdd and 74.4 dB with ch on a fixed source, and at ff_hot the schematic
+read 37.9 dB at W = 12 um against 47.4 dB at 4 um, so the effect goes with gate area. psrr_10k reads
+59.9 dB at ff_hot (90.5 dB before). Not fixed yet; a quiet level for the chopper drivers and smaller
+input switches are the candidates.
+
 ## Bias and comparator
 
 **Bias current moved by 50 %/V of supply** (scratch supply sweep). Only 80 mV sits across the
@@ -352,6 +381,13 @@ the patch). With the second OTA's CMFB reversed, ota_ac found no operating point
 Newton, gmin or source stepping, while the four other corners printed the wrong loop sign. A
 transient operating point as a fallback stopped on a later operating point of the same deck with a
 timestep too small, so the deck stays without it and the fault is on the pending list.
+
+**No operating point in held decks after the chopper** (`model`: `model_loop` at tt sample 10007,
+`model_gain` at ss_cold sample 10008 at -0.76 V, seed 1). The new internal nodes had no nodesets,
+and the added devices shift every later mismatch draw, so the samples are new draws. Nodesets on
+gp, gn and x2 did not help. KLU found both, with the outputs within 1.2 mV of vocm and a gain curve
+even about zero (66.08 and 66.05 dB at -0.76 and +0.76 V). The held decks now solve a failed
+operating point again on KLU and keep the sparse log. Rerun, the two samples read 86.33 and 86.56 dB.
 
 ## Model and its block runs
 
