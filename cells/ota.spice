@@ -7,10 +7,16 @@
 
 * bias
 xmpb ibias ibias vdd vdd sg13_lv_pmos w={k*20u} l=2u ng=2 as={oas(k*20u,2)} ad={0.19u*k*20u} ps={ops(k*20u,2)} pd={k*20u+0.76u} $ diode for 10 uA * k, 10 um fingers as the whole PMOS family
-xmpv vb ibias vdd vdd sg13_lv_pmos w={k*11.2u} l=2u ng=1 as={0.34u*k*11.2u} ad={0.34u*k*11.2u} ps={2*(k*11.2u+0.34u)} pd={2*(k*11.2u+0.34u)} $ 5.6 uA into the level diode
+xmpv cascode ibias vdd vdd sg13_lv_pmos w={k*11.2u} l=2u ng=1 as={0.34u*k*11.2u} ad={0.34u*k*11.2u} ps={2*(k*11.2u+0.34u)} pd={2*(k*11.2u+0.34u)} $ 5.6 uA through the cascode level into the level diode
 xmnv vb vb vss vss sg13_lv_nmos w={k*3u} l=1.5u ng=1 as={0.34u*k*3u} ad={0.34u*k*3u} ps={2*(k*3u+0.34u)} pd={2*(k*3u+0.34u)} $ finger and density of xmn6c, so vb is its gate level
 xcbp ibias vdd cap_cmim w=26u l=26u $ 1 pF, PMOS gates follow vdd
 xcbv vb vss cap_cmim w=26u l=26u $ 1 pF
+
+* cascode level
+* xmnk stacks one cascode VGS on vb at a sixth of the cascodes' density, so the drivers' drains sit
+* 50 to 65 mV under the loads' drains at every corner and the mirror ratio holds.
+xmnk cascode cascode vb vss sg13_lv_nmos w={k*20u} l=0.5u ng=4 as={0.19u*k*20u} ad={oas(k*20u,4)} ps={k*20u+1.52u} pd={ops(k*20u,4)} $ xmn6k's fingers
+xcbc cascode vss cap_cmim w=26u l=26u $ 1 pF, holds the level through common-mode kicks on the outputs
 
 * first stage
 xmpt tail ibias vdd vdd sg13_lv_pmos w={k*120u} l=2u ng=12 as={oas(k*120u,12)} ad={0.19u*k*120u} ps={ops(k*120u,12)} pd={k*120u+4.56u} $ 60 uA, long for a high tail impedance
@@ -25,8 +31,8 @@ xmn4b x1p lg vss vss sg13_lv_nmos w={k*10u} l=1.5u ng=2 as={oas(k*10u,2)} ad={0.
 
 * cross-coupled pair
 * Each side is a series string of seven fingers of the loads' own width and length, a fixed 1/28
-* of the loads' current at every corner. It cancels 0.67 of the conductance at x1p and x1n at
-* ss_cold and 0.50 to 0.54 at the hot corners, 0.74 with its current 10% high. Above 1 the first
+* of the loads' current at every corner. It cancels 0.65 of the conductance at x1p and x1n at
+* ss_cold and 0.49 to 0.52 at the hot corners, 0.71 with its current 10% high. Above 1 the first
 * stage latches, so keep the string and the loads of one finger when resizing.
 xmx1g x1n x1p sx1_6 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.34u*k*5u} ps={k*5u+0.38u} pd={2*(k*5u+0.34u)} $ seven load fingers in series, about 0.25 uA * k
 xmx1f sx1_6 x1p sx1_5 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.19u*k*5u} ps={k*5u+0.38u} pd={k*5u+0.38u} $ as xmx1g
@@ -56,17 +62,21 @@ xcsn mid x1n cap_cmim w={k*20u} l=10u $ 0.3 pF * k
 xrlg mid lg vss rppd w=0.5u l=0.5u $ 0.4 kOhm, test point of the local loop
 
 * second stage
-xmn6 outp x1n vss vss sg13_lv_nmos w={k*100u} l=1.5u ng=20 as={oas(k*100u,20)} ad={0.19u*k*100u} ps={ops(k*100u,20)} pd={k*100u+7.6u} $ about 160 uA * k, mirrors the load
-xmn7 outn x1p vss vss sg13_lv_nmos w={k*100u} l=1.5u ng=20 as={oas(k*100u,20)} ad={0.19u*k*100u} ps={ops(k*100u,20)} pd={k*100u+7.6u} $ matched to xmn6
+* The drivers are cascoded because the kit's NMOS reaches an intrinsic gain of only 35 at
+* L = 1.5 um and 45 at 3 um. Longer drivers also load x1 and cost the phase margin.
+xmn6 driverp x1n vss vss sg13_lv_nmos w={k*115u} l=1.5u ng=23 as={k*5u*(0.34u+22*0.19u)} ad={k*5u*(0.34u+22*0.19u)} ps={2*(k*5u*12+0.34u+22*0.19u)} pd={2*(k*5u*12+0.34u+22*0.19u)} $ 160 uA * k, 11.5 times the load, as its drain sits a little under the load's
+xmn7 drivern x1p vss vss sg13_lv_nmos w={k*115u} l=1.5u ng=23 as={k*5u*(0.34u+22*0.19u)} ad={k*5u*(0.34u+22*0.19u)} ps={2*(k*5u*12+0.34u+22*0.19u)} pd={2*(k*5u*12+0.34u+22*0.19u)} $ matched to xmn6
+xmn6k outp cascode driverp vss sg13_lv_nmos w={k*100u} l=0.5u ng=20 as={0.19u*k*100u} ad={oas(k*100u,20)} ps={k*100u+7.6u} pd={ops(k*100u,20)} $ short, for little capacitance on driverp
+xmn7k outn cascode drivern vss sg13_lv_nmos w={k*100u} l=0.5u ng=20 as={0.19u*k*100u} ad={oas(k*100u,20)} ps={k*100u+7.6u} pd={ops(k*100u,20)} $ matched to xmn6k
 xmp8 outp ibias vdd vdd sg13_lv_pmos w={k*360u} l=2u ng=36 as={oas(k*360u,36)} ad={0.19u*k*360u} ps={ops(k*360u,36)} pd={k*360u+13.68u} $ 180 uA, driver plus CMFB share, pulls the output up after a DAC step
 xmp9 outn ibias vdd vdd sg13_lv_pmos w={k*360u} l=2u ng=36 as={oas(k*360u,36)} ad={0.19u*k*360u} ps={ops(k*360u,36)} pd={k*360u+13.68u} $ matched to xmp8
-xrzp x1n nzp vss rppd w=1u l={7.4u/k} $ 2 kOhm / k, zero in the left half plane
-xrzn x1p nzn vss rppd w=1u l={7.4u/k} $ 2 kOhm / k
-xccp nzp outp cap_cmim w={k*37u} l=40u $ 2.2 pF * k, about 20 MHz loop crossing at tt
-xccn nzn outn cap_cmim w={k*37u} l=40u $ 2.2 pF * k
+xrzp x1n nzp vss rppd w=1u l={6.5u/k} $ 1.75 kOhm / k, zero in the left half plane; 2 kOhm left 56 deg at ss_cold with the cascodes
+xrzn x1p nzn vss rppd w=1u l={6.5u/k} $ 1.75 kOhm / k
+xccp nzp outp cap_cmim w={k*40u} l=40u $ 2.4 pF * k, about 20 MHz loop crossing at tt; the cascodes raised the mid-band loop gain 7% at 2.2 pF
+xccn nzn outn cap_cmim w={k*40u} l=40u $ 2.4 pF * k
 
 * common-mode feedback devices
-xmn6c outp cmg vss vss sg13_lv_nmos w={k*10u} l=1.5u ng=2 as={oas(k*10u,2)} ad={0.19u*k*10u} ps={ops(k*10u,2)} pd={k*10u+0.76u} $ 15 to 30 uA * k share of the second stage, the rest gives xmn6 its gm
+xmn6c outp cmg vss vss sg13_lv_nmos w={k*10u} l=1.5u ng=2 as={oas(k*10u,2)} ad={0.19u*k*10u} ps={ops(k*10u,2)} pd={k*10u+0.76u} $ about 18 uA * k share of the second stage, the rest gives xmn6 its gm
 xmn7c outn cmg vss vss sg13_lv_nmos w={k*10u} l=1.5u ng=2 as={oas(k*10u,2)} ad={0.19u*k*10u} ps={ops(k*10u,2)} pd={k*10u+0.76u} $ matched to xmn6c
 xrcm cmc cmg vss rppd w=0.5u l=0.5u $ 0.4 kOhm, test point of the CM loop
 
@@ -104,6 +114,9 @@ xw9 p1b vss cparasitic c=10f
 xw10 p2 vss cparasitic c=10f
 xw11 p2b vss cparasitic c=10f
 xw26 rst vss cparasitic c=10f
+xw27 cascode vss cparasitic c=5f
+xw28 driverp vss cparasitic c=5f
+xw29 drivern vss cparasitic c=5f
 xw12 tail vss cparasitic c=10f
 xw13 cmc vss cparasitic c=10f
 xw14 cmg vss cparasitic c=10f
