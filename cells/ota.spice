@@ -63,7 +63,7 @@ xrlg mid lg vss rppd w=0.5u l=0.5u $ 0.4 kOhm, test point of the local loop
 
 * second stage
 * The drivers are cascoded because the kit's NMOS reaches an intrinsic gain of only 35 at
-* L = 1.5 um and 45 at 3 um. Longer drivers also load x1 and cost the phase margin.
+* L = 1.5 um and 44 at 3 um. Longer drivers also load x1 and cost the phase margin.
 xmn6 driverp x1n vss vss sg13_lv_nmos w={k*115u} l=1.5u ng=23 as={k*5u*(0.34u+22*0.19u)} ad={k*5u*(0.34u+22*0.19u)} ps={2*(k*5u*12+0.34u+22*0.19u)} pd={2*(k*5u*12+0.34u+22*0.19u)} $ 160 uA * k, 11.5 times the load, as its drain sits a little under the load's
 xmn7 drivern x1p vss vss sg13_lv_nmos w={k*115u} l=1.5u ng=23 as={k*5u*(0.34u+22*0.19u)} ad={k*5u*(0.34u+22*0.19u)} ps={2*(k*5u*12+0.34u+22*0.19u)} pd={2*(k*5u*12+0.34u+22*0.19u)} $ matched to xmn6
 xmn6k outp cascode driverp vss sg13_lv_nmos w={k*100u} l=0.5u ng=20 as={0.19u*k*100u} ad={oas(k*100u,20)} ps={k*100u+7.6u} pd={ops(k*100u,20)} $ short, for little capacitance on driverp
