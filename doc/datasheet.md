@@ -136,9 +136,9 @@ under them):
 | INT1: Cs1 and Ci1, both sides | 56 pF | 37,300 |
 | Reference decoupling, refp and refn | 30 pF | 20,000 |
 | CMREF decoupling of vcmx and vocm | 18 pF | 12,700 |
-| INT2 and OTA2 with its CMFB | 9 pF | 6,000 |
+| INT2 and OTA2 with its CMFB | 10 pF | 6,700 |
 | Bias, bootstraps, clock generator | 3 pF | 2,400 |
-| Devices outside the capacitors and wiring, 15% | | 11,800 |
+| Devices outside the capacitors and wiring, 15% | | 11,900 |
 | OTA1, drawn | | 11,274 |
 | Modulator in all, estimated | | about 0.1 mm^2 |
 
