@@ -64,8 +64,8 @@ xrlg mid lg vss rppd w=0.5u l=0.5u $ 0.4 kOhm, test point of the local loop
 * second stage
 * The drivers are cascoded because the kit's NMOS reaches an intrinsic gain of only 35 at
 * L = 1.5 um and 44 at 3 um. Longer drivers also load x1 and cost the phase margin.
-xmn6 driverp x1n vss vss sg13_lv_nmos w={k*115u} l=1.5u ng=23 as={k*5u*(0.34u+22*0.19u)} ad={k*5u*(0.34u+22*0.19u)} ps={2*(k*5u*12+0.34u+22*0.19u)} pd={2*(k*5u*12+0.34u+22*0.19u)} $ 160 uA * k, 11.5 times the load, as its drain sits a little under the load's
-xmn7 drivern x1p vss vss sg13_lv_nmos w={k*115u} l=1.5u ng=23 as={k*5u*(0.34u+22*0.19u)} ad={k*5u*(0.34u+22*0.19u)} ps={2*(k*5u*12+0.34u+22*0.19u)} pd={2*(k*5u*12+0.34u+22*0.19u)} $ matched to xmn6
+xmn6 driverp x1n vss vss sg13_lv_nmos w={k*113.5u} l=1.5u ng=23 as={k*113.5u/23*(0.34u+22*0.19u)} ad={k*113.5u/23*(0.34u+22*0.19u)} ps={2*(k*113.5u/23*12+0.34u+22*0.19u)} pd={2*(k*113.5u/23*12+0.34u+22*0.19u)} $ 160 uA * k, 11.35 times the load, which puts out_cm within 2 mV of vocm at every corner
+xmn7 drivern x1p vss vss sg13_lv_nmos w={k*113.5u} l=1.5u ng=23 as={k*113.5u/23*(0.34u+22*0.19u)} ad={k*113.5u/23*(0.34u+22*0.19u)} ps={2*(k*113.5u/23*12+0.34u+22*0.19u)} pd={2*(k*113.5u/23*12+0.34u+22*0.19u)} $ matched to xmn6
 xmn6k outp cascode driverp vss sg13_lv_nmos w={k*100u} l=0.5u ng=20 as={0.19u*k*100u} ad={oas(k*100u,20)} ps={k*100u+7.6u} pd={ops(k*100u,20)} $ short, for little capacitance on driverp
 xmn7k outn cascode drivern vss sg13_lv_nmos w={k*100u} l=0.5u ng=20 as={0.19u*k*100u} ad={oas(k*100u,20)} ps={k*100u+7.6u} pd={ops(k*100u,20)} $ matched to xmn6k
 xmp8 outp ibias vdd vdd sg13_lv_pmos w={k*360u} l=2u ng=36 as={oas(k*360u,36)} ad={0.19u*k*360u} ps={ops(k*360u,36)} pd={k*360u+13.68u} $ 180 uA, driver plus CMFB share, pulls the output up after a DAC step
