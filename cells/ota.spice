@@ -76,7 +76,7 @@ xccp nzp outp cap_cmim w={k*40u} l=40u $ 2.4 pF * k, about 20 MHz loop crossing 
 xccn nzn outn cap_cmim w={k*40u} l=40u $ 2.4 pF * k
 
 * common-mode feedback devices
-xmn6c outp cmg vss vss sg13_lv_nmos w={k*10u} l=1.5u ng=2 as={oas(k*10u,2)} ad={0.19u*k*10u} ps={ops(k*10u,2)} pd={k*10u+0.76u} $ about 18 uA * k share of the second stage, the rest gives xmn6 its gm
+xmn6c outp cmg vss vss sg13_lv_nmos w={k*10u} l=1.5u ng=2 as={oas(k*10u,2)} ad={0.19u*k*10u} ps={ops(k*10u,2)} pd={k*10u+0.76u} $ about 20 uA * k share of the second stage, the rest gives xmn6 its gm
 xmn7c outn cmg vss vss sg13_lv_nmos w={k*10u} l=1.5u ng=2 as={oas(k*10u,2)} ad={0.19u*k*10u} ps={ops(k*10u,2)} pd={k*10u+0.76u} $ matched to xmn6c
 xrcm cmc cmg vss rppd w=0.5u l=0.5u $ 0.4 kOhm, test point of the CM loop
 
