@@ -14,7 +14,7 @@ xcbv vb vss cap_cmim w=26u l=26u $ 1 pF
 
 * cascode level
 * xmnk stacks one cascode VGS on vb at a sixth of the cascodes' density, so the drivers' drains sit
-* 50 to 65 mV under the loads' drains at every corner and the mirror ratio holds.
+* 50 to 60 mV under the loads' drains at every corner and the mirror ratio holds.
 xmnk cascode cascode vb vss sg13_lv_nmos w={k*20u} l=0.5u ng=4 as={0.19u*k*20u} ad={oas(k*20u,4)} ps={k*20u+1.52u} pd={ops(k*20u,4)} $ xmn6k's fingers
 xcbc cascode vss cap_cmim w=26u l=26u $ 1 pF, holds the level through common-mode kicks on the outputs
 
@@ -31,8 +31,8 @@ xmn4b x1p lg vss vss sg13_lv_nmos w={k*10u} l=1.5u ng=2 as={oas(k*10u,2)} ad={0.
 
 * cross-coupled pair
 * Each side is a series string of seven fingers of the loads' own width and length, a fixed 1/28
-* of the loads' current at every corner. It cancels 0.65 of the conductance at x1p and x1n at
-* ss_cold and 0.49 to 0.52 at the hot corners, 0.71 with its current 10% high. Above 1 the first
+* of the loads' current at every corner. It cancels 0.66 of the conductance at x1p and x1n at
+* ss_cold and 0.49 to 0.53 at the hot corners, 0.72 with its current 10% high. Above 1 the first
 * stage latches, so keep the string and the loads of one finger when resizing.
 xmx1g x1n x1p sx1_6 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.34u*k*5u} ps={k*5u+0.38u} pd={2*(k*5u+0.34u)} $ seven load fingers in series, about 0.25 uA * k
 xmx1f sx1_6 x1p sx1_5 vss sg13_lv_nmos w={k*5u} l=1.5u ng=1 as={0.19u*k*5u} ad={0.19u*k*5u} ps={k*5u+0.38u} pd={k*5u+0.38u} $ as xmx1g
