@@ -56,12 +56,14 @@ Idnb2 0 b_s2p dc 0 ac 0
 .nodeset v(a_y2p)=0.55 v(a_y2n)=0.55 v(a_s2p)=0.2 v(a_s2n)=0.2 v(xa.xo2.tail)=0.7
 + v(xa.xo2.x1p)=0.35 v(xa.xo2.x1n)=0.35 v(xa.xo2.mid)=0.35 v(xa.xo2.lg)=0.35
 + v(xa.xo2.cmc)=0.35 v(xa.xo2.cmg)=0.35 v(xa.xo2.vb)=0.35
++ v(xa.xo2.cascode)=0.65 v(xa.xo2.driverp)=0.3 v(xa.xo2.drivern)=0.3
 .nodeset v(b_y1p)=0.55 v(b_y1n)=0.55 v(b_s1p)=0.2 v(b_s1n)=0.2 v(xb.xo1.tail)=0.7
 + v(xb.xo1.x1p)=0.35 v(xb.xo1.x1n)=0.35 v(xb.xo1.mid)=0.35 v(xb.xo1.lg)=0.35
 + v(xb.xo1.cmc)=0.35 v(xb.xo1.cmg)=0.35 v(xb.xo1.vb)=0.35
 .nodeset v(b_y2p)=0.55 v(b_y2n)=0.55 v(b_s2p)=0.2 v(b_s2n)=0.2 v(xb.xo2.tail)=0.7
 + v(xb.xo2.x1p)=0.35 v(xb.xo2.x1n)=0.35 v(xb.xo2.mid)=0.35 v(xb.xo2.lg)=0.35
 + v(xb.xo2.cmc)=0.35 v(xb.xo2.cmg)=0.35 v(xb.xo2.vb)=0.35
++ v(xb.xo2.cascode)=0.65 v(xb.xo2.driverp)=0.3 v(xb.xo2.drivern)=0.3
 .nodeset v(xa.xo1.nzp)=0.35 v(xa.xo1.nzn)=0.35 v(xa.xo1.crp)=0.55 v(xa.xo1.crn)=0.55
 + v(xa.xo1.crgp)=0.35 v(xa.xo1.crgn)=0.35
 .nodeset v(xa.xo2.nzp)=0.35 v(xa.xo2.nzn)=0.35 v(xa.xo2.crp)=0.55 v(xa.xo2.crn)=0.55

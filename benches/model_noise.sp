@@ -43,6 +43,7 @@ Ewn wn qn xb.xint1.sn_r 0 0
 .nodeset v(b_y2p)=0.55 v(b_y2n)=0.55 v(b_s2p)=0.2 v(b_s2n)=0.2 v(xb.xo2.tail)=0.7
 + v(xb.xo2.x1p)=0.35 v(xb.xo2.x1n)=0.35 v(xb.xo2.mid)=0.35 v(xb.xo2.lg)=0.35
 + v(xb.xo2.cmc)=0.35 v(xb.xo2.cmg)=0.35 v(xb.xo2.vb)=0.35
++ v(xb.xo2.cascode)=0.65 v(xb.xo2.driverp)=0.3 v(xb.xo2.drivern)=0.3
 * the pair strings' inner nodes sit a few tens of mV above vss
 .nodeset v(xb.xo1.sx1_1)=0.005 v(xb.xo1.sx1_2)=0.01 v(xb.xo1.sx1_3)=0.015 v(xb.xo1.sx1_4)=0.02 v(xb.xo1.sx1_5)=0.025 v(xb.xo1.sx1_6)=0.03 v(xb.xo1.sx1_7)=0.035
 .nodeset v(xb.xo1.sx2_1)=0.005 v(xb.xo1.sx2_2)=0.01 v(xb.xo1.sx2_3)=0.015 v(xb.xo1.sx2_4)=0.02 v(xb.xo1.sx2_5)=0.025 v(xb.xo1.sx2_6)=0.03 v(xb.xo1.sx2_7)=0.035

@@ -53,6 +53,7 @@ Bc2 xo2.cmc 0 i={(v(xo2.cmc) - 0.5*(v(y2p) + v(y2n)) + v(vocm) - v(xo2.vb))*hold
 .nodeset v(y2p)=0.55 v(y2n)=0.55 v(s2p)=0.2 v(s2n)=0.2 v(xo2.tail)=0.7
 + v(xo2.x1p)=0.35 v(xo2.x1n)=0.35 v(xo2.mid)=0.35 v(xo2.lg)=0.35
 + v(xo2.cmc)=0.35 v(xo2.cmg)=0.35 v(xo2.vb)=0.35
++ v(xo2.cascode)=0.65 v(xo2.driverp)=0.3 v(xo2.drivern)=0.3
 * the pair strings' inner nodes sit a few tens of mV above vss
 .nodeset v(xo1.sx1_1)=0.005 v(xo1.sx1_2)=0.01 v(xo1.sx1_3)=0.015 v(xo1.sx1_4)=0.02 v(xo1.sx1_5)=0.025 v(xo1.sx1_6)=0.03 v(xo1.sx1_7)=0.035
 .nodeset v(xo1.sx2_1)=0.005 v(xo1.sx2_2)=0.01 v(xo1.sx2_3)=0.015 v(xo1.sx2_4)=0.02 v(xo1.sx2_5)=0.025 v(xo1.sx2_6)=0.03 v(xo1.sx2_7)=0.035

@@ -30,6 +30,7 @@ xa vdd vinp vinn refp refn vcmx vocm ib1 ib2 vdd 0 vdd 0 0 vdd 0 vdd vdd 0
 .nodeset v(y2p)=0.55 v(y2n)=0.55 v(s2p)=0.2 v(s2n)=0.2 v(xa.xo2.tail)=0.7
 + v(xa.xo2.x1p)=0.35 v(xa.xo2.x1n)=0.35 v(xa.xo2.mid)=0.35 v(xa.xo2.lg)=0.35
 + v(xa.xo2.cmc)=0.35 v(xa.xo2.cmg)=0.35 v(xa.xo2.vb)=0.35
++ v(xa.xo2.cascode)=0.65 v(xa.xo2.driverp)=0.3 v(xa.xo2.drivern)=0.3
 * Only the beta multiplier's two gates get nodesets, which keeps it off its zero-current state.
 * Its cascode, resistor and sink nodes follow from those gates, and their levels change by a factor
 * of two over the corners, so fixed nodesets there were right at one corner and misled Newton at
