@@ -154,6 +154,30 @@ read 37.9 dB at W = 12 um against 47.4 dB at 4 um, so the effect goes with gate 
 59.9 dB at ff_hot (90.5 dB before). Not fixed yet; a quiet level for the chopper drivers and smaller
 input switches are the candidates.
 
+**OTA2 DC gain 59.8 dB at ff_low_hot** (`ota_ac`). With the first stage held by the pair's
+cancellation limit, the second stage gave only about 26, because the 1.5 um NMOS driver at 0.54 V
+carried 13.4 of the output's 16.8 uS. The kit's NMOS reaches an intrinsic gain of only 35 at
+L = 1.5 um and 44 at 3 um (ff, 105 C). The drivers now have 0.5 um cascodes whose gate is a
+diode-connected cascode finger stacked on the CMFB level diode, on the diode's own current. OTA2
+reads 71.0 dB at ff_low_hot and 76.7 dB at tt (scratch runs of `ota_ac`).
+
+**Cascode level from a resistor** (`ota_ac`, ss_cold and ff_hot). A 0.2 MOhm rppd from vb to the
+cascode gate left the drivers' drains at 0.25 to 0.28 V at every corner, while the loads' VGS runs
+from 0.26 to 0.41 V. At ss_cold the driver carried 5% under its mirror ratio and out_cm sat 32 mV
+high, and at ff_hot the deck found no operating point. The gate level is now vb plus one cascode
+VGS, so the drains follow the loads' VGS.
+
+**Driver in triode with a full-width level copy** (`ota_ac`, ff_low_hot). A stacked copy of the
+whole cascode, at 1/29 of its density, put the drivers' drains 104 mV under the loads', 0.158 V at
+ff_low_hot, and out_cm moved 47 mV. At a sixth of the density (k*20 um) the drains sit 50 to 60 mV
+under.
+
+**Phase margin lost to the cascodes** (`ota_ac`, ss_cold). With 2 kOhm/k and 2.2 pF*k, OTA2's hold
+margin fell from 70.7 to 56.2 deg at ss_cold. The cascodes raised the mid-band loop gain by 7% and
+added about 7 deg of lag at 40 MHz. Halving the cascode width changed neither, and Rz at 2.4 kOhm/k
+gave 38.7 deg. Rz at 1.75 kOhm/k with Cc at 2.4 pF*k gives 69.9 deg at ss_cold and 63.2 deg at
+ff_hot. The CM margin fell from 93 to 78 deg (limit 45).
+
 ## Bias and comparator
 
 **Bias current moved by 50 %/V of supply** (scratch supply sweep). Only 80 mV sits across the
@@ -388,6 +412,10 @@ and the added devices shift every later mismatch draw, so the samples are new dr
 gp, gn and x2 did not help. KLU found both, with the outputs within 1.2 mV of vocm and a gain curve
 even about zero (66.08 and 66.05 dB at -0.76 and +0.76 V). The held decks now solve a failed
 operating point again on KLU and keep the sparse log. Rerun, the two samples read 86.33 and 86.56 dB.
+
+**No operating point in model_loop after the cascodes** (`model`, ss_hot sample 10003). The model
+decks set a nodeset on every OTA2 node but the three new ones, and one mismatch sample failed.
+Nodesets on the cascode level and the driver drains fixed it, and that sample gave 82.68 dB.
 
 ## Model and its block runs
 
