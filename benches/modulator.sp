@@ -42,15 +42,23 @@ Cload dout 0 20f
 .save v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 .save v(xdut.vcmx) v(xdut.vocm) @n.xdut.xbias.xmout1.nsg13_lv_nmos[ids]
 
-* Trapezoidal at reltol 1e-3, against gear at 1e-4 for sign-off, for run time. The clock and
-* logic nodes hold 1 to 10 fF, far under the default chgtol of 10 fC, so chgtol is 0.1 fC.
-* At 1 fC a 20 us slice took 35% less time but changed four of its fifteen decisions.
-.options method=trap reltol=1e-3 chgtol=1e-16
-* Where the time goes (rusage, 20 us slice at tt): about 370 points a clock after release, two
-* thirds of them within 15 ns after the two clock edges, and device evaluation takes 90% of
-* the time. KLU with a 10 ns cap took 7% less time on the slice, but the whole run then stopped
-* at refp at reset release (ff_low_hot) with the pair strings, so the step stays capped at 5 ns
-* on the sparse solver.
+* Trapezoidal at reltol 1e-3, against gear at 1e-4 for sign-off, for run time. trtol is 4, not
+* the default 7, because the step control takes its tolerance from the edge's own current. For an
+* edge that falls inside one step, the next step comes out at sqrt(144 trtol reltol) of this one,
+* 1.0 at trtol 7, and a step above 0.9 is accepted. The trapezoidal rule then carries the edge's
+* current into the next step and Newton runs away. At trtol 4 the ratio is 0.76 and the step is
+* redone. The clock and logic nodes hold 1 to 10 fF, so chgtol is 1 fC, a tenth of the default.
+* Over a 24 us slice at tt all 23 decisions equal those of gear at 1e-4.
+* Note that a Newton failure on a 1 to 1.5 ns step that holds a clock edge still ends the run
+* ('timestep too small' at refp, the first node of the matrix), because the device models retry
+* from the failed iterate and never from the last accepted point.
+.options method=trap reltol=1e-3 trtol=4 chgtol=1e-15
+* Where the time goes (rusage, 24 us slice at tt): about 380 points a clock after release and a
+* third as many rejected. Of those accepted, 260 fall in the 15 ns after the two bench clock
+* edges, where the clock generator and the DACs switch, and 80 at the 5 ns cap between edges.
+* Device evaluation takes 90% of the time. The pair strings and the resonator add 1% and 4% to
+* the points. KLU with a 10 ns cap took 7% less time on a slice, but a whole run then stopped at
+* reset release (ff_low_hot), so the step stays capped at 5 ns on the sparse solver.
 .tran 2n {tstop} 0 5n
 
 .control
