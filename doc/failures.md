@@ -536,6 +536,30 @@ resonator differed by 4% in time points, so the pair strings' inner nodes are th
 The out_cm step of INT1 between the phases reads 24.3 mV at ff_hot (19.2 mV before). These rows are
 on the pending list; the cause is not found yet.
 
+**A step that held a whole clock edge** (`modulator`, ss_hot, reltol 1e-3, trtol 7, chgtol 0.1
+fC). The run stopped at 31.75 us. Its last accepted step, 923 ps, held the whole rise of the clock
+generator's f2n and of INT2's DAC gate drive. The step control takes its tolerance from reltol times
+the edge's own current, so for a jump inside one step the next step comes out at sqrt(144 trtol
+reltol) of this one. That is 1.0 at trtol 7, above the 0.9 that accepts a step. The trapezoidal rule
+carried the edge's current into the next step, and Newton diverged. The PSP models take their
+voltages from the last Newton iterate, so every retry at 1/8 the step failed too, down to 6e-21 s,
+and refp is only the first node of the matrix. The deck now runs trtol 4 (ratio 0.76) with chgtol
+at 1 fC. Over a 24 us slice at tt its 23 decisions equal those of gear at 1e-4, at about the old
+deck's cost. Before the chopper, ss_cold and tt ran through and ss_hot stopped later, at 61.77 us,
+on a Newton failure at a step that held an edge with no whole edge accepted before it. With
+every rppd replaced by an ideal resistor ss_hot still stopped (51.5 us), and 0.1% on dout's 20 fF
+load moved a stop of gear at 1e-3, so the stops are chaotic and one run is weak evidence. With the
+chopped OTA1 both ss_hot and ss_cold run through (scratch runs of the committed deck).
+
+**Modulator at 35 to 44 CPU-minutes** (design review D5). A 24 us slice at tt takes about 380
+accepted points a clock and a third as many rejected. About 260 of them fall in the 15 ns after
+each bench clock edge, where the clock generator and the DACs switch, and 80 at the 5 ns step cap.
+Device evaluation takes 90% of the time. The pair strings add 1% of the points (single long devices
+in a scratch copy) and failed Newton steps almost nothing (the same slice at itl4 200). The default
+chgtol nearly halves the points but changed 5 to 8 of 11 decisions, and a 20 ns cap saves 5% of the
+iterations. Full runs took 34.8 CPU-minutes at tt and 40.8 at ss_cold before the chopper, and 42.4 at
+ss_hot and 43.5 at ss_cold with it. Not fixed yet.
+
 **Resonator** (design review R8, D12). The resonator of doc/resonator.md is built with g = 6e-4 of
 Ci1 (12 fF a side, y2 sampled crossed in p1 and given to INT1 in p2). A 24-clock slice of the
 modulator at tt took 4% more time points with it (25,066 against 24,910), and the whole modulator
