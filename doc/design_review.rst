@@ -183,8 +183,9 @@ shows it.
      - can latch in silicon
      - Each side of the pair is a series string of the loads' own 5/1.5 um fingers (eight in
        OTA1, seven in OTA2), so the ratio tracks at every corner. The cancellation with the pair
-       10% wider is at most 0.71 (OTA1) and 0.74 (OTA2), at ss_cold. It costs gain at the hot
-       corners, and ``ota1_gain_swing`` and ``ota2_dc_gain`` miss there (signoff/pending).
+       10% wider is at most 0.71 (OTA1) and 0.74 (OTA2), at ss_cold. It costs first-stage gain at
+       the hot corners. OTA2 won it back with cascoded second-stage drivers, while
+       ``ota1_gain_swing`` still misses at ss_hot and ff_low_hot (signoff/pending).
      - ``ota_ac`` at every corner: ``cancel1_wide`` and ``cancel2_wide`` (own rows
        ``pair_cancellation`` and ``pair_cancellation2``, at most 0.8) from the signed gain ratio
        with a bench string of 10% of the pair beside it, and the gain step (``pair_no_latch``,
@@ -226,7 +227,9 @@ shows it.
      - The ss_cold seed 3 gain run failed one held level with the old pair and solves every level
        with the pair strings (D7) and the nodesets on their inner nodes. ``charge_transfer``
        solves with KLU, which ran every sample that the sparse solver stopped at refp, and the
-       retry with another integration method is gone, so a run that stops fails. The decoupling
+       retry with another integration method is gone, so a run that stops fails. The held decks
+       ``model_loop`` and ``model_gain`` solve a failed operating point again on KLU, since each
+       solver has found operating points that the other missed, and keep both logs. The decoupling
        drawn as routed (pieces behind their straps) stopped the modulator transient and is not in
        the design (signoff/pending).
      - ``model`` at every corner: 8 seeds a corner, 40 runs, each must give a figure.
@@ -236,7 +239,12 @@ shows it.
        loop gives.
      - decides the missed row and the stretch
      - With D8 the white noise fell tenfold. The resonator (INT2's output into INT1 through 12 fF,
-       -6e-4 of Ci1) is built on transistors and in the model with the same coefficient. OTA1's
-       flicker is now the largest term; chopping OTA1 is not built yet (signoff/pending).
+       -6e-4 of Ci1) is built on transistors and in the model with the same coefficient. OTA1 is
+       chopped at fs/2 (input chopper ahead of the pair, output chopper ahead of the second stage,
+       swapped by a divide-by-two of p1 in the clock generator), and the model carries the
+       chopped flicker, the chopper's offset and the step that each swap leaves on Ci1
+       (``benches/model_chop.sp``). The input chopper's gates on vdd cost supply rejection
+       (signoff/pending).
      - Every ``model`` run prints its error budget (``budget_*_v2``); ``make budget`` writes
-       doc/budget.md with each corner's worst seed.
+       doc/budget.md with each corner's worst seed. ``clockgen`` holds the chopper's swap inside
+       the gap before p2 (own row ``chopper_timing``), and ``switches`` holds every chopper switch.
