@@ -91,62 +91,44 @@ model run also prints its error budget, every term switched on alone against the
 
 ## Results
 
-The figures below come from one clean-clone run of `make test` on this machine (commit 214b970,
-`signoff run` of each configuration), except the `modulator` rows. Those come from `signoff sim`
-runs of the committed modulator deck at each corner, because the modulator runs of that CI run
-stopped at refp with the deck's earlier solver settings (doc/failures.md). OTA1 is simulated from
-its drawn layout, extracted with wiring capacitance; every other block is its schematic. The worst
-corner is the worst of tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C), ff_hot
-(1.32 V, 105 C) and ff_low_hot (ff devices, 1.08 V, 105 C), and of the mismatch samples where a row
-has them. The [datasheet](doc/datasheet.md) has every row with its minimum, typical and maximum.
+The figures below come from one clean-clone run of `make test` on this machine (commit 27781c3,
+`signoff run` of each configuration, 59 minutes on 8 cores). The commit after it changes only how
+the model's operating-point figure is read and the pending list. OTA1 is simulated from its drawn
+layout, extracted with wiring capacitance, and every other block is its schematic. The worst corner
+is the worst of tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C), ff_hot (1.32 V,
+105 C) and ff_low_hot (ff devices, 1.08 V, 105 C), and of the mismatch samples where a row has them.
+The [datasheet](doc/datasheet.md) has every row with its minimum, typical and maximum.
 
 | Figure | Bench | Source | tt | Worst corner | Limit |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS, 1 kHz, 8 kHz band, worst of 8 seeds | `model` | model | 83.3 dB | 82.5 dB (ss_hot; 39 of 40 runs gave a figure, and ss_cold seed 3 gave 83.9 dB in a rerun after the fix in doc/failures.md) | at least 80 dB |
-| Spur from 20 mV of 1 kHz supply ripple, worst of 8 seeds | `model` | model | -115 dBFS | -105 dBFS (ff_hot) | at most -80 dBFS (stretch) |
+| SNDR, -6 dBFS, 1 kHz, 8 kHz band, worst of 8 seeds | `model` | model | 86.2 dB | 85.4 dB (ff_low_hot; all 40 runs gave a figure) | at least 80 dB |
+| Spur from 20 mV of 1 kHz supply ripple, worst of 8 seeds | `model` | model | -93.3 dBFS | -71.6 dBFS (ff_hot): missed | at most -80 dBFS (stretch) |
 | Noise-shaping slope and SQNR, ideal loop | `model_ideal` | model | 40.4 dB/decade, 84.4 dB (88.4 dB with the resonator) | | 37 to 43 dB/decade |
-| Bitstream mean error, +0.25 FS DC, 256 clocks | `modulator` | extracted | 0 | 0.0078 (ff_low_hot); no figure at ss_cold and ss_hot, where the transient stops at refp | at most 0.01 |
-| Model against transistors, same input and clocks | `modulator` | extracted, model | not computed (that run reached its 60-minute time-out in the block runs after the transient) | 0.0078 (ff_low_hot, one bit); no figure at ss_cold and ss_hot | at most 0.01 |
-| Power, clock generator included | `modulator` | extracted | 656 uW | | at most 900 uW (tt) |
-| INT1 output common-mode step between the phases | `modulator` | extracted | 18.9 mV | 24.3 mV (ff_hot): missed | at most 20 mV (own row) |
-| Supply rejection at 10 kHz / 1 MHz, worst of 20 samples | `psrr` | extracted | 98.2 / 77.5 dB | 90.5 dB (ff_hot) / 73.6 dB (ss_cold) | at least 55 / 35 dB |
-| OTA1 DC gain | `ota_ac` | extracted | 65.2 dB | 61.3 dB (ff_low_hot) | at least 60 dB |
-| OTA1 gain at 0.64 V differential | `ota_swing` | extracted | 64.0 dB | 57.1 dB (ff_low_hot), 58.0 dB (ss_hot): missed | at least 60 dB (own row) |
-| OTA2 DC gain | `ota_ac` | schematic | 64.5 dB | 59.8 dB (ff_low_hot): missed | at least 60 dB (own row) |
-| Cross-coupled pair's cancellation with its current 10% high, OTA1 / OTA2 | `ota_ac` | extracted / schematic | 0.65 / 0.66 | 0.71 / 0.74 (ss_cold) | at most 0.8 (own row) |
-| Differential / common-mode phase margin | `ota_ac` | extracted | 75.9 / 93.0 deg | 67.5 deg (ff_hot) / 93.0 deg (tt) | at least 45 deg |
-| Settling error 200 ns into the phase | `settle` | extracted | 0.0078 % | 0.034 % (ss_hot) | at most 0.1 % |
-| INT1 charge step, deviation from a line | `charge_transfer` | extracted | 1.3 ppm | 5.7 ppm (ss_hot) | at most 20 ppm (own row) |
+| Bitstream mean error, +0.25 FS DC, 256 clocks | `modulator` | extracted | 0.0078 | 0.0078 (tt); no figure at ff_hot, where the transient stops at refp at 30.5 us | at most 0.01 |
+| Model against transistors, same input and clocks | `modulator` | extracted, model | 0.0078 | 0.0078 (tt); no figure at ff_hot | at most 0.01 |
+| Power, clock generator included | `modulator` | extracted | 657 uW | | at most 900 uW (tt) |
+| INT1 output common-mode step between the phases | `modulator` | extracted | 17.8 mV | 20.02 mV (ss_cold): missed; no figure at ff_hot | at most 20 mV (own row) |
+| Supply rejection at 10 kHz / 1 MHz, worst of 20 samples | `psrr` | extracted | 80.6 / 78.1 dB | 59.9 dB (ff_hot) / 75.0 dB (ss_cold) | at least 55 / 35 dB |
+| OTA1 DC gain | `ota_ac` | extracted | 65.2 dB | 61.2 dB (ff_low_hot) | at least 60 dB |
+| OTA1 gain at 0.64 V differential | `ota_swing` | extracted | 63.8 dB | 57.1 dB (ff_low_hot), 58.0 dB (ss_hot), 60.0 dB (ff_hot): missed | at least 60 dB (own row) |
+| OTA2 DC gain | `ota_ac` | schematic | 76.7 dB | 71.0 dB (ff_low_hot) | at least 60 dB (own row) |
+| Cross-coupled pair's cancellation with its current 10% high, OTA1 / OTA2 | `ota_ac` | extracted / schematic | 0.65 / 0.65 | 0.71 / 0.72 (ss_cold) | at most 0.8 (own row) |
+| Differential / common-mode phase margin | `ota_ac` | extracted | 74.6 / 78.3 deg | 63.2 deg (ff_hot) / 78.3 deg (tt) | at least 45 deg |
+| Chopper swap after p1 falls, ahead of p2 | `clockgen` | schematic | | 0.31 ns (ff_hot) | at least 0.2 ns (own row) |
+| Settling error 200 ns into the phase | `settle` | extracted | 0.007 % | 0.031 % (ss_hot) | at most 0.1 % |
+| INT1 charge step, deviation from a line | `charge_transfer` | extracted | 0.8 ppm | 5.9 ppm (ff_low_hot) | at most 20 ppm (own row) |
 | Decimator: mismatched words, unknown bits after reset | `sinc3_sim` | RTL | 0, 0 | | 0 |
 | Decimator: routing violations, hold slack slow / fast | `sinc3_flow` | stock flow | 0, 0.29 / 0.12 ns (setup 230 / 233 ns) | | 0, at least 0 ns |
 
-In that run settle and charge_transfer had the reference decoupling in four pieces behind their
-straps; the design is back on the single plate (doc/failures.md), and both reran with it at every
-corner (settle within 0.0004 % of the figures above, charge_transfer 1.4 to 5.7 ppm). The model's error budget at each corner's
-worst seed is in doc/budget.md. In that run, before OTA1 was chopped, OTA1's flicker was the
-largest term after quantization noise at every corner (1.0e-10 to 1.3e-10 V^2 in band, against
-0.8e-10 of quantization with the resonator).
-
-The chopped OTA1 has not been through a clean-clone run yet. Scratch runs of `model` with seed 1
-(eight mismatch samples and the nominal run a corner, OTA1 extracted) read:
-
-| Corner | SNDR, worst of 8 samples | OTA1 flicker in band | Before the chopper (tt, same seed) |
-|---|---|---|---|
-| tt | 86.25 dB | 0.7 to 2.2e-13 V^2 | 83.40 dB, 9.0 to 10.6e-11 V^2 |
-| ss_cold | 86.53 dB | 0.9 to 1.9e-13 V^2 | |
-| ss_hot | 85.82 dB | 1.5 to 3.7e-13 V^2 | |
-| ff_hot | 85.64 dB | 0.7 to 2.9e-13 V^2 | |
-| ff_low_hot | 85.39 dB | 1.3 to 2.3e-13 V^2 | |
-
-Two samples (tt 10007 and ss_cold 10008) found no operating point in a held deck on the sparse
-solver and were rerun after the held decks gained their KLU retry. The chopper's own term (its
-offset and swap charge at fs/2) is not separated from the quantization floor in any of them. The supply-ripple spur got worse with the chopper: -65 dBFS
-at ff_hot and -75.5 dBFS at ff_low_hot (the stretch row's -80 dBFS is missed there), because the
-gates of the conducting input-chopper switches sit on vdd and put a supply-dependent current into
-the held summing nodes, which the model's held-output supply transfer weighs heavily. The same
-current lowers the rejection row: `psrr` (20 samples, scratch runs) reads 59.9 dB at 10 kHz at
-ff_hot, 70.6 dB at ff_low_hot, 80.6 dB at tt and 85.2 dB at ss_hot, against at least 90.5 dB
-before the chopper. It still meets 55 dB, but the margin is thin at ff_hot. This is not fixed yet.
+The model's error budget at each corner's worst seed is in doc/budget.md. With OTA1 chopped, its
+in-band flicker is 1.5e-13 to 2.7e-13 V^2, and quantization (7.5e-11 to 8.3e-11 V^2 with the
+resonator) is the largest term at every corner, followed by kT/C and OTA1's white noise (about
+1e-11 to 2.3e-11 V^2 each). The chopper cost supply rejection: the gates of the conducting
+input-chopper switches sit on vdd and put a supply-dependent current into the held summing nodes.
+`psrr` at 10 kHz fell from at least 90.5 dB before the chopper to 59.9 dB at ff_hot, and the model's
+ripple spur, which takes the held-output supply transfer, misses the stretch row at ff_hot. The held
+benches weigh a summing-node current about 42 dB more heavily at 1 kHz than the clocked integrator
+does, so both figures are pessimistic, but this is not fixed yet.
 
 Rows that are not met yet, and parts not built yet, are listed with their figures in
 `signoff/pending`, which `make test` prints. Own rows are the project's additions to the
@@ -154,7 +136,7 @@ specification's rows, and their limits are ours.
 
 ![Both integrator outputs and dout at tt](doc/modulator_tt.png)
 
-The plot shows the first 40 us after reset of the `modulator` run at tt of the committed deck
+The plot shows the first 40 us after reset of the `modulator` run at tt in the clean-clone run above
 (OTA1 extracted), drawn by `benches/plot_modulator.py` from its record.
 
 ## OTA1 layout
@@ -197,11 +179,13 @@ make test    # unit tests, then signoff run on every configuration, then signoff
 
 Both need KLayout and the Magic and netgen that `signoff` uses, since OTA1 is drawn and extracted
 first, and Icarus Verilog and OpenROAD-flow-scripts (`$FLOW_HOME`) for the decimator. `make sim`
-takes about 35 to 40 CPU-minutes, since the whole modulator is simulated on transistors before the model
-runs on the same corner's block figures. Most of the time goes into the clock edges, where every
-switch and both OTAs move at once, so the modulator runs trapezoidal at reltol 1e-3 (with a charge
-tolerance that watches the fF clock nodes), which gives the same bitstream mean and reset figures
-as the sign-off tolerance in about half the time (doc/failures.md). `make cputime` prints each
+takes about 45 to 50 CPU-minutes, since the whole modulator is simulated on transistors before the
+model runs on the same corner's block figures. Most of the time goes into the clock edges, where
+every switch and both OTAs move at once, so the modulator runs trapezoidal at reltol 1e-3, with a
+charge tolerance that watches the fF clock nodes and trtol 4 so that a step which holds a whole
+clock edge is redone. Over a 24 us slice at tt this gives the same decisions as gear at reltol 1e-4
+(doc/failures.md). A whole `make test` took 425 CPU-minutes in the run above, 208 of them in the
+five modulator runs, which is over the budget that the plan sets (signoff/pending). `make cputime` prints each
 bench's CPU minutes after `make test`.
 
 Other targets, outside CI:

@@ -19,7 +19,7 @@ both halves alike cancels, which is what lets it sit beside a switching CPU core
 
 ## Figures
 
-Every figure below comes from the clean-clone run of make test on commit 214b970 (its modulator runs stopped at refp, see doc/failures.md). The typical value is the tt corner (1.2 V, 27 C); min and
+Every figure below comes from the clean-clone run of make test on commit 27781c3. The typical value is the tt corner (1.2 V, 27 C); min and
 max run over the corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C), ff_hot (1.32 V,
 105 C) and ff_low_hot (ff devices, 1.08 V, 105 C) and over the mismatch samples where the conditions
 name them. The source column says what
@@ -30,50 +30,50 @@ are listed with their reasons in `signoff/pending`.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| SNDR | -6 dBFS, 1 kHz, 8 kHz band, OSR 128, 8 mismatch seeds a corner; 39 of 40 runs finished | 82.5 | 83.6 | 84.3 | dB | at least 80 | model |
-| SNDR, stretch goal 86 dB | as above; 39 of 40 runs finished | 82.5 | 83.6 | 84.3 | dB | at least 86 (stretch) | model |
-| Spur from supply ripple, stretch goal | 20 mV at 1 kHz on vdd, 8 seeds a corner; 39 of 40 runs finished | -121 | -118 | -105 | dBFS | at most -80 (stretch) | model |
+| SNDR | -6 dBFS, 1 kHz, 8 kHz band, OSR 128, 8 mismatch seeds a corner | 85.4 | 86.5 | 87 | dB | at least 80 | model |
+| SNDR, stretch goal 86 dB | as above | 85.4 | 86.5 | 87 | dB | at least 86 (stretch) | model |
+| Spur from supply ripple, stretch goal | 20 mV at 1 kHz on vdd, 8 seeds a corner | -118 | -95.6 | -71.6 | dBFS | at most -80 (stretch) | model |
 | Noise shaping slope, ideal loop | 20 to 200 kHz | 40.4 | 40.4 | 40.4 | dB/dec | 37 to 43 | model (ideal) |
-| INT1 loop crossing taken by the model | integrating phase, tt | 29.7 | 29.7 | 29.7 | MHz | at least 14 | model |
-| Bitstream mean error | +0.25 FS DC, 256 clocks from reset | | not measured | |  | at most 0.01 | extracted OTA1 |
-| Model against transistors, bitstream mean | same input and clocks | | not measured | |  | at most 0.01 | extracted OTA1 |
-| Supply power, clock generator included | tt, 2.048 MHz | | not measured | | uW | at most 900 | extracted OTA1 |
-| Supply rejection, first integrator | 10 kHz, worst of 20 mismatch samples | 90.5 | 105 | 127 | dB | at least 55 | extracted OTA1 |
-| Supply rejection, first integrator | 1 MHz, worst of 20 mismatch samples | 73.6 | 85.3 | 104 | dB | at least 35 | extracted OTA1 |
-| OTA1 DC gain | with its CMFB and the integrator's load | 61.3 | 65.2 | 67.5 | dB | at least 60 | extracted OTA1, schematic OTA2 |
-| OTA2 DC gain | with its CMFB, comparator as load | 59.8 | 64.5 | 67.6 | dB | at least 60 | schematic |
-| OTA1 gain at the -6 dBFS swing | 0.64 V differential held | 57.1 | 64 | 65.6 | dB | at least 60 | extracted OTA1 |
-| Differential loop phase margin | worse of both phases, both OTAs | 67.5 | 81.5 | 83.7 | deg | at least 45 | extracted OTA1, schematic OTA2 |
-| Common-mode loop phase margin | CMFB in hold, both OTAs | 93 | 111 | 115 | deg | at least 45 | extracted OTA1, schematic OTA2 |
-| First-stage local common-mode margin | both phases, both OTAs | 66.3 | 90.1 | 92.9 | deg | at least 45 | extracted OTA1, schematic OTA2 |
-| First integrator settling error | full-reference step, 200 ns into the phase | 0.0078 | 0.0078 | 0.034 | % | at most 0.1 | extracted OTA1 |
-| Lowest first summing node | -3 dBFS peak against the opposite decision | 0.036 | 0.068 | 0.09 | V | at least 0 | extracted OTA1 |
-| INT1 transferred charge, deviation from a line | -0.3 to +0.3 V, each decision | 1.31 | 1.31 | 5.69 | ppm | at most 20 | extracted OTA1 |
+| INT1 loop crossing taken by the model | integrating phase, tt | 27.7 | 27.7 | 27.7 | MHz | at least 14 | model |
+| Bitstream mean error | +0.25 FS DC, 256 clocks from reset; 4 of 5 runs finished | 0 | 0.0078 | 0.0078 |  | at most 0.01 | extracted OTA1 |
+| Model against transistors, bitstream mean | same input and clocks; 4 of 5 runs finished | 0 | 0.0078 | 0.0078 |  | at most 0.01 | extracted OTA1 |
+| Supply power, clock generator included | tt, 2.048 MHz | 657 | 657 | 657 | uW | at most 900 | extracted OTA1 |
+| Supply rejection, first integrator | 10 kHz, worst of 20 mismatch samples | 59.9 | 87.3 | 112 | dB | at least 55 | extracted OTA1 |
+| Supply rejection, first integrator | 1 MHz, worst of 20 mismatch samples | 75 | 84.1 | 96.9 | dB | at least 35 | extracted OTA1 |
+| OTA1 DC gain | with its CMFB and the integrator's load | 61.2 | 65.2 | 67.5 | dB | at least 60 | extracted OTA1, schematic OTA2 |
+| OTA2 DC gain | with its CMFB, comparator as load | 71 | 76.7 | 78.9 | dB | at least 60 | schematic |
+| OTA1 gain at the -6 dBFS swing | 0.64 V differential held | 57.1 | 63.8 | 65.6 | dB | at least 60 | extracted OTA1 |
+| Differential loop phase margin | worse of both phases, both OTAs | 63.2 | 74.6 | 74.7 | deg | at least 45 | extracted OTA1, schematic OTA2 |
+| Common-mode loop phase margin | CMFB in hold, both OTAs | 78.3 | 112 | 117 | deg | at least 45 | extracted OTA1, schematic OTA2 |
+| First-stage local common-mode margin | both phases, both OTAs | 66.3 | 94.8 | 101 | deg | at least 45 | extracted OTA1, schematic OTA2 |
+| First integrator settling error | full-reference step, 200 ns into the phase | 0.007 | 0.007 | 0.031 | % | at most 0.1 | extracted OTA1 |
+| Lowest first summing node | -3 dBFS peak against the opposite decision | 0.039 | 0.068 | 0.089 | V | at least 0 | extracted OTA1 |
+| INT1 transferred charge, deviation from a line | -0.3 to +0.3 V, each decision | 0.8 | 0.8 | 5.9 | ppm | at most 20 | extracted OTA1 |
 | Bias start-up time | from the supply ramp and from zero current | 0.34 | 0.75 | 0.94 | us | at most 10 | schematic |
 | Bias current after start-up |  | 1.37 | 2.45 | 4.43 | uA | at least 1 | schematic |
-| INT1 output at reset release | differential | | not measured | | mV | at most 20 | extracted OTA1 |
-| INT1 output common mode at reset release | from vocm | | not measured | | mV | at most 20 | extracted OTA1 |
-| INT1 output common-mode step | end of p1 to end of p2 | | not measured | | mV | at most 20 | extracted OTA1 |
+| INT1 output at reset release | differential; 4 of 5 runs finished | 0.0055 | 0.0055 | 0.37 | mV | at most 20 | extracted OTA1 |
+| INT1 output common mode at reset release | from vocm; 4 of 5 runs finished | 3.81 | 7.66 | 7.66 | mV | at most 20 | extracted OTA1 |
+| INT1 output common-mode step | end of p1 to end of p2; 4 of 5 runs finished | 11.3 | 17.8 | 20 | mV | at most 20 | extracted OTA1 |
 | Comparator decision time | 1 mV to 0.2 V inputs | 2.46 | 2.73 | 3.18 | ns | at most 60 | schematic |
 | Clock non-overlap, smaller gap | at vdd/2 | 4.16 | 5.51 | 10.1 | ns | at least 3 | schematic |
 | Clock non-overlap, larger gap | at vdd/2 | 4.17 | 5.52 | 10.1 | ns | at most 15 | schematic |
 | Switch settling margin | worst switch over its node's range | 1.22 | 1.36 | 1.5 |  | at least 1 | schematic |
-| Output common mode of the rejection bench | 20 mismatch samples | 0.004 | 0.51 | 1.77 | mV | at most 10 | extracted OTA1 |
+| Output common mode of the rejection bench | 20 mismatch samples | 0.09 | 0.75 | 2.46 | mV | at most 10 | extracted OTA1 |
 | Decimator: mismatched words | model bitstreams against numpy | 0 | 0 | 0 |  | at most 0 | RTL |
 | Decimator: unknown output bits after reset | Icarus | 0 | 0 | 0 |  | at most 0 | RTL |
 | Decimator: violations after routing | stock flow | 0 | 0 | 0 |  | at most 0 | stock flow |
 | Decimator: worse of setup and hold slack, slow corner | 2.048 MHz, 5% derate | 0.29 | 0.29 | 0.29 | ns | at least 0 | stock flow |
 | Decimator: worse of setup and hold slack, fast corner | 2.048 MHz, 5% derate | 0.12 | 0.12 | 0.12 | ns | at least 0 | stock flow |
-| Input offset, untrimmed | 20 mismatch samples at tt | | 3 sigma 1.82 | worst sample 1.46 | mV | reported, not bound | extracted OTA1 |
+| Input offset, untrimmed | 20 mismatch samples at tt | | 3 sigma 2.25 | worst sample 1.7 | mV | reported, not bound | extracted OTA1 |
 
 The model's main figures at each corner (worst of the mismatch seeds):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_low_hot |
 |---|---|---|---|---|---|
-| SNDR, worst seed (dB) | 83.3 | 83.9 | 82.5 | 82.7 | 82.5 |
-| Ripple spur, worst seed (dBFS) | -115 | -115 | -114 | -105 | -111 |
-| Model against transistors | not measured | not measured | not measured | not measured | not measured |
-| Bitstream mean error | not measured | not measured | not measured | not measured | not measured |
+| SNDR, worst seed (dB) | 86.2 | 86.5 | 85.9 | 85.9 | 85.4 |
+| Ripple spur, worst seed (dBFS) | -93.3 | -112 | -107 | -71.6 | -82.7 |
+| Model against transistors | 0.0078 | 0 | 0 | not measured | 0 |
+| Bitstream mean error | 0.0078 | 0 | 0 | not measured | 0 |
 
 The model's noise is an estimate. ngspice has no periodic noise analysis, so the model takes
 OTA1's sampled white noise from a `.noise` run of the integrating phase: the variance of the charge
@@ -81,9 +81,10 @@ that Cs1 carries into Ci1, integrated over its whole density, which the DAC resi
 roll off near 10 MHz. A transistor transient of INT1 with a seeded noise source at OTA1's input
 measured 1.50e-9 V^2 a sample against the model's 1.43e-9 for the same source at ff_hot
 (doc/noise_check.md). OTA1's flicker is its input-referred 10 Hz to 8 kHz integral, drawn eight
-times a seed, and kT/C of both phases comes from the corner's own Cs1. The error budget at each
-corner's worst seed, every term switched on alone against the ideal loop, is in doc/budget.md.
-OTA1's flicker is the largest term after quantization noise at every corner.
+times a seed. OTA1 is chopped at fs/2, so the first stage's part of it reaches the loop turned over
+every clock, together with the offset and the charge that each swap leaves. kT/C of both phases
+comes from the corner's own Cs1. The error budget at each corner's worst seed, every term switched
+on alone against the ideal loop, is in doc/budget.md.
 
 ## Operating conditions
 
@@ -127,7 +128,7 @@ hold. Through the kit's stock flow it takes
 
 ## Area
 
-OTA1 with its CMFB is drawn and takes 11,274 um^2. The rest is not drawn, and its area is an
+OTA1 with its CMFB is drawn and takes 12,647 um^2. The rest is not drawn, and its area is an
 estimate from the capacitors, which cover most of it (cap_cmim at 1.5 fF/um^2, with the devices
 under them):
 
@@ -139,7 +140,7 @@ under them):
 | INT2 and OTA2 with its CMFB | 10 pF | 6,700 |
 | Bias, bootstraps, clock generator | 3 pF | 2,400 |
 | Devices outside the capacitors and wiring, 15% | | 11,900 |
-| OTA1, drawn | | 11,274 |
+| OTA1, drawn | | 12,647 |
 | Modulator in all, estimated | | about 0.1 mm^2 |
 
 ## Plots
@@ -166,8 +167,8 @@ extracted, for the 20 mismatch samples of the psrr bench at tt.
 The 86 dB SNDR stretch row is not met; see the SNDR rows above. The resonator (INT2's output fed
 back into INT1 through 12 fF, -6e-4 of Ci1) is built and moves the noise-transfer zeros into the
 band. On the ideal loop it gives 88.4 dB of SQNR against
-84.4 dB without it. What is left between the SNDR and 86 dB is mostly OTA1's
-flicker (doc/budget.md). The supply-ripple spur row is printed above with its figure.
+84.4 dB without it. What is left between the SNDR and 86 dB is itemized in
+doc/budget.md. The supply-ripple spur row is printed above with its figure.
 
 The plots are drawn by `make plots` (tools/plot_datasheet.py) and this table by `make datasheet`
 (tools/datasheet.py from doc/datasheet.template.md), both from the run named at the top.
