@@ -99,7 +99,7 @@ def model_bench():
     np.save(folder / "bitstream.npy", bits)
 
     # without noise, so that the 1 kHz bin holds the spur over the quantization floor only
-    quiet = replace(model, white_variance=0.0, flicker_k=0.0, chopped_flicker_k=0.0)
+    quiet = model.noiseless()
     u = loop.sine(CLOCKS, LEVEL, RIPPLE_TONE, fclk, vref)
     ripple_bits, _, _ = loop.run(quiet, u, seed=seed, ripple=RIPPLE, ripple_hz=TONE)
     spur = measure.tone_dbfs(measure.bipolar(ripple_bits), fclk, TONE)
@@ -153,10 +153,7 @@ def modulator_bench():
     # the model on this corner's block figures, same input and clocks from a true reset,
     # without noise because the transient has none
     figures_found, transfer = block_figures(folder)
-    model = params.build(figures_found, transfer, temp, fclk, vref)
-    model.white_variance = 0.0
-    model.flicker_k = 0.0
-    model.chopped_flicker_k = 0.0
+    model = params.build(figures_found, transfer, temp, fclk, vref).noiseless()
     u = np.full(AGREEMENT_CLOCKS, AGREEMENT_INPUT * vref)
     model_bits, _, _ = loop.run(model, u, seed=seed)
     model_mean = measure.bipolar(model_bits).mean()

@@ -490,7 +490,7 @@ def noise_run(header, netlist, folder):
     _, _, kept_in = device_noise(names, data, "xb.xo1.", only=lambda name: name not in first)
     low = freq <= FLOOR_TOP
     try:
-        floor, power, corner = noise_split(freq[low], white_in[low], flicker_in[low])
+        floor, _, corner = noise_split(freq[low], white_in[low], flicker_in[low])
         chopped = band_integral(freq, chopped_in, *BAND)
         kept = band_integral(freq, kept_in, *BAND)
         variance, share = sampled_variance(freq, white)

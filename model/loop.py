@@ -69,6 +69,10 @@ class Loop:
         down = self.step_down if len(self.step_down) else self.a1 * np.array([self.vref, 1.0, 0.0, 0.0])
         return np.asarray(up, float), np.asarray(down, float)
 
+    def noiseless(self):
+        """The same loop without its white and flicker noise, chopped or not."""
+        return replace(self, white_variance=0.0, flicker_k=0.0, chopped_flicker_k=0.0)
+
 
 def ideal():
     return Loop()
