@@ -1,12 +1,21 @@
-OTA1 open-loop DC gain in a capacitive feedback loop, CMFB in its sampling phase
+OTA1 open-loop DC gain in a capacitive feedback loop, CMFB in its sampling phase, bias cell and ladder
 
-* supplies, levels, static phases
+.include cells/bias.spice
+.include cells/cmref.spice
+
+* supply, static phases, external reference through 100 Ohm
 Vdd vdd 0 {vdd}
-Vvocm vocm 0 0.55
-Vvcmx vcmx 0 0.2
 Vhi hi 0 {vdd}
 Vlo lo 0 0
-Ibias ibias 0 10u
+Vrefp refp_src 0 0.85
+Vrefn refn_src 0 0.25
+Rrefp refp_src refp 100
+Rrefn refn_src refn 100
+
+* bias and levels as in the modulator; OTA2's output feeds a copy of its diode
+Xbias vdd 0 ibias ib2 bias
+Xcmref refp refn 0 vcmx vocm cmref
+XMd2 ib2 ib2 vdd vdd sg13_lv_pmos w=5u l=2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 
 xdut vdd 0 inp inn outp outn ibias vocm hi lo lo hi lo hi lo ota1
 
@@ -27,6 +36,9 @@ Ehn tn outp vcmx vocm 1
 Lhn tn inn 1e9
 Bcm tc 0 v={0.5*(v(outp)+v(outn))-v(vocm)+v(xdut.vb)}
 Lcm tc xdut.cmc 1e9
+
+.nodeset v(ibias)={vdd-0.55} v(ib2)={vdd-0.55}
+.nodeset v(xbias.vng)=0.4 v(xbias.vpg)={vdd-0.58} v(vocm)=0.55 v(vcmx)=0.2
 
 .control
 op

@@ -1,4 +1,4 @@
-sugdsm OTA loop gains: both integrators as built, hold (a) and integrating (b) phases, Tian double injection
+sugdsm OTA loop gains: both integrators as built on the bias cell and ladder, hold (a) and integrating (b) phases, Tian double injection
 .include cells/integrator.spice
 .include benches/held_loop.spice
 
@@ -28,27 +28,31 @@ x2 n2 g n1 vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps
 x1 n1 g vss vss sg13_lv_nmos w={w} l=1.5u ng=1 m={f} as={0.19u*w} ad={0.19u*w} ps={w+0.38u} pd={w+0.38u}
 .ends pair_string7
 
-* supplies, levels, input at the reference common mode through 1 kOhm
+* supply, external reference and input, as in the modulator bench
 Vdd vdd 0 {vdd}
-Vvocm vocm 0 0.55
-Vvcmx vcmx 0 0.2
-Vrefp refp 0 0.85
-Vrefn refn 0 0.25
+Vrefp refp_src 0 0.85
+Vrefn refn_src 0 0.25
 Vinp vinp_src 0 0.55
 Vinn vinn_src 0 0.55
-Rinp vinp_src vinp 1k
-Rinn vinn_src vinn 1k
 
-* bias currents into each OTA's diode
-I1a ia1 0 10u
-I2a ia2 0 2.5u
-I1b ib1 0 10u
-I2b ib2 0 2.5u
-
-* a: p1 high (OTA1 holds, INT2 samples it); b: p2 high with decision 1
-xa vdd vinp vinn refp refn vcmx vocm ia1 ia2 vdd 0 vdd 0 0 vdd 0 vdd vdd 0
+* a: p1 high (OTA1 holds, INT2 samples it), on its own bias cell and ladder
+Rrefpa refp_src a_refp 100
+Rrefna refn_src a_refn 100
+Rinpa vinp_src a_vinp 1k
+Rinna vinn_src a_vinn 1k
+Xbiasa vdd 0 ia1 ia2 bias
+Xcmrefa a_refp a_refn 0 a_vcmx a_vocm cmref
+xa vdd a_vinp a_vinn a_refp a_refn a_vcmx a_vocm ia1 ia2 vdd 0 vdd 0 0 vdd 0 vdd vdd 0
 + a_s1p a_s1n a_i1p a_i1n a_y1p a_y1n a_s2p a_s2n a_i2p a_i2n a_y2p a_y2n held_loop vod={vod} sampling=1
-xb vdd vinp vinn refp refn vcmx vocm ib1 ib2 0 vdd 0 vdd vdd 0 vdd 0 vdd 0
+
+* b: p2 high with decision 1
+Rrefpb refp_src b_refp 100
+Rrefnb refn_src b_refn 100
+Rinpb vinp_src b_vinp 1k
+Rinnb vinn_src b_vinn 1k
+Xbiasb vdd 0 ib1 ib2 bias
+Xcmrefb b_refp b_refn 0 b_vcmx b_vocm cmref
+xb vdd b_vinp b_vinn b_refp b_refn b_vcmx b_vocm ib1 ib2 0 vdd 0 vdd vdd 0 vdd 0 vdd 0
 + b_s1p b_s1n b_i1p b_i1n b_y1p b_y1n b_s2p b_s2n b_i2p b_i2n b_y2p b_y2n held_loop vod=0 sampling=0
 
 * pair strings of the holding integrator: OTA1 5 um fingers, OTA2 k = 0.25 of them
@@ -122,7 +126,22 @@ Ilb2 0 xb.xo2.mid dc 0 ac 0
 .nodeset v(xa.xcmp.xa)={vdd} v(xa.xcmp.xb)=0 v(xa.xcmp.ya)=0 v(xa.xcmp.yb)={vdd}
 + v(xa.xcmp.sa)={vdd} v(xa.xcmp.sb)=0 v(xa.xcmp.dip)=0 v(xa.xcmp.din)=0 v(xa.xcmp.tail)=0
 + v(xa.d)=0 v(xa.db)={vdd}
+* bias gates, OTA bias diodes and ladder taps
 .nodeset v(ia1)={vdd-0.55} v(ia2)={vdd-0.55} v(ib1)={vdd-0.55} v(ib2)={vdd-0.55}
+.nodeset v(xbiasa.vng)=0.4 v(xbiasa.vpg)={vdd-0.58} v(a_vocm)=0.55 v(a_vcmx)=0.2
+.nodeset v(xbiasb.vng)=0.4 v(xbiasb.vpg)={vdd-0.58} v(b_vocm)=0.55 v(b_vcmx)=0.2
+.nodeset v(xcmrefa.top1)=0.8 v(xcmrefa.top2)=0.75 v(xcmrefa.top3)=0.7 v(xcmrefa.top4)=0.65
++ v(xcmrefa.top5)=0.6 v(xcmrefa.mid1)=0.5 v(xcmrefa.mid2)=0.45 v(xcmrefa.mid3)=0.4
++ v(xcmrefa.mid4)=0.35 v(xcmrefa.mid5)=0.3 v(xcmrefa.bot1)=0.15 v(xcmrefa.bot2)=0.1
++ v(xcmrefa.bot3)=0.05
+.nodeset v(xcmrefb.top1)=0.8 v(xcmrefb.top2)=0.75 v(xcmrefb.top3)=0.7 v(xcmrefb.top4)=0.65
++ v(xcmrefb.top5)=0.6 v(xcmrefb.mid1)=0.5 v(xcmrefb.mid2)=0.45 v(xcmrefb.mid3)=0.4
++ v(xcmrefb.mid4)=0.35 v(xcmrefb.mid5)=0.3 v(xcmrefb.bot1)=0.15 v(xcmrefb.bot2)=0.1
++ v(xcmrefb.bot3)=0.05
+
+* On the bias cell, Newton needs more than its default 100 steps for the wide pair at ss_cold,
+* and the gmin and source stepping after them fail.
+.options itl1=500
 
 .control
 set noaskquit
@@ -131,9 +150,9 @@ set noaskquit
 * prints no figure rather than whatever state a ramp settles into.
 optran 1 1 1 0 0 0
 op
-let op_outcm_mv = 1000*abs((v(a_y1p)+v(a_y1n))/2 - v(vocm))
+let op_outcm_mv = 1000*abs((v(a_y1p)+v(a_y1n))/2 - v(a_vocm))
 let op_outd_mv = 1000*abs(v(a_y1p) - v(a_y1n))
-let op_sumcm_mv = 1000*abs((v(a_s1p)+v(a_s1n))/2 - v(vcmx))
+let op_sumcm_mv = 1000*abs((v(a_s1p)+v(a_s1n))/2 - v(a_vcmx))
 echo "op_outcm_mv = $&op_outcm_mv"
 echo "op_outd_mv = $&op_outd_mv"
 echo "op_sumcm_mv = $&op_sumcm_mv"

@@ -1,23 +1,23 @@
-sugdsm OTA1 incremental gain while the first integrator holds a differential output, hold phase
+sugdsm OTA1 incremental gain while the first integrator holds a differential output, hold phase, bias cell and ladder
 .include cells/integrator.spice
 .include benches/held_loop.spice
 
 .param vod=0
 
-* supplies, levels, input at the reference common mode through 1 kOhm
+* supply, external reference and input, as in the modulator bench
 Vdd vdd 0 {vdd}
-Vvocm vocm 0 0.55
-Vvcmx vcmx 0 0.2
-Vrefp refp 0 0.85
-Vrefn refn 0 0.25
+Vrefp refp_src 0 0.85
+Vrefn refn_src 0 0.25
 Vinp vinp_src 0 0.55
 Vinn vinn_src 0 0.55
+Rrefp refp_src refp 100
+Rrefn refn_src refn 100
 Rinp vinp_src vinp 1k
 Rinn vinn_src vinn 1k
 
-* bias currents into each OTA's diode
-I1a ia1 0 10u
-I2a ia2 0 2.5u
+* bias and levels
+Xbias vdd 0 ia1 ia2 bias
+Xcmref refp refn 0 vcmx vocm cmref
 
 * p1 high: OTA1 holds vod, INT2 samples it
 xa vdd vinp vinn refp refn vcmx vocm ia1 ia2 vdd 0 vdd 0 0 vdd 0 vdd vdd 0
@@ -48,7 +48,13 @@ Vdna2 a_i2n a_s2p dc 0
 .nodeset v(xa.xcmp.xa)={vdd} v(xa.xcmp.xb)=0 v(xa.xcmp.ya)=0 v(xa.xcmp.yb)={vdd}
 + v(xa.xcmp.sa)={vdd} v(xa.xcmp.sb)=0 v(xa.xcmp.dip)=0 v(xa.xcmp.din)=0 v(xa.xcmp.tail)=0
 + v(xa.d)=0 v(xa.db)={vdd}
+* bias gates, OTA bias diodes and ladder taps
 .nodeset v(ia1)={vdd-0.55} v(ia2)={vdd-0.55}
+.nodeset v(xbias.vng)=0.4 v(xbias.vpg)={vdd-0.58} v(vocm)=0.55 v(vcmx)=0.2
+.nodeset v(xcmref.top1)=0.8 v(xcmref.top2)=0.75 v(xcmref.top3)=0.7 v(xcmref.top4)=0.65
++ v(xcmref.top5)=0.6 v(xcmref.mid1)=0.5 v(xcmref.mid2)=0.45 v(xcmref.mid3)=0.4
++ v(xcmref.mid4)=0.35 v(xcmref.mid5)=0.3 v(xcmref.bot1)=0.15 v(xcmref.bot2)=0.1
++ v(xcmref.bot3)=0.05
 
 .control
 set noaskquit
