@@ -140,7 +140,9 @@ Lcm hcm xota1.cmc 1e9
 * KLU solves the matrix, in 60% of the sparse solver's CPU time. With the sparse solver some
 * mismatch samples stopped with 'timestep too small' at refp, where the decoupling plate sits
 * behind only the MIM model's 55 mOhm; KLU ran each of the 40 samples of the model bench.
-.options method=gear reltol=1e-4 rshunt=1e10 klu
+* Newton gets 500 steps for the operating point. At its default 100, ss_cold sample 2 fell through
+* to gmin and source stepping, which failed.
+.options method=gear reltol=1e-4 rshunt=1e10 klu itl1=500
 .save v(y1p) v(y1n) v(s1p) v(s1n) v(p1) v(p2) v(vinp) v(vinn)
 .tran 1n {tstop} 0 10n
 .csparam half={vdd/2}

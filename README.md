@@ -18,7 +18,7 @@ transient of a whole record could not.
                OTA1, SC CMFB              OTA2, SC CMFB        + SR latch
                   ▲ DAC1                     ▲ DAC2              │
                   └──── refp/refn, gated by dout and p2d ◀───────┘
- clk, rst ─▶ CLOCKGEN: p1, p1d, p2, p2d, retimed resets     BIAS: constant-gm     CMREF: vcmx, vocm
+ clk, rst ─▶ CLOCKGEN: p1, p1d, p2, p2d, retimed resets     BIAS: beta multiplier CMREF: vcmx, vocm
 ```
 
 Both integrators are delaying, sample in p1 and integrate in p2, with coefficients
@@ -39,6 +39,13 @@ it then see one chopper state, and OTA1's offset and first-stage flicker reach I
 alternating error at 1.024 MHz, where the loop's signal band is far away. The Miller capacitors
 close around the second stage alone, since a Miller path through the chopper would change sign
 with it.
+
+The OTAs take their currents from a beta-multiplier reference (`cells/bias.spice`), which gives OTA1
+9.5 uA at tt. Its current goes as 1/(mu R^2), and with a resistor of rppd alone it rose to 1.8
+times that at the hot fast corners, where OTA1's gain falls with its current. Seventy percent of
+the resistor is rsil, whose rise with temperature offsets the fall of the mobility, so OTA1's bias
+stays between 6.5 uA (ss_cold) and 14.3 uA (ff_hot) in a run of the bias cell alone into a copy of
+each diode that it feeds (schematic).
 
 ## Ports
 

@@ -14,7 +14,7 @@ both halves alike cancels, which is what lets it sit beside a switching CPU core
                OTA1, SC CMFB              OTA2, SC CMFB        + SR latch
                   ▲ DAC1                     ▲ DAC2              │
                   └──── refp/refn, gated by dout and p2d ◀───────┘
- clk, rst ─▶ CLOCKGEN: p1, p1d, p2, p2d, retimed resets     BIAS: constant-gm     CMREF: vcmx, vocm
+ clk, rst ─▶ CLOCKGEN: p1, p1d, p2, p2d, retimed resets     BIAS: beta multiplier CMREF: vcmx, vocm
 ```
 
 ## Figures
