@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, against the requirements alone, by working
 concrete cases through it at the worst corner. A second reading of the plan added the cases S1 to
 S3, A1 reviews the cross-coupled pair that the circuit added to the plan's OTA, D1 to D6 come
-from a review of the first whole schematic and its benches, and D7 to D12 from a review of the
-drawn OTA1, the model and the decimator. Each row names
+from a review of the first whole schematic and its benches, D7 to D12 from a review of the
+drawn OTA1, the model and the decimator, and D13 from the gain benches. Each row names
 the failing case, how much it mattered, the fix that the design carries, and the bench or run that
 shows it.
 
@@ -248,3 +248,9 @@ shows it.
      - Every ``model`` run prints its error budget (``budget_*_v2``); ``make budget`` writes
        doc/budget.md with each corner's worst seed. ``clockgen`` holds the chopper's swap inside
        the gap before p2 (own row ``chopper_timing``), and ``switches`` holds every chopper switch.
+   * - D13
+     - Gain benches used ideal bias sinks; hot and fast, the bias cell gave OTA1 1.8 times its tt
+       current, and 59.8 dB gain.
+     - breaks a requirement
+     - Bias resistor 70% rsil; benches take the bias cell.
+     - ``ota_ac``, ``ota1_gain``, ``ota_swing``

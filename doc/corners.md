@@ -18,27 +18,27 @@ Written by `corners/crossings.py` (`make crossings`) from one run of each block'
 | clockgen | chopper_timing | 0.800625 ns (at least 0.2) | 0.570625 ns (at least 0.2) | 0.400625 ns (at least 0.2) |
 | clockgen | reset_retiming | 1 (at least 1) | 1 (at least 1) | 1 (at least 1) |
 | clockgen | clock_overshoot | 66.4069 mV (at most 100) | 69.8903 mV (at most 100) | 58.0395 mV (at most 100) |
-| startup | startup_time | 0.832922 us (at most 10) | 0.679138 us (at most 10) | 0.82317 us (at most 10) |
-| startup | startup_current | 1.60455 uA (at least 1) | 2.89099 uA (at least 1) | 2.12307 uA (at least 1) |
-| ota_ac | dc_gain | 67.4022 dB (at least 60) | 65.2149 dB (at least 60) | 65.1036 dB (at least 60) |
-| ota_ac | dm_stability | 71.0594 deg (at least 45) | 69.3424 deg (at least 45) | 76.4381 deg (at least 45) |
-| ota_ac | cm_stability | 76.8686 deg (at least 45) | 76.5391 deg (at least 45) | 79.9728 deg (at least 45) |
-| ota_ac | ota2_dc_gain | 78.548 dB (at least 60) | 76.3113 dB (at least 60) | 76.8923 dB (at least 60) |
-| ota_ac | pair_cancellation | 0.705631 (at most 0.8) | 0.652488 (at most 0.8) | 0.638969 (at most 0.8) |
-| ota_ac | pair_cancellation2 | 0.709901 (at most 0.8) | 0.637595 (at most 0.8) | 0.650857 (at most 0.8) |
-| ota_ac | pair_no_latch | 1.71236 dB (at least -6, | 1.36884 dB (at least -6, | 1.29586 dB (at least -6, |
-| ota_ac | pair_no_latch2 | 1.74472 dB (at least -6, | 1.28871 dB (at least -6, | 1.35977 dB (at least -6, |
+| startup | startup_time | 0.756665 us (at most 10) | 0.671253 us (at most 10) | 0.84719 us (at most 10) |
+| startup | startup_current | 1.99007 uA (at least 1) | 2.94075 uA (at least 1) | 1.96986 uA (at least 1) |
+| ota_ac | dc_gain | 67.8104 dB (at least 60) | 65.0107 dB (at least 60) | 65.5487 dB (at least 60) |
+| ota_ac | dm_stability | 75.0458 deg (at least 45) | 69.0427 deg (at least 45) | 74.1701 deg (at least 45) |
+| ota_ac | cm_stability | 77.0368 deg (at least 45) | 76.2333 deg (at least 45) | 79.9808 deg (at least 45) |
+| ota_ac | ota2_dc_gain | 78.5471 dB (at least 60) | 76.3277 dB (at least 60) | 76.9681 dB (at least 60) |
+| ota_ac | pair_cancellation | 0.710425 (at most 0.8) | 0.648885 (at most 0.8) | 0.647423 (at most 0.8) |
+| ota_ac | pair_cancellation2 | 0.699235 (at most 0.8) | 0.645121 (at most 0.8) | 0.644275 (at most 0.8) |
+| ota_ac | pair_no_latch | 1.74874 dB (at least -6, | 1.3489 dB (at least -6, | 1.34091 dB (at least -6, |
+| ota_ac | pair_no_latch2 | 1.6654 dB (at least -6, | 1.32846 dB (at least -6, | 1.32392 dB (at least -6, |
 | ota_ac | cm_loop_sign | 1 (at least 1) | 1 (at least 1) | 1 (at least 1) |
-| ota_ac | local_cm_stability | 67.1315 deg (at least 45) | 65.7361 deg (at least 45) | 71.3935 deg (at least 45) |
-| ota_ac | ac_op_outcm | 0.431838 mV (at most 10) | 0.519392 mV (at most 10) | 0.00289677 mV (at most 10) |
-| ota_ac | ac_op_outd | 4.22444e-07 mV (at most 10) | 7.71464e-08 mV (at most 10) | 1.24284e-06 mV (at most 10) |
-| ota_ac | ac_op_sumcm | 0.43474 mV (at most 10) | 0.524551 mV (at most 10) | 0.0681541 mV (at most 10) |
-| psrr | offset_mv | 2.4458e-07 | 8.1677e-09 | -2.0654e-06 |
-| psrr | op_outcm_mv | 0.3576 | 0.5521 | 0.097802 |
-| psrr | op_sumcm_mv | 0.36001 | 0.55749 | 0.033664 |
-| psrr | psrr_10k_db | 104.04 | 103.18 | 107.38 |
-| psrr | psrr_1m_db | 81.794 | 82.934 | 82.324 |
-| settle | settling | 0.00666856 % (at most 0.1) | 0.0044139 % (at most 0.1) | 0.0218433 % (at most 0.1) |
-| settle | summing_node_floor | 0.0354434 V (at least 0) | 0.0557801 V (at least 0) | 0.0825501 V (at least 0) |
+| ota_ac | local_cm_stability | 67.1641 deg (at least 45) | 65.4417 deg (at least 45) | 71.2648 deg (at least 45) |
+| ota_ac | ac_op_outcm | 0.394526 mV (at most 10) | 0.558844 mV (at most 10) | 0.149468 mV (at most 10) |
+| ota_ac | ac_op_outd | 3.38765e-07 mV (at most 10) | 3.47554e-08 mV (at most 10) | 1.8652e-06 mV (at most 10) |
+| ota_ac | ac_op_sumcm | 0.397153 mV (at most 10) | 0.564263 mV (at most 10) | 0.085796 mV (at most 10) |
+| psrr | offset_mv | -6.1296e-07 | 8.0324e-08 | -1.5408e-06 |
+| psrr | op_outcm_mv | 0.39437 | 0.55919 | 0.14947 |
+| psrr | op_sumcm_mv | 0.397 | 0.56461 | 0.085795 |
+| psrr | psrr_10k_db | 103.86 | 103.16 | 107.47 |
+| psrr | psrr_1m_db | 82.796 | 83.003 | 81.955 |
+| settle | settling | 0.00745963 % (at most 0.1) | 0.00445542 % (at most 0.1) | 0.0211381 % (at most 0.1) |
+| settle | summing_node_floor | 0.055547 V (at least 0) | 0.0568176 V (at least 0) | 0.0770038 V (at least 0) |
 
 Every row was met.
