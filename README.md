@@ -98,39 +98,40 @@ model run also prints its error budget, every term switched on alone against the
 
 ## Results
 
-The figures below come from one clean-clone run of `make test` on this machine (commit 27781c3,
-`signoff run` of each configuration, 59 minutes on 8 cores). The commit after it changes only how
-the model's operating-point figure is read and the pending list. OTA1 is simulated from its drawn
-layout, extracted with wiring capacitance, and every other block is its schematic. The worst corner
-is the worst of tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C), ff_hot (1.32 V,
-105 C) and ff_low_hot (ff devices, 1.08 V, 105 C), and of the mismatch samples where a row has them.
-The [datasheet](doc/datasheet.md) has every row with its minimum, typical and maximum.
+The figures below come from one clean-clone run of `make test` on this machine (commit a2f4687,
+`signoff run` of each configuration, 82 minutes on 8 cores). The commit after it changes only the
+pending list's wording and the documents. OTA1 is simulated from its drawn layout, extracted with
+wiring capacitance, and every other block is its schematic; every OTA bench takes its bias from the
+bias cell and its common-mode levels from the reference ladder. The worst corner is the worst of tt
+(1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C), ff_hot (1.32 V, 105 C) and
+ff_low_hot (ff devices, 1.08 V, 105 C), and of the mismatch samples where a row has them. The
+[datasheet](doc/datasheet.md) has every row with its minimum, typical and maximum.
 
 | Figure | Bench | Source | tt | Worst corner | Limit |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS, 1 kHz, 8 kHz band, worst of 8 seeds | `model` | model | 86.2 dB | 85.4 dB (ff_low_hot; all 40 runs gave a figure) | at least 80 dB |
-| Spur from 20 mV of 1 kHz supply ripple, worst of 8 seeds | `model` | model | -93.3 dBFS | -71.6 dBFS (ff_hot): missed | at most -80 dBFS (stretch) |
+| SNDR, -6 dBFS, 1 kHz, 8 kHz band, worst of 8 seeds | `model` | model | 86.3 dB | 85.7 dB (ff_low_hot; all 40 runs gave a figure) | at least 80 dB |
+| Spur from 20 mV of 1 kHz supply ripple, worst of 8 seeds | `model` | model | -92.9 dBFS | -71.6 dBFS (ff_hot): missed | at most -80 dBFS (stretch) |
 | Noise-shaping slope and SQNR, ideal loop | `model_ideal` | model | 40.4 dB/decade, 84.4 dB (88.4 dB with the resonator) | | 37 to 43 dB/decade |
-| Bitstream mean error, +0.25 FS DC, 256 clocks | `modulator` | extracted | 0.0078 | 0.0078 (tt); no figure at ff_hot, where the transient stops at refp at 30.5 us | at most 0.01 |
-| Model against transistors, same input and clocks | `modulator` | extracted, model | 0.0078 | 0.0078 (tt); no figure at ff_hot | at most 0.01 |
-| Power, clock generator included | `modulator` | extracted | 657 uW | | at most 900 uW (tt) |
-| INT1 output common-mode step between the phases | `modulator` | extracted | 17.8 mV | 20.02 mV (ss_cold): missed; no figure at ff_hot | at most 20 mV (own row) |
-| Supply rejection at 10 kHz / 1 MHz, worst of 20 samples | `psrr` | extracted | 80.6 / 78.1 dB | 59.9 dB (ff_hot) / 75.0 dB (ss_cold) | at least 55 / 35 dB |
-| OTA1 DC gain | `ota_ac` | extracted | 65.2 dB | 61.2 dB (ff_low_hot) | at least 60 dB |
-| OTA1 gain at 0.64 V differential | `ota_swing` | extracted | 63.8 dB | 57.1 dB (ff_low_hot), 58.0 dB (ss_hot), 60.0 dB (ff_hot): missed | at least 60 dB (own row) |
-| OTA2 DC gain | `ota_ac` | schematic | 76.7 dB | 71.0 dB (ff_low_hot) | at least 60 dB (own row) |
-| Cross-coupled pair's cancellation with its current 10% high, OTA1 / OTA2 | `ota_ac` | extracted / schematic | 0.65 / 0.65 | 0.71 / 0.72 (ss_cold) | at most 0.8 (own row) |
-| Differential / common-mode phase margin | `ota_ac` | extracted | 74.6 / 78.3 deg | 63.2 deg (ff_hot) / 78.3 deg (tt) | at least 45 deg |
+| Bitstream mean error, +0.25 FS DC, 256 clocks | `modulator` | extracted | 0.0078 | 0.0078 (tt and ss_hot; all five runs ran through) | at most 0.01 |
+| Model against transistors, same input and clocks | `modulator` | extracted, model | 0.0078 | 0.0078 (tt and ss_hot) | at most 0.01 |
+| Power, clock generator included | `modulator` | extracted | 634 uW | | at most 900 uW (tt) |
+| INT1 output common-mode step between the phases | `modulator` | extracted | 17.8 mV | 23.7 mV (ff_hot): missed | at most 20 mV (own row) |
+| Supply rejection at 10 kHz / 1 MHz, worst of 20 samples | `psrr` | extracted | 80.6 / 77.8 dB | 59.9 dB (ff_hot) / 76.2 dB (ss_cold) | at least 55 / 35 dB |
+| OTA1 DC gain | `ota_ac` | extracted | 65.3 dB | 60.6 dB (ff_low_hot), 60.9 dB (ff_hot) | at least 60 dB |
+| OTA1 gain at 0.64 V differential | `ota_swing` | extracted | 63.9 dB | 54.5 dB (ff_low_hot), 58.6 dB (ss_hot), 59.0 dB (ff_hot): missed | at least 60 dB (own row) |
+| OTA2 DC gain | `ota_ac` | schematic | 76.7 dB | 70.5 dB (ff_low_hot) | at least 60 dB (own row) |
+| Cross-coupled pair's cancellation with its current 10% high, OTA1 / OTA2 | `ota_ac` | extracted / schematic | 0.65 / 0.64 | 0.72 / 0.70 (ss_cold) | at most 0.8 (own row) |
+| Differential / common-mode phase margin | `ota_ac` | extracted | 75.0 / 78.3 deg | 66.5 deg (ff_hot) / 77.7 deg (ff_low_hot) | at least 45 deg |
 | Chopper swap after p1 falls, ahead of p2 | `clockgen` | schematic | | 0.31 ns (ff_hot) | at least 0.2 ns (own row) |
-| Settling error 200 ns into the phase | `settle` | extracted | 0.007 % | 0.031 % (ss_hot) | at most 0.1 % |
-| INT1 charge step, deviation from a line | `charge_transfer` | extracted | 0.8 ppm | 5.9 ppm (ff_low_hot) | at most 20 ppm (own row) |
+| Settling error 200 ns into the phase | `settle` | extracted | 0.0068 % | 0.027 % (ss_cold) | at most 0.1 % |
+| INT1 charge step, deviation from a line | `charge_transfer` | extracted | 1.0 ppm | 6.4 ppm (ff_low_hot) | at most 20 ppm (own row) |
 | Decimator: mismatched words, unknown bits after reset | `sinc3_sim` | RTL | 0, 0 | | 0 |
 | Decimator: routing violations, hold slack slow / fast | `sinc3_flow` | stock flow | 0, 0.29 / 0.12 ns (setup 230 / 233 ns) | | 0, at least 0 ns |
 
 The model's error budget at each corner's worst seed is in doc/budget.md. With OTA1 chopped, its
-in-band flicker is 1.5e-13 to 2.7e-13 V^2, and quantization (7.5e-11 to 8.3e-11 V^2 with the
-resonator) is the largest term at every corner, followed by kT/C and OTA1's white noise (about
-1e-11 to 2.3e-11 V^2 each). The chopper cost supply rejection: the gates of the conducting
+in-band flicker is 3.4e-14 to 1.8e-13 V^2, and quantization (7.5e-11 to 8.8e-11 V^2 with the
+resonator) is the largest term at every corner, followed by kT/C (1.2e-11 to 2.2e-11 V^2) and
+OTA1's white noise (8.6e-12 to 1.7e-11 V^2). The chopper cost supply rejection: the gates of the conducting
 input-chopper switches sit on vdd and put a supply-dependent current into the held summing nodes.
 `psrr` at 10 kHz fell from at least 90.5 dB before the chopper to 59.9 dB at ff_hot, and the model's
 ripple spur, which takes the held-output supply transfer, misses the stretch row at ff_hot. The held
@@ -158,7 +159,7 @@ centroid, with their ch and chb lines facing each other and substrate ties at bo
 loads share the row below it with the cross-coupled pair, whose two sides are series strings of
 eight of the loads' own 5/1.5 um fingers, split among the loads so that both strings share the
 loads' centroid. Because the pair is made of load fingers, the share of the load current that it
-carries (1/32) holds at every corner, and it cancels at most 0.71 of the first stage's output
+carries (1/32) holds at every corner, and it cancels at most 0.72 of the first stage's output
 conductance even with its current 10% high. The tail is split on both sides of a short tail strap,
 the common-mode servo sits beside the bias devices, and the capacitors sit over the devices and
 resistors.
@@ -186,12 +187,12 @@ make test    # unit tests, then signoff run on every configuration, then signoff
 
 Both need KLayout and the Magic and netgen that `signoff` uses, since OTA1 is drawn and extracted
 first, and Icarus Verilog and OpenROAD-flow-scripts (`$FLOW_HOME`) for the decimator. `make sim`
-takes about 45 to 50 CPU-minutes, since the whole modulator is simulated on transistors before the
+takes about 40 to 46 CPU-minutes, since the whole modulator is simulated on transistors before the
 model runs on the same corner's block figures. Most of the time goes into the clock edges, where
 every switch and both OTAs move at once, so the modulator runs trapezoidal at reltol 1e-3, with a
 charge tolerance that watches the fF clock nodes and trtol 4 so that a step which holds a whole
 clock edge is redone. Over a 24 us slice at tt this gives the same decisions as gear at reltol 1e-4
-(doc/failures.md). A whole `make test` took 425 CPU-minutes in the run above, 208 of them in the
+(doc/failures.md). A whole `make test` took 442 CPU-minutes in the run above, 220 of them in the
 five modulator runs, which is over the budget that the plan sets (signoff/pending). `make cputime` prints each
 bench's CPU minutes after `make test`.
 

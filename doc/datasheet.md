@@ -14,12 +14,12 @@ both halves alike cancels, which is what lets it sit beside a switching CPU core
                OTA1, SC CMFB              OTA2, SC CMFB        + SR latch
                   ▲ DAC1                     ▲ DAC2              │
                   └──── refp/refn, gated by dout and p2d ◀───────┘
- clk, rst ─▶ CLOCKGEN: p1, p1d, p2, p2d, retimed resets     BIAS: constant-gm     CMREF: vcmx, vocm
+ clk, rst ─▶ CLOCKGEN: p1, p1d, p2, p2d, retimed resets     BIAS: beta multiplier CMREF: vcmx, vocm
 ```
 
 ## Figures
 
-Every figure below comes from the clean-clone run of make test on commit 27781c3. The typical value is the tt corner (1.2 V, 27 C); min and
+Every figure below comes from the clean-clone run of make test on commit a2f4687. The typical value is the tt corner (1.2 V, 27 C); min and
 max run over the corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C), ff_hot (1.32 V,
 105 C) and ff_low_hot (ff devices, 1.08 V, 105 C) and over the mismatch samples where the conditions
 name them. The source column says what
@@ -30,35 +30,35 @@ are listed with their reasons in `signoff/pending`.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| SNDR | -6 dBFS, 1 kHz, 8 kHz band, OSR 128, 8 mismatch seeds a corner | 85.4 | 86.5 | 87 | dB | at least 80 | model |
-| SNDR, stretch goal 86 dB | as above | 85.4 | 86.5 | 87 | dB | at least 86 (stretch) | model |
-| Spur from supply ripple, stretch goal | 20 mV at 1 kHz on vdd, 8 seeds a corner | -118 | -95.6 | -71.6 | dBFS | at most -80 (stretch) | model |
+| SNDR | -6 dBFS, 1 kHz, 8 kHz band, OSR 128, 8 mismatch seeds a corner | 85.7 | 86.4 | 87 | dB | at least 80 | model |
+| SNDR, stretch goal 86 dB | as above | 85.7 | 86.4 | 87 | dB | at least 86 (stretch) | model |
+| Spur from supply ripple, stretch goal | 20 mV at 1 kHz on vdd, 8 seeds a corner | -121 | -95.6 | -71.6 | dBFS | at most -80 (stretch) | model |
 | Noise shaping slope, ideal loop | 20 to 200 kHz | 40.4 | 40.4 | 40.4 | dB/dec | 37 to 43 | model (ideal) |
-| INT1 loop crossing taken by the model | integrating phase, tt | 27.7 | 27.7 | 27.7 | MHz | at least 14 | model |
-| Bitstream mean error | +0.25 FS DC, 256 clocks from reset; 4 of 5 runs finished | 0 | 0.0078 | 0.0078 |  | at most 0.01 | extracted OTA1 |
-| Model against transistors, bitstream mean | same input and clocks; 4 of 5 runs finished | 0 | 0.0078 | 0.0078 |  | at most 0.01 | extracted OTA1 |
-| Supply power, clock generator included | tt, 2.048 MHz | 657 | 657 | 657 | uW | at most 900 | extracted OTA1 |
-| Supply rejection, first integrator | 10 kHz, worst of 20 mismatch samples | 59.9 | 87.3 | 112 | dB | at least 55 | extracted OTA1 |
-| Supply rejection, first integrator | 1 MHz, worst of 20 mismatch samples | 75 | 84.1 | 96.9 | dB | at least 35 | extracted OTA1 |
-| OTA1 DC gain | with its CMFB and the integrator's load | 61.2 | 65.2 | 67.5 | dB | at least 60 | extracted OTA1, schematic OTA2 |
-| OTA2 DC gain | with its CMFB, comparator as load | 71 | 76.7 | 78.9 | dB | at least 60 | schematic |
-| OTA1 gain at the -6 dBFS swing | 0.64 V differential held | 57.1 | 63.8 | 65.6 | dB | at least 60 | extracted OTA1 |
-| Differential loop phase margin | worse of both phases, both OTAs | 63.2 | 74.6 | 74.7 | deg | at least 45 | extracted OTA1, schematic OTA2 |
-| Common-mode loop phase margin | CMFB in hold, both OTAs | 78.3 | 112 | 117 | deg | at least 45 | extracted OTA1, schematic OTA2 |
-| First-stage local common-mode margin | both phases, both OTAs | 66.3 | 94.8 | 101 | deg | at least 45 | extracted OTA1, schematic OTA2 |
-| First integrator settling error | full-reference step, 200 ns into the phase | 0.007 | 0.007 | 0.031 | % | at most 0.1 | extracted OTA1 |
-| Lowest first summing node | -3 dBFS peak against the opposite decision | 0.039 | 0.068 | 0.089 | V | at least 0 | extracted OTA1 |
-| INT1 transferred charge, deviation from a line | -0.3 to +0.3 V, each decision | 0.8 | 0.8 | 5.9 | ppm | at most 20 | extracted OTA1 |
-| Bias start-up time | from the supply ramp and from zero current | 0.34 | 0.75 | 0.94 | us | at most 10 | schematic |
-| Bias current after start-up |  | 1.37 | 2.45 | 4.43 | uA | at least 1 | schematic |
-| INT1 output at reset release | differential; 4 of 5 runs finished | 0.0055 | 0.0055 | 0.37 | mV | at most 20 | extracted OTA1 |
-| INT1 output common mode at reset release | from vocm; 4 of 5 runs finished | 3.81 | 7.66 | 7.66 | mV | at most 20 | extracted OTA1 |
-| INT1 output common-mode step | end of p1 to end of p2; 4 of 5 runs finished | 11.3 | 17.8 | 20 | mV | at most 20 | extracted OTA1 |
+| INT1 loop crossing taken by the model | integrating phase, tt | 26.7 | 26.7 | 26.7 | MHz | at least 14 | model |
+| Bitstream mean error | +0.25 FS DC, 256 clocks from reset | 0 | 0.0078 | 0.0078 |  | at most 0.01 | extracted OTA1 |
+| Model against transistors, bitstream mean | same input and clocks | 0 | 0.0078 | 0.0078 |  | at most 0.01 | extracted OTA1 |
+| Supply power, clock generator included | tt, 2.048 MHz | 634 | 634 | 634 | uW | at most 900 | extracted OTA1 |
+| Supply rejection, first integrator | 10 kHz, worst of 20 mismatch samples | 59.9 | 87.3 | 111 | dB | at least 55 | extracted OTA1 |
+| Supply rejection, first integrator | 1 MHz, worst of 20 mismatch samples | 76.2 | 83.9 | 100 | dB | at least 35 | extracted OTA1 |
+| OTA1 DC gain | with its CMFB and the integrator's load | 60.6 | 65.3 | 68.3 | dB | at least 60 | extracted OTA1, schematic OTA2 |
+| OTA2 DC gain | with its CMFB, comparator as load | 70.5 | 76.7 | 78.9 | dB | at least 60 | schematic |
+| OTA1 gain at the -6 dBFS swing | 0.64 V differential held | 54.5 | 63.9 | 66.7 | dB | at least 60 | extracted OTA1 |
+| Differential loop phase margin | worse of both phases, both OTAs | 66.5 | 75 | 79.9 | deg | at least 45 | extracted OTA1, schematic OTA2 |
+| Common-mode loop phase margin | CMFB in hold, both OTAs | 77.7 | 112 | 114 | deg | at least 45 | extracted OTA1, schematic OTA2 |
+| First-stage local common-mode margin | both phases, both OTAs | 65.5 | 94.3 | 98.2 | deg | at least 45 | extracted OTA1, schematic OTA2 |
+| First integrator settling error | full-reference step, 200 ns into the phase | 0.0068 | 0.0068 | 0.027 | % | at most 0.1 | extracted OTA1 |
+| Lowest first summing node | -3 dBFS peak against the opposite decision | 0.059 | 0.065 | 0.071 | V | at least 0 | extracted OTA1 |
+| INT1 transferred charge, deviation from a line | -0.3 to +0.3 V, each decision | 1.03 | 1.03 | 6.37 | ppm | at most 20 | extracted OTA1 |
+| Bias start-up time | from the supply ramp and from zero current | 0.25 | 0.76 | 0.95 | us | at most 10 | schematic |
+| Bias current after start-up |  | 1.63 | 2.36 | 3.56 | uA | at least 1 | schematic |
+| INT1 output at reset release | differential | 0.00061 | 0.0053 | 0.25 | mV | at most 20 | extracted OTA1 |
+| INT1 output common mode at reset release | from vocm | 3.94 | 7.73 | 9.18 | mV | at most 20 | extracted OTA1 |
+| INT1 output common-mode step | end of p1 to end of p2 | 12.3 | 17.8 | 23.7 | mV | at most 20 | extracted OTA1 |
 | Comparator decision time | 1 mV to 0.2 V inputs | 2.46 | 2.73 | 3.18 | ns | at most 60 | schematic |
 | Clock non-overlap, smaller gap | at vdd/2 | 4.16 | 5.51 | 10.1 | ns | at least 3 | schematic |
 | Clock non-overlap, larger gap | at vdd/2 | 4.17 | 5.52 | 10.1 | ns | at most 15 | schematic |
 | Switch settling margin | worst switch over its node's range | 1.22 | 1.36 | 1.5 |  | at least 1 | schematic |
-| Output common mode of the rejection bench | 20 mismatch samples | 0.09 | 0.75 | 2.46 | mV | at most 10 | extracted OTA1 |
+| Output common mode of the rejection bench | 20 mismatch samples | 0.0074 | 0.74 | 2.42 | mV | at most 10 | extracted OTA1 |
 | Decimator: mismatched words | model bitstreams against numpy | 0 | 0 | 0 |  | at most 0 | RTL |
 | Decimator: unknown output bits after reset | Icarus | 0 | 0 | 0 |  | at most 0 | RTL |
 | Decimator: violations after routing | stock flow | 0 | 0 | 0 |  | at most 0 | stock flow |
@@ -70,10 +70,10 @@ The model's main figures at each corner (worst of the mismatch seeds):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_low_hot |
 |---|---|---|---|---|---|
-| SNDR, worst seed (dB) | 86.2 | 86.5 | 85.9 | 85.9 | 85.4 |
-| Ripple spur, worst seed (dBFS) | -93.3 | -112 | -107 | -71.6 | -82.7 |
-| Model against transistors | 0.0078 | 0 | 0 | not measured | 0 |
-| Bitstream mean error | 0.0078 | 0 | 0 | not measured | 0 |
+| SNDR, worst seed (dB) | 86.3 | 86.7 | 86 | 85.8 | 85.7 |
+| Ripple spur, worst seed (dBFS) | -92.9 | -110 | -108 | -71.6 | -82.8 |
+| Model against transistors | 0.0078 | 0 | 0.0078 | 0 | 0 |
+| Bitstream mean error | 0.0078 | 0 | 0.0078 | 0 | 0 |
 
 The model's noise is an estimate. ngspice has no periodic noise analysis, so the model takes
 OTA1's sampled white noise from a `.noise` run of the integrating phase: the variance of the charge

@@ -193,9 +193,9 @@ ff_low_hot and 17.75 uA at ff_hot, against 9.8 uA at tt and 5.5 uA at ss_cold. O
 with its current, mostly because the input pair has only 0.24 V across it there: at ff_low_hot the
 open loop gave 61.24 dB at 10 uA and 59.78 dB at 17.4 uA (schematic). The gain benches fed ideal
 sinks (see Benches), so only the model saw it. Seventy percent of the resistor is now rsil, whose
-+3100 ppm/K offsets the mobility, and OTA1's bias stays between 6.5 and 14.3 uA. Extracted, dc_gain
-reads 60.55 dB at ff_low_hot and 60.90 dB at ff_hot, and ota1_gain_swing rose by 1.1 to 2.5 dB at
-the hot corners. Two other fixes were tried in scratch copies and not kept. A 2 um input pair held
++3100 ppm/K offsets the mobility, and OTA1's bias stays between 6.5 and 14.3 uA. In the clean-clone
+run of commit a2f4687 (OTA1 extracted) dc_gain reads 60.55 dB at ff_low_hot and 60.90 dB at ff_hot,
+and ota1_gain_swing rose by 1.1 to 2.5 dB at the hot corners. Two other fixes were tried in scratch copies and not kept. A 2 um input pair held
 the gain against the current (60.62 dB at ff_low_hot on the bias cell, schematic) but cost a
 quarter of the loop crossing at every corner and a few degrees of margin. A beta multiplier in weak
 inversion (core devices 10 to 40 times wider) would give a current nearer PTAT over R, but its
