@@ -11,8 +11,8 @@ xm2 vd2 vng vres vss sg13_lv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=
 * Without it, threshold shift with drain voltage moved the current by 50 %/V of supply.
 xmc2 vpg vcas vd2 vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u           ; holds vd2 near 0.45 V
 * The core's current goes as 1/(mu R^2), and mobility falls with temperature. On rppd alone
-* (170 ppm/K) the OTAs drew 1.8 times their tt current at the hot fast corners, where OTA1's gain
-* falls with its current, and 0.56 times at ss_cold. rsil (+3100 ppm/K) takes 70% of R, so
+* (170 ppm/K) the OTAs would draw 1.8 times their tt current at the hot fast corners, where OTA1's
+* gain falls with its current, and 0.56 times at ss_cold. rsil (+3100 ppm/K) takes 70% of R, so
 * its rise with temperature holds the hot corners to 1.5 times and lifts ss_cold to 0.69 times.
 xr1 vres vr1 vss rppd w=0.5u l=20u                                                               ; 10.4 k
 xr2 vr1 vss vss rsil w=0.5u l=1800u                                                              ; 25 k, sets 2.4 uA at tt with xr1

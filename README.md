@@ -99,8 +99,9 @@ model run also prints its error budget, every term switched on alone against the
 ## Results
 
 The figures below come from one clean-clone run of `make test` on this machine (commit a2f4687,
-`signoff run` of each configuration, 82 minutes on 8 cores). The commit after it changes only the
-pending list's wording and the documents. OTA1 is simulated from its drawn layout, extracted with
+`signoff run` of each configuration, 82 minutes on 8 cores). The commits after it change only the
+pending list's wording, the documents, one comment in the bias cell and the context lines of the
+planted fault that patches it. OTA1 is simulated from its drawn layout, extracted with
 wiring capacitance, and every other block is its schematic; every OTA bench takes its bias from the
 bias cell and its common-mode levels from the reference ladder. The worst corner is the worst of tt
 (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C), ff_hot (1.32 V, 105 C) and
