@@ -41,8 +41,8 @@ close around the second stage alone, since a Miller path through the chopper wou
 with it.
 
 The OTAs take their currents from a beta-multiplier reference (`cells/bias.spice`), which gives OTA1
-9.5 uA at tt. Its current goes as 1/(mu R^2), and with a resistor of rppd alone it rose to 1.8
-times that at the hot fast corners, where OTA1's gain falls with its current. Seventy percent of
+9.5 uA at tt. Its current goes as 1/(mu R^2), and with a resistor of rppd alone it would rise to
+1.8 times that at the hot fast corners, where OTA1's gain falls with its current. Seventy percent of
 the resistor is rsil, whose rise with temperature offsets the fall of the mobility, so OTA1's bias
 stays between 6.5 uA (ss_cold) and 14.3 uA (ff_hot) in a run of the bias cell alone into a copy of
 each diode that it feeds (schematic).

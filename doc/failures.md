@@ -195,13 +195,13 @@ open loop gave 61.24 dB at 10 uA and 59.78 dB at 17.4 uA (schematic). The gain b
 sinks (see Benches), so only the model saw it. Seventy percent of the resistor is now rsil, whose
 +3100 ppm/K offsets the mobility, and OTA1's bias stays between 6.5 and 14.3 uA. In the clean-clone
 run of commit a2f4687 (OTA1 extracted) dc_gain reads 60.55 dB at ff_low_hot and 60.90 dB at ff_hot,
-and ota1_gain_swing rose by 1.1 to 2.5 dB at the hot corners. Two other fixes were tried in scratch copies and not kept. A 2 um input pair held
-the gain against the current (60.62 dB at ff_low_hot on the bias cell, schematic) but cost a
-quarter of the loop crossing at every corner and a few degrees of margin. A beta multiplier in weak
-inversion (core devices 10 to 40 times wider) would give a current nearer PTAT over R, but its
-gate sat at 30 to 40 mV at ff_hot and its currents came out two to ten times too high. We read
-that as the start-up sense device, sized for the old gate level, no longer holding its pull-up
-down, and did not pursue it.
+and ota1_gain_swing rose by 1.1 to 2.5 dB at the hot corners. Two other fixes were tried in scratch
+copies and not kept. A 2 um input pair held the gain against the current (60.62 dB at ff_low_hot on
+the bias cell, schematic) but cost a quarter of the loop crossing at every corner and a few degrees
+of margin. A beta multiplier in weak inversion (core devices 10 to 40 times wider) would give a
+current nearer PTAT over R, but its gate sat at 30 to 40 mV at ff_hot and its currents came out two
+to ten times too high. The likely cause is the start-up sense device, sized for the old gate level,
+which no longer holds its pull-up off; this was not pursued.
 
 **A third resistor piece moved every mismatch sample** (`psrr`, ff_hot). The first form of the fix
 added rsil as a third piece after the two rppd pieces. Every later device then drew other
@@ -258,10 +258,10 @@ bench holds it with the CMFB switches.
 **Gain benches on ideal bias sinks** (`ota_ac`, `ota_swing`, `ota1_gain`). The three benches fed
 each OTA's bias diode from an ideal 10 uA or 2.5 uA sink and took vcmx and vocm from ideal sources,
 while the modulator biases the OTAs from the bias cell and the reference ladder. At the hot fast
-corners the cell gives OTA1 1.8 times the sink's current, and the benches read 61.2 dB where OTA1
-on its own bias has 59.78 dB (ota1_gain_swing 57.05 dB against 51.97 dB at ff_low_hot). The
-benches now instantiate the bias cell and the ladder, as psrr and the model's block runs do. ota_ac
-then needs 500 Newton steps for the wide-pair operating point at ss_cold.
+corners the cell, then on rppd alone, gave OTA1 1.8 times the sink's current, and the benches read
+61.2 dB where OTA1 on its own bias had 59.78 dB (ota1_gain_swing 57.05 dB against 51.97 dB at
+ff_low_hot). The benches now instantiate the bias cell and the ladder, as psrr and the model's block
+runs do. ota_ac then needs 500 Newton steps for the wide-pair operating point at ss_cold.
 
 **No operating point for one model sample** (`charge_transfer`, ss_cold). With the new bias
 resistor, mismatch sample 2 at ss_cold left Newton after its default 100 steps and gmin and
